@@ -1,0 +1,137 @@
+=============================
+fusvern design review record
+=============================
+
+1 Scope
+=======
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. A second reading of the plan found four more
+cases (C1 to C4). Each finding below was worked through a concrete case,
+fixed in the circuit, logic or measurement, and tied to the test or run
+that covers it. No limit of the specification was eased.
+
+2 Findings
+==========
+
+The table below lists every finding with its failing case, severity, fix and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Test mode measures a rise to a fall of ``start``, normal mode two
+       rises. A buf_2 at ss_cold rises in 190 ps and falls in 262 ps, so a
+       test-mode interval reads 2.9 LSB long and the stored offset shifts
+       every normal-mode code by 3 LSB.
+     - high
+     - ``test_low`` input converts the low phase too. The offset is the mean
+       of high- and low-phase conversions. Set and clear paths of
+       ``fusvern_gate`` are matched in depth and polarity, each through an
+       XOR with the mode bits.
+     - ``trimmed`` (normal-mode codes after a test-mode trim,
+       ``mode_difference_lsb``), ``test_procedure.py::test_offset_cancels_pin_skew``
+   * - R2
+     - One conversion each at 1 ns and 3 ns quantises the slope to 1 in 80.
+       Gain 1.000125 with 0.99 LSB of fractional offset reads 41 and 122,
+       trims to 30 and leaves 2 LSB of error at 3.5 ns.
+     - high
+     - Four widths 6.25 ps apart at each of 1 ns and 3 ns, trim from the mean
+       codes. Offset anchored at 2 ns.
+     - ``test_procedure.py`` (known answers over gains and fractional
+       offsets), ``trimmed``
+   * - R3
+     - The charge latch is never disarmed. A free-running tester clock sets
+       it again one period later, and a lost ``stop`` leaves 100 uA flowing
+       into ``vm`` and ``vpre``.
+     - high
+     - One-shot arm flip-flop cleared by the end of the interval. The latch
+       is cleared by ``pre``, ``rst_n`` and ``timeout``. The master current
+       is on its dummy while ``pre`` is high.
+     - ``trimmed`` (free-running tester clock), ``gate_tb.sp`` (one charge
+       pulse an arming), logic testbench (lost stop, second start, reset in
+       mid-conversion)
+   * - R4
+     - A NOR latch at ss_cold sets in 305 ps and clears in 74 ps, so
+       intervals under 0.23 ns give no charge pulse and nine codes go
+       missing.
+     - medium
+     - Fixed 0.3 ns delay in the clear path. The offset it adds is removed by
+       the stored offset, so ``convert`` judges the gain (c3 - c1).
+     - ``convert`` (0 ps and 25 ps conversions, ``step_0_25ps``),
+       ``gate_tb.sp`` (``width_diff_ps``)
+   * - R5
+     - Long-LSB parts trimmed high take Vm to 1.25 V at 4 ns, past the
+       headroom of the blocks. Overflow at raw 255 leaves 4 to 6.4 ns
+       unflagged and raw - offset wraps.
+     - medium
+     - Every block sized for 0.74 to 1.26 V at ss_cold. Overflow flagged,
+       ``code`` saturates.
+     - ``followers`` and ``slave_match`` print up to 1.26 V; logic testbench
+       (overflow and saturation cases)
+   * - R6
+     - With T1 = 1.4 ns an up current error enters the step 3.5 times. A 2 %
+       match over Vs gives 2.4 LSB of endpoint INL, and a +3 % part at the
+       +20 % corner needs more than the DAC gives.
+     - high
+     - T2 about 0.4 ns and T1 about 0.8 ns (factor 2). Corners, mismatch and
+       delay-cell mismatch budgeted as one sum within 20 %.
+     - ``pulse_gen_tb.sp`` (pulse widths), ``lsb_temp``, ``slave_match``
+   * - R7
+     - ``pulse_en`` reaches the pulse generator inside the first down pulse,
+       so the first step is 0.2 to 1.75 LSB too large.
+     - medium
+     - The pulse generator retimes ``pulse_en`` with the end of each up
+       pulse, so a step is whole or absent.
+     - ``pulse_gen_tb.sp`` (``first_step_error_ps``)
+   * - R8
+     - Drift lines of 6 % and 2 % plus a reading of 2000 ps/(c3 - c1) with
+       1.4 % of quantisation fail the 8 % row with no analog fault.
+     - high
+     - Drift budget split as T1 - T2 4 %, mirror 1 %, up against down 1 %,
+       trim residual 0.7 %, reading 0.3 %. LSB taken from the Vs step and
+       the Vm slope.
+     - ``lsb_temp``
+   * - C1
+     - In test mode ``ready`` can set the arm flip-flop in the middle of a
+       tester clock phase, so part of a phase, or a phase that never began,
+       is converted.
+     - high
+     - In test mode ``ready`` passes to the arm flip-flop through a
+       synchroniser clocked by the edge of ``start`` that closes the
+       interval. The next opening edge starts a whole phase.
+     - ``gate_tb.sp`` (``ready`` phase swept, ``test_phase_error_ps``)
+   * - C2
+     - The PMOS mirror of an NMOS-input OTA sits at VDD - |Vgs,p|, about
+       0.52 V at ss_cold, below the pair's source with 1.26 V in, so the
+       followers and the comparator input stage lose their gain at the top
+       of the range.
+     - high
+     - See the follower and comparator rows of the design notes.
+     - ``followers`` at 1.26 V, ``comparator_tb.sp`` at 1.25 V
+   * - C3
+     - Trimmed at 27 C and used at -40 C, a 4 ns interval plus the clear
+       delay and a comparator offset needs about 192 to 198 steps, which hit
+       an overflow limit of 192.
+     - medium
+     - Overflow limit raised to 240 steps, which still fits ``raw[7:0]``.
+       The conversion time at 240 steps is 1.2 us plus precharge.
+     - ``lsb_temp`` at -40 C (4 ns conversion with the 27 C trim,
+       ``overflow_4ns``), logic testbench (overflow at 240)
+   * - C4
+     - ``pulse_en`` is launched by a clock edge and captured by the end of
+       that edge's up pulse, so the first step moves by one edge between
+       corners and the count is off by one.
+     - medium
+     - The controller counts the steps that the pulse generator really
+       makes: the retimed enable (``stepping``) is sampled at every tick,
+       so the count no longer depends on which edge the retiming catches.
+     - logic testbench (``stepping`` one and two ticks late),
+       ``pulse_gen_tb.sp`` (``pulse_en`` swept across the retiming edge)

@@ -1,0 +1,42 @@
+# ============================================================================
+# bench.py  environment of a command bench under sign-off
+# ============================================================================
+"""Where a command bench finds its models, netlist and run folder."""
+
+import os
+import pathlib
+import re
+
+from fusvern import conversion
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def files():
+    """(header, netlist, folder) that sign-off hands a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
+    header, netlist, folder = (pathlib.Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    if not (conversion.ROOT / "build/fusvern_ctrl.vvp").is_file():
+        raise BenchError("build/fusvern_ctrl.vvp is missing: run make rtl")
+    return header, netlist, folder
+
+
+def at_temperature(header, temp, folder):
+    """A copy of the header whose .temp line is replaced."""
+    text = pathlib.Path(header).read_text()
+    if len(re.findall(r"(?im)^\.temp\s", text)) != 1:
+        raise BenchError(f"{header} has no single .temp line")
+    copy = pathlib.Path(folder) / f"header_{temp:g}C.spice"
+    copy.write_text(re.sub(r"(?im)^\.temp\s.*$", f".temp {temp}", text))
+    return copy
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")

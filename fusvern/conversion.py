@@ -1,0 +1,238 @@
+# ============================================================================
+# conversion.py  one transistor-level conversion as an ngspice run
+# ============================================================================
+"""Decks for single conversions of the whole converter, and the figures they print.
+
+Each conversion is one ngspice run in a folder of its own, so that a bench can
+spread its conversions over the cores.
+"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+
+from fusvern import spicerun
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CLOCK_NS = 10.0
+STEP_NS = CLOCK_NS / 2
+ARM_NS = 20.0
+START_NS = 101.37
+TESTER_PERIOD_NS = 23.0
+FIGURES = ("raw", "code", "done_ns", "overflow", "timeout")
+SLOPE_FIGURES = ("vm_slope_mv_ns", "vs_step_mv", "lsb_ps")
+RECORDED = ("tick", "rst_n", "arm", "ended", "cmp", "stepping")
+VVP = "./fusvern_ctrl.vvp"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ConversionError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Conversion:
+    """interval_ps in normal mode (polarity "normal"), or a tester clock phase ("high" or "low")."""
+
+    interval_ps: float
+    trim: int = 32
+    polarity: str = "normal"
+    offset: int = 0
+    slope: bool = False
+    record: bool = False
+
+    def name(self):
+        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}".replace(".", "p")
+
+
+def _bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+STATIC = ["vstatic_low low_src 0 0", "vstatic_high high_src 0 {vdd}",
+          "xbstatic_low low_src 0 0 vdd vdd static_low sky130_fd_sc_hd__buf_2",
+          "xbstatic_high high_src 0 0 vdd vdd static_high sky130_fd_sc_hd__buf_2"]
+
+
+def _static(name, level):
+    """A pin held at one level, by one of two shared kit buffers."""
+    return {name: "static_high" if level else "static_low"}
+
+
+def _driven(name, points):
+    """A pin driven through a kit buffer from a PWL with 100 ps edges."""
+    text = " ".join(f"{time:.6g}n {{{level}}}" for time, level in points)
+    return [f"v{name} {name}_src 0 pwl({text})", f"xb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
+
+def _edge(time, before, after):
+    return [(time, before), (time + 0.1, after)]
+
+
+def stop_time_ns(conversion):
+    steps = (conversion.interval_ps + 600.0) / 25.0 * 1.35 + 30
+    return START_NS + conversion.interval_ps / 1000 + TESTER_PERIOD_NS * 2 + steps * STEP_NS
+
+
+def stimulus(conversion):
+    """Sources of one conversion, and the start time of the interval that it converts."""
+    if conversion.offset not in range(-128, 128) or conversion.trim not in range(64):
+        raise ConversionError(f"trim {conversion.trim} or offset {conversion.offset} out of range")
+    lines = [
+        "vvdd vdd 0 {vdd}",
+        "vidd vdd vdd_ip 0",
+        "iiref vdd iref {iref}",
+        "vvpre vpre_src 0 {vpre}",
+        "rvpre vpre_src vpre 1k",
+        f"vclk clk_src 0 pulse(0 {{vdd}} 2.5n 100p 100p {CLOCK_NS / 2 - 0.1:g}n {CLOCK_NS:g}n)",
+        "xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
+    ]
+    lines += STATIC
+    static = {}
+    lines += _driven("rst_n", [(0, 0), *_edge(8.0, 0, "vdd")])
+    lines += _driven("arm", [(0, 0), *_edge(ARM_NS, 0, "vdd"), *_edge(ARM_NS + 10, "vdd", 0)])
+    width = conversion.interval_ps / 1000
+    if conversion.polarity == "normal":
+        lines += _driven("start", [(0, 0), *_edge(START_NS, 0, "vdd")])
+        lines += _driven("stop", [(0, 0), *_edge(START_NS + width, 0, "vdd")])
+        static |= _static("test_mode", 0) | _static("test_low", 0)
+        opening = START_NS
+    elif conversion.polarity in ("high", "low"):
+        # free-running tester clock: the converted phase opens at START_NS after a whole period of it
+        high, low = (("vdd", 0) if conversion.polarity == "high" else (0, "vdd"))
+        points, time = [(0, low)], START_NS - TESTER_PERIOD_NS * 3
+        while time < stop_time_ns(conversion):
+            points += _edge(time, low, high) + _edge(time + width, high, low)
+            time += TESTER_PERIOD_NS
+        lines += _driven("start", points)
+        static |= _static("stop", 0) | _static("test_mode", 1) | _static("test_low", conversion.polarity == "low")
+        opening = None
+    else:
+        raise ConversionError(f"unknown polarity {conversion.polarity!r}")
+    for bit, level in enumerate(_bits(conversion.trim, 6)):
+        static |= _static(f"trim{bit}", level)
+    for bit, level in enumerate(_bits(conversion.offset & 0xFF, 8)):
+        static |= _static(f"offset{bit}", level)
+    return lines, opening, static
+
+
+def supply_of(header):
+    """The corner's supply, from the .param line of a model header."""
+    found = re.findall(rf"(?im)^\.param\s+vdd\s*=\s*({NUMBER})\s*$", pathlib.Path(header).read_text())
+    if not found:
+        raise ConversionError(f"{header} sets no vdd")
+    return float(found[-1])
+
+
+def deck(conversion, header, netlist):
+    """The whole deck of one conversion. header and netlist are files to include."""
+    lines, opening, static = stimulus(conversion)
+    half = supply_of(header) / 2
+    pins = " ".join
+    core = ("xcore vdd_ip 0 iref vpre clk start stop test_mode test_low rst_n "
+            + pins(f"trim{bit}" for bit in range(6)) + " pre ready pulse_en timeout tick stepping cmp ended vm vs fusvern_core")
+    harness = ("xctrl vdd_ip 0 tick rst_n arm ended cmp stepping " + pins(f"offset{bit}" for bit in range(8))
+               + " pre ready pulse_en timeout " + pins(f"raw{bit}" for bit in range(8)) + " "
+               + pins(f"code{bit}" for bit in range(9)) + " done overflow fusvern_ctrl_harness")
+    core, harness = (" ".join(static.get(node, node) for node in line.split()) for line in (core, harness))
+    harness_text = (ROOT / "benches/include/ctrl_cosim.spice").read_text().replace("$ROOT/build/fusvern_ctrl.vvp", VVP)
+    stop = stop_time_ns(conversion)
+    raw = " + ".join(f"{1 << bit}*(v(raw{bit})[last] gt {half})" for bit in range(8))
+    code = " + ".join(f"{1 << bit}*(v(code{bit})[last] gt {half})" for bit in range(8)) + f" - 256*(v(code8)[last] gt {half})"
+    control = [
+        # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points
+        ".option xtrtol=7",
+        ".control",
+        "set num_threads=1",
+        "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
+        " v(code4) v(code5) v(code6) v(code7) v(code8) v(done) v(overflow) v(timeout) v(vm) v(vs) v(xcore.up) v(start)"
+        + " i(vidd) " + " ".join(f"v({name})" for name in RECORDED) * conversion.record,
+        f"stop when v(done) > {half}",
+        f"tran 100p {stop:.1f}n",
+        "let last = length(time) - 1",
+        "let done_s = time[last]",
+        "let done_ns = done_s * 1e9",
+        f"let finished = v(done)[last] gt {half}",
+        f"let raw = {raw}",
+        f"let code = {code}",
+        f"let overflow = v(overflow)[last] gt {half}",
+        f"let timeout = v(timeout)[last] gt {half}",
+        "print finished raw code done_ns overflow timeout",
+    ]
+    if conversion.slope:
+        control += _slope_lines(conversion, opening, half)
+    if conversion.record:
+        control += [f"meas tran idd_avg avg i(vidd) from={ARM_NS:g}n to=$&done_s", "let idd_ua = idd_avg * 1e6",
+                    "print idd_ua", "wrdata record.txt " + " ".join(f"v({name})" for name in RECORDED)]
+    control += [".endc"]
+    return "\n".join([f"* fusvern conversion {conversion.name()}", f'.include "{header}"', f'.include "{netlist}"',
+                      spicerun.kit_cells(), f'.include "{ROOT / "spice/fusvern_core.spice"}"', harness_text,
+                      *lines, core, harness, *control, ".end", ""])
+
+
+def _slope_lines(conversion, opening, half):
+    """Vm slope inside the charging window, and the mean Vs step over 100 steps."""
+    if opening is None:
+        raise ConversionError("the slope figures are taken from a normal-mode conversion")
+    width = conversion.interval_ps / 1000
+    if width < 3.0:
+        raise ConversionError("the slope figures need an interval of 3 ns or more")
+    early, late = opening + 1.0, opening + width - 0.2
+    return [
+        f"meas tran vm_early find v(vm) at={early:.4f}n",
+        f"meas tran vm_late find v(vm) at={late:.4f}n",
+        f"meas tran first_up when v(xcore.up)={half} rise=1",
+        "let vs_from = first_up + 3.5e-9",
+        f"let vs_to = vs_from + {100 * STEP_NS}e-9",
+        "meas tran vs_first find v(vs) at=$&vs_from",
+        "meas tran vs_last find v(vs) at=$&vs_to",
+        f"let vm_slope_mv_ns = (vm_late - vm_early) * 1e3 / {late - early:.4f}",
+        "let vs_step_mv = (vs_last - vs_first) * 1e3 / 100",
+        "let lsb_ps = vs_step_mv / vm_slope_mv_ns * 1e3",
+        "print vm_slope_mv_ns vs_step_mv lsb_ps",
+    ]
+
+
+def read(log, slope=False, record=False):
+    """Figures of one conversion from its ngspice log. Anything missing, garbled or unfinished fails."""
+    wanted = ("finished",) + FIGURES + (SLOPE_FIGURES if slope else ()) + (("idd_ua",) if record else ())
+    found = {}
+    for name in wanted:
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+        if len(values) != 1:
+            raise ConversionError(f"the log gives {len(values)} values of {name}, not one")
+        if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
+            raise ConversionError(f"{name} = {values[0]} is not a finite number")
+        found[name] = float(values[0])
+    if found.pop("finished") != 1:
+        raise ConversionError(f"the conversion never raised done (the run ended at {found['done_ns']:.1f} ns)")
+    for name in ("raw", "code", "overflow", "timeout"):
+        if found[name] != round(found[name]):
+            raise ConversionError(f"{name} = {found[name]} is not a whole number")
+        found[name] = int(found[name])
+    return found
+
+
+def run(conversion, folder, header, netlist, minutes=60):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / pathlib.Path(VVP).name
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/fusvern_ctrl.vvp")
+    log = spicerun.run(deck(conversion, header, netlist), folder, minutes)
+    try:
+        return read(log, conversion.slope, conversion.record)
+    except ConversionError as error:
+        raise ConversionError(f"{folder}: {error}") from None
+
+
+def run_many(conversions, folder, header, netlist, workers=None):
+    """Run conversions side by side, one thread each, and return their figures in order."""
+    workers = workers or max(1, min(len(conversions), int(os.environ.get("FUSVERN_WORKERS", max(1, (os.cpu_count() or 2) // 2)))))
+    folder = pathlib.Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        jobs = [pool.submit(run, one, folder / f"{index:02d}_{one.name()}", header, netlist) for index, one in enumerate(conversions)]
+        return [job.result() for job in jobs]

@@ -1,0 +1,82 @@
+# ============================================================================
+# procedure.py  one-step tester trim and offset procedure
+# ============================================================================
+"""The production tester's procedure, run in test mode.
+
+A converter is any callable convert(interval_ps, trim, polarity) that returns one
+code, where polarity is "high" or "low" (the tester clock's high or low phase).
+"""
+
+import dataclasses
+import statistics
+
+TRIM_MID = 32
+TRIM_MAX = 63
+DAC_STEP = 0.00794
+SHORT_PS = 1000.0
+LONG_PS = 3000.0
+DITHER_PS = 6.25
+DITHER_COUNT = 4
+IDEAL_SPAN = (LONG_PS - SHORT_PS) / 25.0
+
+
+class ProcedureError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Trim:
+    trim: int
+    offset: int
+    mean_short: float
+    mean_long: float
+    anchor_codes: tuple
+
+
+def dithered_widths(centre_ps):
+    """Four widths 6.25 ps apart, centred on the nominal width."""
+    first = centre_ps - DITHER_PS * (DITHER_COUNT - 1) / 2
+    return [first + DITHER_PS * index for index in range(DITHER_COUNT)]
+
+
+def trim_code(mean_short, mean_long, step=DAC_STEP):
+    """Trim that brings the 1 ns to 3 ns span to 80 codes, from the span at mid trim."""
+    span = mean_long - mean_short
+    if not span > 0:
+        raise ProcedureError(f"the 3 ns code {mean_long} is not above the 1 ns code {mean_short}")
+    code = TRIM_MID + round((IDEAL_SPAN / span - 1) / step)
+    if not 0 <= code <= TRIM_MAX:
+        raise ProcedureError(f"the span of {span:.2f} codes needs trim {code}, outside 0 to {TRIM_MAX}")
+    return code
+
+
+def offset_code(anchor_codes):
+    """Offset that puts the mean of the four anchor conversions at 80, the code of 2 ns."""
+    if len(anchor_codes) != 4:
+        raise ProcedureError(f"the offset needs four anchor codes, not {len(anchor_codes)}")
+    return round(statistics.fmean(anchor_codes)) - round((SHORT_PS + LONG_PS) / 2 / 25.0)
+
+
+def gain_plan():
+    """The conversions of the first step: (interval, trim, polarity), in order."""
+    return [(width, TRIM_MID, "high") for centre in (SHORT_PS, LONG_PS) for width in dithered_widths(centre)]
+
+
+def anchor_plan(trim):
+    """The conversions of the last step at the new trim."""
+    return [(width, trim, polarity) for polarity in ("high", "low") for width in (SHORT_PS, LONG_PS)]
+
+
+def gain_means(codes):
+    """Mean codes of the 1 ns and 3 ns groups, from the codes of gain_plan()'s conversions."""
+    if len(codes) != 2 * DITHER_COUNT:
+        raise ProcedureError(f"the gain step needs {2 * DITHER_COUNT} codes, not {len(codes)}")
+    return statistics.fmean(codes[:DITHER_COUNT]), statistics.fmean(codes[DITHER_COUNT:])
+
+
+def run(convert):
+    """Trim and offset of one part."""
+    mean_short, mean_long = gain_means([convert(*step) for step in gain_plan()])
+    trim = trim_code(mean_short, mean_long)
+    anchors = tuple(convert(*step) for step in anchor_plan(trim))
+    return Trim(trim, offset_code(anchors), mean_short, mean_long, anchors)

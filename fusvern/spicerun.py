@@ -1,0 +1,63 @@
+# ============================================================================
+# spicerun.py  ngspice runs and their output tables
+# ============================================================================
+"""Runs ngspice in batch mode in a folder of its own and reads what it wrote."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+KIT_LIB = "{root}/sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return root
+
+
+def kit_lib(corner):
+    return f".lib {KIT_LIB.format(root=pdk_root())} {corner}"
+
+
+def kit_cells():
+    return f".include {CELLS.format(root=pdk_root())}"
+
+
+def run(deck_text, folder, minutes=30):
+    """Run one deck in its folder and return the log text. Any ngspice error raises."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=minutes * 60, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        line = ERROR.search(log)
+        raise SimulationError(f"ngspice failed in {folder}: {line.group(0) if line else 'exit ' + str(done.returncode)}")
+    return log
+
+
+def run_table(deck_text, folder, name, minutes=30):
+    """Run a deck that writes a wrdata table, and return the table as an array."""
+    run(deck_text, folder, minutes)
+    path = pathlib.Path(folder) / name
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {name} in {folder}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{name} in {folder} is empty")
+    return data

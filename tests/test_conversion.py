@@ -1,0 +1,88 @@
+# ============================================================================
+# test_conversion.py  conversion decks and the figures read from them
+# ============================================================================
+
+import pathlib
+
+import pytest
+
+from fusvern import conversion
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def log(name):
+    return (CASES / name).read_text()
+
+
+def test_reads_known_figures():
+    found = conversion.read(log("conversion_done.log"), slope=True)
+    assert found["raw"] == 93
+    assert found["code"] == 81
+    assert found["done_ns"] == pytest.approx(571.321)
+    assert found["overflow"] == 0 and found["timeout"] == 0
+    assert found["lsb_ps"] == pytest.approx(24.80558)
+
+
+def test_unfinished_conversion_fails():
+    with pytest.raises(conversion.ConversionError, match="never raised done"):
+        conversion.read(log("conversion_no_done.log"))
+
+
+def test_garbled_value_fails():
+    with pytest.raises(conversion.ConversionError):
+        conversion.read(log("conversion_garbled.log"))
+
+
+def test_missing_figure_fails():
+    text = log("conversion_done.log").replace("code = 8.100000e+01\n", "")
+    with pytest.raises(conversion.ConversionError, match="code"):
+        conversion.read(text)
+
+
+def test_missing_slope_fails():
+    text = log("conversion_done.log").replace("lsb_ps = 2.480558e+01\n", "")
+    assert conversion.read(text)["raw"] == 93
+    with pytest.raises(conversion.ConversionError, match="lsb_ps"):
+        conversion.read(text, slope=True)
+
+
+def test_repeated_figure_fails():
+    text = log("conversion_done.log") + "raw = 9.400000e+01\n"
+    with pytest.raises(conversion.ConversionError, match="raw"):
+        conversion.read(text)
+
+
+def test_empty_log_fails():
+    with pytest.raises(conversion.ConversionError):
+        conversion.read("")
+
+
+def test_stimulus_orders_edges():
+    lines, opening, static = conversion.stimulus(conversion.Conversion(2000.0))
+    start = next(line for line in lines if line.startswith("vstart "))
+    stop = next(line for line in lines if line.startswith("vstop "))
+    assert opening == conversion.START_NS
+    assert f"{conversion.START_NS:.6g}n" in start
+    assert f"{conversion.START_NS + 2.0:.6g}n" in stop
+
+
+def test_test_mode_clock_has_the_phase_width():
+    lines, opening, static = conversion.stimulus(conversion.Conversion(3000.0, polarity="low"))
+    start = next(line for line in lines if line.startswith("vstart "))
+    times = [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
+    assert opening is None
+    assert times[3] - times[1] == pytest.approx(3.0)
+    assert static["test_low"] == "static_high" and static["test_mode"] == "static_high"
+    assert static["stop"] == "static_low"
+
+
+def test_trim_and_offset_bits():
+    lines, opening, static = conversion.stimulus(conversion.Conversion(1000.0, trim=37, offset=-3))
+    assert [static[f"trim{bit}"] == "static_high" for bit in range(6)] == [True, False, True, False, False, True]
+    assert [static[f"offset{bit}"] == "static_high" for bit in range(8)] == [True, False] + [True] * 6
+
+
+def test_out_of_range_trim_fails():
+    with pytest.raises(conversion.ConversionError):
+        conversion.stimulus(conversion.Conversion(1000.0, trim=64))
