@@ -73,7 +73,8 @@ xctrl    vdd_ip 0 tick rst_n arm ended cmp stepping
 +        done overflow  fusvern_ctrl_harness
 
 * XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points
-.option xtrtol=7
+* reltol 1e-4: at the default of 1e-3 the slave step came out 10 % large
+.option xtrtol=7 reltol=1e-4
 .control
 set num_threads=1
 save v(half) v(done) v(overflow) v(timeout) v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(vm) v(vs) i(vidd)

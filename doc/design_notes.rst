@@ -21,3 +21,105 @@ one unit device (W = 4 um, L = 8 um), and the bits below one unit are series
 stacks of that unit. Code 32 then gives 12.473 uA against an ibs of 12.472
 uA, and the step is 0.788 % against 0.794 % (bias block check at tt, run by
 hand in the scratch folder).
+
+1.2 Master source leaving saturation
+------------------------------------
+
+A PMOS steering switch with its gate at 0 V, placed below the cascode, left
+saturation once Vm passed about 0.9 V. Its source then followed Vm and took
+up to 20 % of the current, and the Vm slope fell from 97 to 77 mV/ns within
+3 ns. Each steering device is now a cascode whose on-gate sits at a
+decoupled bias rail (``vsw``), so the node above the unit stays put while the
+output ramps. The same cause made the slave step fall by 5 % to 8 % between
+Vs = 0.75 and 1.2 V, and the same fix on both sides (``vswp``, ``vswn``)
+cured it.
+
+1.3 Steering cascode too short
+------------------------------
+
+With an L = 0.15 um steering device as the only cascode, the output
+resistance was about 10 Mohm and the up current moved by 0.7 % over the Vs
+range. A fixed L = 1 um cascode under the steering pair holds the up current
+within 0.05 %.
+
+1.4 Floating cascode sources
+----------------------------
+
+Switches placed above a fixed output cascode left the cascode sources
+floating while off. The charge that they held made the step 50 % high, and it
+had not settled after 8 steps. This arrangement was dropped.
+
+1.5 Precharge switch at ss_cold
+-------------------------------
+
+A standard nfet_01v8 precharge switch had Vgs = 0.87 V against a threshold of
+about 0.85 V at ss_cold and slewed Vm at only 1.4 mV/ns. The precharge
+switches are nfet_01v8_lvt.
+
+1.6 Short charge pulse at ss_cold
+---------------------------------
+
+At ss_cold a 0.5 ns charge pulse came out 42 ps short, because the NOR latch
+that makes the overlap of the steering signals had not switched in time
+under its load. Only inverter inputs now load that latch, and the error is
+about 6 ps.
+
+1.7 Follower phase margin with no dummy capacitor
+-------------------------------------------------
+
+The master follower had 23 degrees of phase margin at 1.26 V with no
+capacitor on the dummy node, because the dummy's load shrinks as the sink
+switch saturates. Two MIM units on the dummy give 92 degrees or more.
+
+1.8 Follower headroom at the top of the range
+---------------------------------------------
+
+With the PMOS mirror gate taken from the diode-side drain, that node sat at
+about 0.4 V at ss_cold, and the lvt input pair dropped out above about 0.9 V
+of input. The mirror gates are now driven through an nfet_01v8_lvt source
+follower, which puts the node at 1.05 V and keeps the tail at 0.156 V or
+more with 0.74 V in.
+
+1.9 d_cosim time reversal
+-------------------------
+
+With a d_cosim delay of 1 ps, the Icarus interface reported time reversal
+whenever the controller drove the gate, because ngspice cut an analog step
+back and the retried step moved a bridge event earlier. The delay is 100 ps,
+which also stands for the clock-to-output time of the controller's
+flip-flops.
+
+1.10 Test-mode skew in the gate
+-------------------------------
+
+With the mode multiplexer ahead of the XOR, test-mode widths were off by
+80 ps and the mean of the high- and low-phase widths by 7.4 ps, because the
+multiplexer's rise and fall delays differ and the set and clear
+multiplexers did not match. The XOR now comes first, in mirrored normal and
+test branches whose idle branch is gated by a NAND. ``start`` drove three
+XOR inputs and ``stop`` one, which left 14 ps of skew. Two dummy XOR loads on
+``stop`` bring it to 0.2 to 0.9 ps (``gate_tb.sp`` at tt, ss_cold, ff_hot).
+
+1.11 Zero-interval pulse shortened by an AND gate
+-------------------------------------------------
+
+The slow internal node of and2_2 shortened the zero-interval charge pulse
+by 3 ps, so 0 ps and 25 ps intervals differed by 27 ps. A nand2_2 followed by
+an inv_2 replaces it, and the difference is 25.1 ps (``gate_tb.sp`` at tt).
+
+1.12 Delay cell that stops the simulator
+----------------------------------------
+
+The kit cell dlygate4sd3_1 stops ngspice at the ss corner, because its
+pfet_01v8_hvt of W = 0.42 um and L = 0.5 um gets a negative Dsub there. The
+gate uses no such cell.
+
+1.13 XSPICE time step
+---------------------
+
+ngspice cuts trtol to 1 for the whole circuit when XSPICE devices are
+present. A 250 ns stretch of the converter with the controller then took
+9376 time points and 171 s, against 3699 points and 59 s with
+``.option xtrtol=7`` (profile run at tt on the first assembled netlist).
+Every conversion deck sets xtrtol to 7, and the maximum step is 100 ps, as
+a 10 ps step tripled the run time again.
