@@ -4,7 +4,6 @@
 # ============================================================================
 
 import os
-import sys
 
 from fusvern import bench, conversion, procedure
 
@@ -16,11 +15,12 @@ def main():
     header, netlist, folder = bench.files()
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
 
-    # Gain step of the procedure at 27 C
-    trim_header = bench.at_temperature(header, TRIM_TEMP, folder)
-    gain = conversion.run_many([conversion.Conversion(interval, trim, polarity) for interval, trim, polarity in procedure.gain_plan()],
-                               folder / "gain_27C", trim_header, netlist)
-    trim = procedure.trim_code(*procedure.gain_means([one["raw"] for one in gain]))
+    # Trim at 27 C from the analog LSB of one conversion at mid trim. The
+    # tester's own procedure is run by the trimmed bench; one conversion
+    # here in place of its eight keeps the bench inside the CI time.
+    at_trim_temp = conversion.run(conversion.Conversion(LONG_PS, procedure.TRIM_MID, slope=True),
+                                  folder / "trim_27C", bench.at_temperature(header, TRIM_TEMP, folder), netlist)
+    trim = procedure.trim_code(0.0, procedure.IDEAL_SPAN * 25.0 / at_trim_temp["lsb_ps"])
 
     # LSB from the Vs step and Vm slope, trimmed and at mid trim
     trimmed, untrimmed = conversion.run_many(
@@ -28,6 +28,7 @@ def main():
         folder / "lsb", header, netlist)
 
     bench.show("temp_c", temp)
+    bench.show("lsb_27c_ps", at_trim_temp["lsb_ps"])
     bench.show("trim", trim)
     bench.show("lsb_ps", trimmed["lsb_ps"])
     bench.show("lsb_error_pct", (trimmed["lsb_ps"] / 25.0 - 1) * 100)
@@ -39,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, conversion.ConversionError, procedure.ProcedureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main)

@@ -5,32 +5,13 @@
 
 import concurrent.futures
 import re
-import sys
 
 import numpy as np
 
-from fusvern import bench, conversion, gatelevel, spicerun
+from fusvern import bench, conversion, gatelevel, spicerun, waveform
 
 INTERVAL_PS = 2000.0
 LOAD_FF = 5
-EDGE_NS = 0.05
-
-
-def edges(times, volts, threshold):
-    """PWL points of a logic waveform: its level at the start and a 50 ps edge at each crossing."""
-    high = volts > threshold
-    points = [(0.0, bool(high[0]))]
-    for index in np.flatnonzero(high[1:] != high[:-1]):
-        points.append((times[index + 1] * 1e9, bool(high[index + 1])))
-    return points
-
-
-def pwl(points, vdd):
-    text, level = [f"0 {vdd if points[0][1] else 0}"], points[0][1]
-    for time, new in points[1:]:
-        text += [f"{time:.4f}n {vdd if level else 0}", f"{time + EDGE_NS:.4f}n {vdd if new else 0}"]
-        level = new
-    return " ".join(text)
 
 
 def logic_deck(header, gates, ports, record, vdd, window):
@@ -39,7 +20,7 @@ def logic_deck(header, gates, ports, record, vdd, window):
         raise bench.BenchError(f"{record} has {table.shape[1]} columns, not {2 * len(conversion.RECORDED)}")
     lines = [f'.include "{header}"', spicerun.kit_cells(), f'.include "{gates}"', f"vvdd vdd 0 {vdd}", "vidd vdd vdd_logic 0"]
     for index, name in enumerate(conversion.RECORDED):
-        lines.append(f"v{name} {name} 0 pwl({pwl(edges(table[:, 2 * index], table[:, 2 * index + 1], vdd / 2), vdd)})")
+        lines.append(f"v{name} {name} 0 pwl({waveform.pwl(waveform.edges(table[:, 2 * index], table[:, 2 * index + 1], vdd / 2), vdd)})")
     inputs = set(conversion.RECORDED) | {f"offset{bit}" for bit in range(8)}
     lines += [f"voffset{bit} offset{bit} 0 0" for bit in range(8)]
     lines += [f"c{port} {port} 0 {LOAD_FF}f" for port in ports if port not in inputs]
@@ -70,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, conversion.ConversionError, gatelevel.SynthesisError, spicerun.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main)

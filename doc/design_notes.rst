@@ -123,3 +123,56 @@ present. A 250 ns stretch of the converter with the controller then took
 ``.option xtrtol=7`` (profile run at tt on the first assembled netlist).
 Every conversion deck sets xtrtol to 7, and the maximum step is 100 ps, as
 a 10 ps step tripled the run time again.
+
+1.14 Slow two-stage comparator
+------------------------------
+
+A two-stage mirror-loaded comparator took 11 to 15 ns to decide at 0.25 mV
+of overdrive after the -3 mV excursion of each step. Its high-gain stages
+keep the excursion's history for A·C/gm, and its high-impedance output slews
+from rail to threshold on a small current. A chain of self-biased inverter
+gain stages was no better (2.7 ns at tt, 11 ns at ss_cold), because
+inverters at their threshold at 1.62 V and -40 C are nearly subthreshold.
+The comparator is now four stages: the lvt input pair with level-shifted
+mirror gates, two split-load stages of gain about 5, and a tailed PMOS pair
+whose output is clamped 0.3 V under an lvt detector. It decides in 4.06 ns at
+tt and 4.38 ns at ss_cold (``comparator_tb.sp``), which still misses the
+3.5 ns budget and is listed as open. Copy stages without a tail drew about
+200 uA while resolved low, so the fourth stage has a vbp tail.
+
+1.15 Ramp cells that drift with temperature
+-------------------------------------------
+
+Ramp cells whose T1 and T2 differed only by their capacitors drifted by
++15 % and -10 % in T1 - T2 from -40 to 85 C, and by +23 % at ss_cold. The
+detector inverter's threshold moves by about 1.1 mV/K and its delay depends
+on the ramp slope, which differed between the cells. The ramp bias also
+bounced by 70 mV from the switches' kick. Both cells now ramp with the same
+slope from the same current. The T2 cell first shares charge with a small
+capacitor held at 0 V, so T1 - T2 is set by that capacitor, vdd and the ramp
+current, and the detector's delay cancels. A 0.8 pF MOS bypass holds the
+ramp bias. T1 - T2 then moves +4.6 % and -3.9 % from -40 to 85 C
+(``pulse_gen_tb.sp``), still more than the 4 % line of the drift budget.
+A 3 fF wire on one cell moved T1 - T2 by 55 ps while the cells started from
+unequal drivers, so both are now driven by equal two-inverter chains.
+
+1.16 Converter LSB long at tt
+-----------------------------
+
+With T1 - T2 at 400 ps the whole converter's LSB came out 26.7 ps at tt, from
+the Vs step and the Vm slope of a 4 ns conversion with a PWL-driven
+controller (scratch run, reltol 1e-4). The comparator's lvt input pair and
+the followers' inputs load vm and vs with about 0.2 pF, and the pumps' edges
+add charge, so the ratio of the effective Cm to Cs and the effective T1 - T2
+are not the drawn ones. The ramp diode of the pulse generator was made 7 %
+narrower than its copies, which gives 25.1 ps in the same run.
+
+1.17 Simulator tolerance against the step size
+----------------------------------------------
+
+At ngspice's default reltol of 1e-3 the slave step, and so the LSB, came out
+28.9 ps where runs at reltol 1e-4 (100 ps and 50 ps maximum step) and at
+1e-5 (5 ps maximum step) gave 26.2 to 26.5 ps (scratch runs at tt with an
+early pulse generator). Every conversion deck therefore sets reltol to 1e-4
+and a maximum step of 100 ps, which costs about 1.5 times the run time of
+the default.

@@ -114,7 +114,9 @@ the test or run that covers it.
        followers and the comparator input stage lose their gain at the top
        of the range.
      - high
-     - See the follower and comparator rows of the design notes.
+     - In both followers and in the comparator's first stage the PMOS
+       mirror gates are driven from the diode-side drain through an
+       nfet_01v8_lvt source follower, which lifts that drain by one Vgs.
      - ``followers`` at 1.26 V, ``comparator_tb.sp`` at 1.25 V
    * - C3
      - Trimmed at 27 C and used at -40 C, a 4 ns interval plus the clear

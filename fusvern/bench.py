@@ -6,8 +6,9 @@
 import os
 import pathlib
 import re
+import sys
 
-from fusvern import conversion
+from fusvern import conversion, gatelevel, procedure, spicerun, waveform
 
 
 class BenchError(RuntimeError):
@@ -40,3 +41,13 @@ def at_temperature(header, temp, folder):
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def run(main):
+    """Exit with main's status, or with 1 and one line on stderr when a simulation or a step fails."""
+    try:
+        sys.exit(main())
+    except (BenchError, conversion.ConversionError, procedure.ProcedureError, spicerun.SimulationError,
+            gatelevel.SynthesisError, waveform.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
