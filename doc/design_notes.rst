@@ -176,3 +176,43 @@ At ngspice's default reltol of 1e-3 the slave step, and so the LSB, came out
 early pulse generator). Every conversion deck therefore sets reltol to 1e-4
 and a maximum step of 100 ps, which costs about 1.5 times the run time of
 the default.
+
+1.18 Vm slope read before the ramp
+----------------------------------
+
+The first ``lsb_temp`` read the Vm slope from 1.0 ns after the ``start``
+edge. The ramp starts about 1.4 ns after that edge (0.8 ns for the buffers
+and the gate, then about 0.5 ns for the master's steering), so Vm was still
+at its precharge level at the first point and the slope read 79 mV/ns in
+place of about 88 mV/ns. The LSB then read 27.8 ps where the step and slope
+give 25.1 ps (first CI run at tt, 27 C). The window now runs from 1.0 ns
+after ``charge`` rises to 0.3 ns before it falls.
+
+2 Simulation cost
+=================
+
+The converter with its controller in d_cosim took 59 s of analysis for
+250 ns of simulated time at tt, with ``xtrtol=7`` and the default reltol
+(3699 time points, 5 Newton iterations a point, 2.1 ms of device evaluation
+an iteration). That is about 240 CPU seconds per simulated microsecond, and
+about 360 s at the reltol of 1e-4 that the conversion decks use (profile
+runs by hand in the scratch folder, 2026-12-21, on the machine that runs
+CI). The kit cells dominate the device count: the gate, the pulse generator,
+the pumps' drivers and the buffers hold about 100 cells against 311 MOSFETs
+of the blocks' own.
+
+A conversion of 1 ns takes about 0.45 us and one of 3 ns about 0.85 us of
+simulated time, precharge and synchronisation included. The ``trimmed``
+bench makes 15 conversions at each corner, so that bench alone is about
+4 CPU hours over the three corners, and it sets the length of a CI run.
+To keep CI inside its time, ``lsb_temp`` trims at 27 C from the analog LSB
+of one conversion in place of the tester's eight, and ``trimmed`` runs its
+anchor and normal-mode conversions side by side.
+
+3 Start-up
+==========
+
+No block is self-biased. Every bias current is a copy of ``iref`` through
+``fusvern_bias``, and the followers, comparator and pulse generator take
+their tails from vbn and vbp units. There is therefore no start-up bench and
+no start-up row.

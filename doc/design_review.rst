@@ -65,8 +65,11 @@ the test or run that covers it.
      - medium
      - Fixed 0.3 ns delay in the clear path. The offset it adds is removed by
        the stored offset, so ``convert`` judges the gain (c3 - c1).
-     - ``convert`` (0 ps and 25 ps conversions, ``step_0_25ps``),
-       ``gate_tb.sp`` (``width_diff_ps``)
+     - ``gate_tb.sp`` (``width_diff_ps``, row ``gate_zero_interval``),
+       ``convert`` (row ``convert_zero_step``). The gate's pulses are 25 ps
+       apart, but the master pump gives too little charge for the shortest
+       pulses, so 0 ps and 25 ps still read 3 codes apart at tt. This part is
+       open and listed.
    * - R5
      - Long-LSB parts trimmed high take Vm to 1.25 V at 4 ns, past the
        headroom of the blocks. Overflow at raw 255 leaves 4 to 6.4 ns
@@ -90,7 +93,8 @@ the test or run that covers it.
      - medium
      - The pulse generator retimes ``pulse_en`` with the end of each up
        pulse, so a step is whole or absent.
-     - ``pulse_gen_tb.sp`` (``first_step_error_ps``)
+     - ``pulse_gen_tb.sp`` (``first_step_error_ps``, row
+       ``pulse_first_step``)
    * - R8
      - Drift lines of 6 % and 2 % plus a reading of 2000 ps/(c3 - c1) with
        1.4 % of quantisation fail the 8 % row with no analog fault.

@@ -149,7 +149,7 @@ def deck(conversion, header, netlist):
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
-        " v(code4) v(code5) v(code6) v(code7) v(code8) v(done) v(overflow) v(timeout) v(vm) v(vs) v(xcore.up) v(start)"
+        " v(code4) v(code5) v(code6) v(code7) v(code8) v(done) v(overflow) v(timeout) v(vm) v(vs) v(xcore.up) v(xcore.charge) v(start)"
         + " i(vidd) " + " ".join(f"v({name})" for name in RECORDED) * conversion.record,
         f"stop when v(done) > {half}",
         f"tran 100p {stop:.1f}n",
@@ -178,19 +178,22 @@ def _slope_lines(conversion, opening, half):
     """Vm slope inside the charging window, and the mean Vs step over 100 steps."""
     if opening is None:
         raise ConversionError("the slope figures are taken from a normal-mode conversion")
-    width = conversion.interval_ps / 1000
-    if width < 3.0:
+    if conversion.interval_ps < 3000.0:
         raise ConversionError("the slope figures need an interval of 3 ns or more")
-    early, late = opening + 1.0, opening + width - 0.2
+    # The ramp starts some 0.5 ns after charge rises, so the window keeps clear of both ends.
     return [
-        f"meas tran vm_early find v(vm) at={early:.4f}n",
-        f"meas tran vm_late find v(vm) at={late:.4f}n",
+        f"meas tran charge_rise when v(xcore.charge)={half} rise=1",
+        f"meas tran charge_fall when v(xcore.charge)={half} fall=1",
+        "let vm_from = charge_rise + 1.0e-9",
+        "let vm_to = charge_fall - 0.3e-9",
+        "meas tran vm_early find v(vm) at=$&vm_from",
+        "meas tran vm_late find v(vm) at=$&vm_to",
         f"meas tran first_up when v(xcore.up)={half} rise=1",
         "let vs_from = first_up + 3.5e-9",
         f"let vs_to = vs_from + {100 * STEP_NS}e-9",
         "meas tran vs_first find v(vs) at=$&vs_from",
         "meas tran vs_last find v(vs) at=$&vs_to",
-        f"let vm_slope_mv_ns = (vm_late - vm_early) * 1e3 / {late - early:.4f}",
+        "let vm_slope_mv_ns = (vm_late - vm_early) * 1e-6 / (vm_to - vm_from)",
         "let vs_step_mv = (vs_last - vs_first) * 1e3 / 100",
         "let lsb_ps = vs_step_mv / vm_slope_mv_ns * 1e3",
         "print vm_slope_mv_ns vs_step_mv lsb_ps",

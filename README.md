@@ -26,7 +26,32 @@ finds Vs at Vm, so LSB = (T1 − T2)·Cm/(N·Cs) = 25 ps.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives the figures of the whole CI run on a clean clone of
+2026-12-21 (`signoff run signoff/fusvern.toml`, schematics with estimated
+wire loads, controller in d_cosim). Rows that are not met stand in
+`signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| `convert_typical`: c3 − c1 − 80 at trim 32 | ±4 LSB | 0 (codes 50 and 130) | | |
+| `convert_in_trim_range` | ±16 LSB | 0 | −16 | +9 |
+| Code at 2 ns after trim and offset (`code_2ns`) | 80 ± 2 | 80 (trim 33, offset 10) | procedure stops: trim 65 needed | 80 (trim 15, offset 15) |
+| Code errors at 0.5, 2, 3.5 ns | ±2 LSB | 0, 0, 0 | not measured | −1, 0, 0 |
+| `slave_match` (0.75 to 1.15 V) | ±2 % | +0.041 % | −0.034 % | +0.094 % |
+| `master_follower_pm`, `slave_follower_pm` | ≥ 60° | 92.8°, 90.0° | 94.4°, 90.3° | 92.4°, 90.0° |
+| `supply_current` while converting | ≤ 0.9 mA | SUPPLY | | |
+| `comparator_decision` (project row) | ≤ 3.5 ns | 4.06 ns | 4.38 ns | 4.03 ns |
+| `pulse_span` T2 + gap + T1 (project row) | ≤ 1.5 ns | 0.949 ns | 1.571 ns | 0.696 ns |
+| `pulse_first_step` (project row) | ±2.5 ps | −0.40 ps | −0.42 ps | −0.42 ps |
+| `gate_zero_interval` (project row) | 20 to 30 ps | 25.1 ps | 25.4 ps | 25.3 ps |
+| `gate_test_phase` (project row) | ±12.5 ps | 5.5 ps | 9.6 ps | 4.6 ps |
+| `convert_zero_step`: codes of 25 ps less 0 ps (project row) | 0 to 2 | 3 | 1 | 4 |
+| `logic_bench`, `logic_reset` | 0 | 0, 0 | | |
+
+The untrimmed LSB at tt is 25.1 ps, from the Vs step (2.204 mV) and the Vm
+slope (87.8 mV/ns) of one 3 ns conversion at trim 32, run by hand with the
+committed netlists. The model rows, the flow rows and the drawn pumps are
+not built yet.
 
 ## 2 Blocks
 
