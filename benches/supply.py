@@ -25,7 +25,7 @@ def logic_deck(header, gates, ports, record, vdd, window):
     lines += [f"voffset{bit} offset{bit} 0 0" for bit in range(8)]
     lines += [f"c{port} {port} 0 {LOAD_FF}f" for port in ports if port not in inputs]
     lines.append("xctrl vdd_logic 0 " + " ".join(ports) + " fusvern_ctrl_gates")
-    lines += [".control", "set num_threads=1", f"tran 20p {window[1]:.3f}n",
+    lines += [".control", "set num_threads=1", f"tran 100p {window[1]:.3f}n",
               f"meas tran idd_avg avg i(vidd) from={window[0]:g}n to={window[1]:.3f}n", "let idd_ua = idd_avg * 1e6",
               "print idd_ua", ".endc", ".end"]
     return "* fusvern controller at gate level\n" + "\n".join(lines) + "\n"
