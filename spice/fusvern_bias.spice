@@ -68,6 +68,8 @@ xibssw   ibs    vdd   nibs  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16
 * ----------------------------------------------------------------------------
 * Master reference ibm: fixed 94 u and 6-bit DAC
 * ----------------------------------------------------------------------------
+* 4/0.15 switches: under 20 mV at the largest bit current, all of one size so
+* the fixed part and every bit see the same drop
 * 88 u
 xfix0    nfix   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xfix1    nfix   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58

@@ -62,7 +62,9 @@ not built yet.
 ## 2 Blocks
 
 Each block is one hand-written SPICE subcircuit under `spice/`, sized from the
-gm/ID and delay tables that `make sizing` writes (`sizing/`).
+gm/ID and delay tables that `make sizing` writes (`sizing/`). The plot
+`doc/sizing_tables.png` is generated from those tables by
+`sizing/plot_tables.py`.
 
 | Block | File | Function |
 |---|---|---|
