@@ -209,9 +209,8 @@ To keep CI inside its time, ``lsb_temp`` trims at 27 C from the analog LSB
 of one conversion in place of the tester's eight, and ``trimmed`` runs its
 anchor and normal-mode conversions side by side.
 
-The second whole CI run on a clean clone (2026-12-21, 8 cores) started at
-21:23 and was still in its ``supply`` bench, the last to run, at 22:35, so a
-CI run takes more than 70 minutes against the 60-minute aim. The ``convert``
+The second whole CI run on a clean clone (2026-12-21, 8 cores) took about
+76 minutes, of which the spec check was 4474 s, against the 60-minute aim. The ``convert``
 deck at tt took about 45 minutes of that with every core shared by three
 runs. This is listed as open.
 

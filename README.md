@@ -39,7 +39,7 @@ wire loads, controller in d_cosim). Rows that are not met stand in
 | Code errors at 0.5, 2, 3.5 ns | ±2 LSB | 0, 0, 0 | not measured | −1, 0, 0 |
 | `slave_match` (0.75 to 1.15 V) | ±2 % | +0.041 % | −0.034 % | +0.094 % |
 | `master_follower_pm`, `slave_follower_pm` | ≥ 60° | 92.8°, 90.0° | 94.4°, 90.3° | 92.4°, 90.0° |
-| `supply_current` while converting | ≤ 0.9 mA | 0.508 mA analog, plus the controller (see below) | | |
+| `supply_current` while converting | ≤ 0.9 mA | 0.640 mA (0.508 analog, 0.131 controller) | | |
 | `comparator_decision` (project row) | ≤ 3.5 ns | 4.06 ns | 4.38 ns | 4.03 ns |
 | `pulse_span` T2 + gap + T1 (project row) | ≤ 1.5 ns | 0.949 ns | 1.571 ns | 0.696 ns |
 | `pulse_first_step` (project row) | ±2.5 ps | −0.40 ps | −0.42 ps | −0.42 ps |
@@ -48,11 +48,10 @@ wire loads, controller in d_cosim). Rows that are not met stand in
 | `convert_zero_step`: codes of 25 ps less 0 ps (project row) | 0 to 2 | 3 | 1 | 4 |
 | `logic_bench`, `logic_reset` | 0 | 0, 0 | | |
 
-The supply figure at tt is the analog part of one 2 ns conversion (raw 89 at
-trim 32) from the same run. The controller's own current comes from its
-synthesised netlist at transistor level over the same sequence. That part of
-the run had not finished when this table was written, and a 50 ns run by
-hand with the tick running gave 130 uA for it.
+The supply figure is the average over one 2 ns conversion (raw 89 at trim
+32): the analog blocks, gate and output buffers, plus the controller's
+synthesised netlist at transistor level driven by the same sequence. The
+run's spec check took 4474 s.
 
 The untrimmed LSB at tt is 25.1 ps, from the Vs step (2.204 mV) and the Vm
 slope (87.8 mV/ns) of one 3 ns conversion at trim 32, run by hand with the
