@@ -37,7 +37,7 @@ def main():
         label = f"{interval / 1000:g}".replace(".", "p")
         bench.show(f"code_{label}ns", code)
         bench.show(f"error_{label}ns_lsb", code - interval / 25.0)
-    bench.show("mode_difference_lsb", results[5]["raw"] - sum(anchors) / len(anchors))
+    bench.show("mode_difference_lsb", results[len(anchors) + CHECKED_PS.index(2000.0)]["raw"] - sum(anchors) / len(anchors))
     return 0
 
 

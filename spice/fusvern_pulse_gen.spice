@@ -87,6 +87,7 @@ Xgap_b         gap_mid    vss vss vdd vdd up_start sky130_fd_sc_hd__inv_1
 * Same cell as the down ramp, except that the share capacitor is held at
 * vdd while idle, so the ramp starts at vdd.
 
+* 1/0.15: precharge and switch, as in the down cell
 Xup_pre        up_ramp    up_start     vdd         vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_switch     up_ramp    up_start     up_sink     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_copy0      up_sink    ramp_bias    vss         vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
