@@ -3,8 +3,6 @@ fusvern_comparator block testbench
 * comparator_tb.sp  comparator offset, decision delay, kick-back and supply
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/fusvern_comparator.spice
 
 .param vdd=1.8

@@ -2,8 +2,7 @@
 * ============================================================================
 * convert.sp  whole converter at trim 32, 0 ps to 3 ns
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../spice/fusvern_pumps.spice
 .include ../spice/fusvern_core.spice
 .include include/ctrl_cosim.spice
 .param vdd=1.8 vpre=0.75 iref=12.5u

@@ -2,10 +2,6 @@
 * ============================================================================
 * followers.sp  master and slave follower loop gain and margin
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/fusvern_master_pump.spice
-.include ../spice/fusvern_slave_pump.spice
 .param vdd=1.8 vpre=0.75 ibias=12.5u
 
 * ----------------------------------------------------------------------------
@@ -35,9 +31,11 @@ xbdn     low_src   0 0 vdd vdd dn     sky130_fd_sc_hd__buf_2
 * its working load. The probe sits between the dummy node and the follower's
 * gate, which loads far less than the dummy node drives, so the loop gain is
 * -v(dummy)/v(sense).
-xmaster  vdd 0 ibm vbn charge pre vpre vm mdummy msense  fusvern_master_pump_core
+xarray   vdd 0 ibm ibs vcpm vcnm vcps vcns pgvm pgdm ngvdd ngdm pgvs pgds ngvs ngds vm mdummy vs sdummy
++        fusvern_pump_array
+xcontrol vdd 0 ibm ibs vbn charge up dn pre vpre vm vs vcpm vcnm vcps vcns
++        pgvm pgdm ngvdd ngdm pgvs pgds ngvs ngds mdummy sdummy msense ssense  fusvern_pump_control
 vinjm    msense    mdummy  dc 0 ac 1
-xslave   vdd 0 ibs vbn up dn pre vpre vs sdummy ssense   fusvern_slave_pump_core
 vinjs    ssense    sdummy  dc 0 ac 1
 
 * Vm and Vs set through 1 kohm

@@ -8,8 +8,6 @@ fusvern_gate testbench: charge width in normal and test mode
 * Widths are compared to a picosecond, which needs the tighter tolerance.
 .options reltol=1e-5
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/fusvern_gate.spice
 
 * ----------------------------------------------------------------------------

@@ -3,8 +3,6 @@ fusvern_pulse_gen block testbench
 * pulse_gen_tb.sp  pulse generator widths, first step and supply
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../spice/fusvern_pulse_gen.spice
 
 .param vdd=1.8

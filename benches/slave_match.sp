@@ -2,9 +2,7 @@
 * ============================================================================
 * slave_match.sp  slave up and down current match, DC
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/fusvern_slave_pump.spice
+.include ../spice/fusvern_pumps.spice
 .param vdd=1.8 vpre=0.75 ibias=12.5u
 
 * ----------------------------------------------------------------------------
@@ -14,6 +12,7 @@ vvdd     vdd       0     {vdd}
 ivbn     vdd       vbn   5u
 xvbn     vbn       vbn   0  0  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 iibs     ibs       0     {ibias}
+iibm     ibm       0     {ibias}
 vvpre    vpre_src  0     {vpre}
 rvpre    vpre_src  vpre  1k
 
@@ -26,11 +25,12 @@ vpre     pre_src   0     0
 xbup     up_src    0 0 vdd vdd up   sky130_fd_sc_hd__buf_2
 xbdn     dn_src    0 0 vdd vdd dn   sky130_fd_sc_hd__buf_2
 xbpre    pre_src   0 0 vdd vdd pre  sky130_fd_sc_hd__buf_2
+xbch     pre_src   0 0 vdd vdd charge sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Slave pump with Vs held by the bench
+* Both pumps, master idle, Vs held by the bench
 * ----------------------------------------------------------------------------
-xslave   vdd 0 ibs vbn up dn pre vpre vs  fusvern_slave_pump
+xpumps   vdd 0 ibm ibs vbn charge up dn pre vpre vm vs  fusvern_pumps
 vvs      vs        0     0.95
 
 .control

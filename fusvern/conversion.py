@@ -170,7 +170,8 @@ def deck(conversion, header, netlist):
                     "print idd_ua", "wrdata record.txt " + " ".join(f"v({name})" for name in RECORDED)]
     control += [".endc"]
     return "\n".join([f"* fusvern conversion {conversion.name()}", f'.include "{header}"', f'.include "{netlist}"',
-                      spicerun.kit_cells(), f'.include "{ROOT / "spice/fusvern_core.spice"}"', harness_text,
+                      spicerun.kit_cells(), f'.include "{ROOT / "spice/fusvern_pumps.spice"}"',
+                      f'.include "{ROOT / "spice/fusvern_core.spice"}"', harness_text,
                       *lines, core, harness, *control, ".end", ""])
 
 

@@ -11,8 +11,8 @@ import tomllib
 from fusvern import conversion, spicerun
 
 ROOT = conversion.ROOT
-BLOCKS = ["fusvern_bias", "fusvern_master_pump", "fusvern_slave_pump", "fusvern_pumps",
-          "fusvern_comparator", "fusvern_pulse_gen", "fusvern_gate"]
+BLOCKS = ["fusvern_bias", "fusvern_pump_array", "fusvern_pump_control", "fusvern_comparator", "fusvern_pulse_gen",
+          "fusvern_gate"]
 
 
 def corner_of(name):

@@ -1,8 +1,10 @@
 * ============================================================================
-* fusvern_pumps.spice  master and slave pumps as one leaf
+* fusvern_pumps.spice  drawn pump array joined to its control leaf
 * ============================================================================
 
 .subckt fusvern_pumps vdd vss ibm ibs vbn charge up dn pre vpre vm vs
-xmaster  vdd vss ibm vbn charge pre vpre vm     fusvern_master_pump
-xslave   vdd vss ibs vbn up dn pre vpre vs      fusvern_slave_pump
+xarray   vdd vss ibm ibs vcpm vcnm vcps vcns pgvm pgdm ngvdd ngdm pgvs pgds ngvs ngds vm dm vs ds
++        fusvern_pump_array
+xcontrol vdd vss ibm ibs vbn charge up dn pre vpre vm vs vcpm vcnm vcps vcns
++        pgvm pgdm ngvdd ngdm pgvs pgds ngvs ngds dm ds dm ds  fusvern_pump_control
 .ends fusvern_pumps
