@@ -4,10 +4,11 @@
 
 PYTHON   ?= python3
 CTRL_RTL := rtl/fusvern_ctrl_cosim.sv rtl/fusvern_ctrl.sv
+GDS      := build/layout/fusvern_pump_array.gds
 
-.PHONY: all rtl sizing logic test convert signoff check clean
+.PHONY: all rtl layout sizing sizing-plot logic test convert signoff check results crossings clean
 
-all: rtl
+all: rtl layout
 
 # ----------------------------------------------------------------------------
 # Controller image for d_cosim
@@ -19,11 +20,22 @@ build/fusvern_ctrl.vvp: $(CTRL_RTL)
 	iverilog -g2012 -o $@ $(CTRL_RTL)
 
 # ----------------------------------------------------------------------------
-# Sizing tables (outside CI)
+# Pump array layout
+# ----------------------------------------------------------------------------
+layout: $(GDS)
+
+$(GDS): layout/fusvern_pump_array.py spice/fusvern_pump_array.spice
+	$(PYTHON) layout/fusvern_pump_array.py
+
+# ----------------------------------------------------------------------------
+# Sizing tables and their plot (outside CI)
 # ----------------------------------------------------------------------------
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/starved_delay.py
+
+sizing-plot: sizing
+	$(PYTHON) sizing/plot_tables.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -37,10 +49,21 @@ test: rtl
 convert: rtl
 	$(PYTHON) -m fusvern.convert --interval-ps 2000 --corner tt
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/pumps.toml
 	signoff run signoff/fusvern.toml
 
 check: test signoff
+
+# README section 1 from the sign-off tables of the last run
+results:
+	$(PYTHON) doc/results.py
+
+# ----------------------------------------------------------------------------
+# Crossings of the specification's ranges (outside CI)
+# ----------------------------------------------------------------------------
+crossings: rtl layout
+	signoff run crossings/fusvern_crossings.toml
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ from fusvern import bench, conversion, procedure
 
 TRIM_TEMP = 27.0
 LONG_PS = 4000.0
+RAW_LIMIT = 240
 
 
 def main():
@@ -36,6 +37,7 @@ def main():
     bench.show("untrimmed_lsb_error_pct", (untrimmed["lsb_ps"] / 25.0 - 1) * 100)
     bench.show("raw_4ns", trimmed["raw"])
     bench.show("overflow_4ns", trimmed["overflow"])
+    bench.show("overflow_margin_steps", RAW_LIMIT - trimmed["raw"])
     return 0
 
 

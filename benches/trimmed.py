@@ -6,6 +6,7 @@
 from fusvern import bench, conversion, procedure
 
 CHECKED_PS = (500.0, 2000.0, 3500.0)
+LINE_PS = (250.0, 500.0, 750.0, 1000.0, 1250.0)
 
 
 def main():
@@ -23,11 +24,14 @@ def main():
     # Offset anchors and normal-mode checks at the new trim, side by side
     # The checks run before the offset is known, so their code is formed here
     # as raw - offset, the same sum that the controller makes (logic testbench).
-    steps = procedure.anchor_plan(trim) + [(interval, trim, "normal") for interval in CHECKED_PS]
+    # Short intervals on a line show the comparator's input capacitance; 500 ps is shared.
+    normal = sorted(set(CHECKED_PS) | set(LINE_PS))
+    steps = procedure.anchor_plan(trim) + [(interval, trim, "normal") for interval in normal]
     results = convert_all(steps, "anchor_and_check")
     anchors = [one["raw"] for one in results[:4]]
     offset = procedure.offset_code(anchors)
-    checked = [one["raw"] - offset for one in results[4:]]
+    raw = {interval: one["raw"] for interval, one in zip(normal, results[4:])}
+    checked = [raw[interval] - offset for interval in CHECKED_PS]
 
     bench.show("mean_1ns_codes", mean_short)
     bench.show("mean_3ns_codes", mean_long)
@@ -37,7 +41,10 @@ def main():
         label = f"{interval / 1000:g}".replace(".", "p")
         bench.show(f"code_{label}ns", code)
         bench.show(f"error_{label}ns_lsb", code - interval / 25.0)
-    bench.show("mode_difference_lsb", results[len(anchors) + CHECKED_PS.index(2000.0)]["raw"] - sum(anchors) / len(anchors))
+    bench.show("mode_difference_lsb", raw[2000.0] - sum(anchors) / len(anchors))
+    for interval in LINE_PS:
+        bench.show(f"raw_{interval:g}ps", raw[interval])
+    bench.show("short_line_residual_lsb", procedure.line_residual_lsb(list(LINE_PS), [raw[interval] for interval in LINE_PS]))
     return 0
 
 

@@ -7,9 +7,12 @@ fusvern design review record
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second reading of the plan found four more
-cases (C1 to C4). Each finding below was worked through a concrete case,
-fixed in the circuit, logic or measurement, and tied to the test or run
-that covers it. No limit of the specification was eased.
+cases (C1 to C4). Each finding of section 2 was worked through a concrete
+case, fixed in the circuit, logic or measurement, and tied to the test or
+run that covers it. The first build was then read as a design review
+(V1 to V6), and the plan as revised after it was read again (W1 to W4).
+Section 3 lists those findings with the rows that cover them and the state
+of each fix. No limit of the specification was eased.
 
 2 Findings
 ==========
@@ -140,4 +143,105 @@ the test or run that covers it.
        makes: the retimed enable (``stepping``) is sampled at every tick,
        so the count no longer depends on which edge the retiming catches.
      - logic testbench (``stepping`` one and two ticks late),
-       ``pulse_gen_tb.sp`` (``pulse_en`` swept across the retiming edge)
+       ``pulse_en_sweep.sp`` (``pulse_en`` swept across the retiming edge,
+       rows ``pulse_en_window`` and ``pulse_en_window_spanned``)
+
+
+3 Review of the first build and of the revised plan
+===================================================
+
+The table below lists the findings on the first build and on the revised
+plan. A finding whose fix is not in place yet keeps its row open in
+``signoff/pending``, with the best figure reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - In the pulse generator the down cell's share reset opens one gate
+       delay after the pass gate, so the ramp drains through both and T2 is
+       a gate delay. The ss_cold LSB lands past the trim range.
+     - high
+     - Both windows must ramp linearly from their first picosecond. Three
+       redesigns are recorded in the design notes (section 1); the
+       committed cell is still the first build's.
+     - ``pulse_gen_tb.sp`` (rows ``pulse_difference``,
+       ``pulse_difference_temperature``, ``pulse_span``); ``trim_code``
+   * - V2
+     - The master pump's steering make edge is slow and its break edge
+       fast, so charge parks on the cascode node and short charge pulses
+       give too little charge (0 ps and 25 ps read 3 to 4 codes apart).
+     - high
+     - lvt pull-downs for the steering gates, a decoupled ``vsw`` rail; the
+       latch in front of the drivers is the remaining cause (design notes).
+     - ``pump_charge.sp`` (row ``master_charge_linearity``),
+       ``convert_zero_step``
+   * - V3
+     - The slave pump's slow make and the gate charge returned into
+       ``vswp`` follow mobility and threshold, so the step's edge terms
+       drift with temperature.
+     - high
+     - lvt up drivers fed from inv_2, ``vswp`` on four diodes with 10 pF of
+       decoupling, ``vswn`` decoupled.
+     - ``pump_charge.sp`` (row ``slave_edge_drift``),
+       ``lsb_over_temperature``
+   * - V4
+     - Each up pulse moves ``sps1`` by the steering pair's threshold
+       difference, so ``vs`` loses C(sps1)·dVt a step, about 23 % at 3 sigma.
+     - high
+     - Narrow cascodes whose single drain is the pair's source, pairs 8/0.3
+       up and 2/0.5 down.
+     - ``slave_match.sp`` (rows ``slave_tail_up``, ``slave_tail_down``),
+       ``step_mismatch.sp`` (row ``slave_step_mismatch``, 30 samples),
+       ``trim_code``
+   * - V5
+     - The 3.5 ns decision row measured the wrong property; the converter
+       needs a steady trip point. The input pair also loads ``vm`` and
+       ``vs`` unequally near balance.
+     - medium
+     - Trip-point row on the real staircase in place of the decision row.
+       The comparator in the netlist is still the four-stage circuit
+       (design notes).
+     - ``trip_point.py`` (row ``comparator_trip_point``), ``short_line``
+   * - V6
+     - The pulse generator's waveforms show the down ramp falling below the
+       detector threshold within the sharing transient and the up ramp
+       starting with a 0.55 V drop.
+     - high
+     - As V1.
+     - ``pulse_gen_tb.sp`` with the ramp nodes saved
+   * - W1
+     - T1 - T2 = vdd·Cshare/I follows the supply and the absolute MIM
+       value, so trim codes fall outside 0 to 63 at the crossings.
+     - high
+     - T1 - T2 as a capacitor ratio times the clock period. Not in place
+       (design notes, attempts on the pulse generator).
+     - ``pulse_difference`` at the corners, ``make crossings``,
+       ``trim_code``
+   * - W2
+     - Resizing the steering pair alone cannot bring the 3 sigma step
+       mismatch inside the trim budget while ``ps1`` carries a wide
+       cascode's drain.
+     - high
+     - As V4: narrow cascodes, ``sps1`` and ``sns1`` at most 15 fF.
+     - ``slave_tail_up``, ``slave_tail_down``, ``slave_step_mismatch``
+   * - W3
+     - The comparator's unequal input capacitance leaves 0.2 to 0.45 LSB
+       at 0.5 ns through the procedure.
+     - high
+     - Codes of 0.25 to 1.25 ns held on a line. The cross-coupled dummy
+       pair belongs to the two-stage comparator, which is not in place.
+     - ``trimmed`` (row ``short_line``)
+   * - W4
+     - At 360 CPU seconds a simulated microsecond the conversions alone
+       exceed 30 minutes of CI on 8 cores.
+     - medium
+     - Conversions end at ``done``, run side by side, and use KLU. The CI
+       time is listed as unmet with its profile (design notes, section 2).
+     - CI wall time in the design notes

@@ -144,8 +144,9 @@ def deck(conversion, header, netlist):
     code = " + ".join(f"{1 << bit}*(v(code{bit})[last] gt {half})" for bit in range(8)) + f" - 256*(v(code8)[last] gt {half})"
     control = [
         # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points.
-        # At the default reltol of 1e-3 the slave step came out 10 % large.
-        ".option xtrtol=7 reltol=1e-4",
+        # At the default reltol of 1e-3 the slave step came out 10 % large. KLU takes the
+        # same steps as the default solver about 14 % faster.
+        ".option xtrtol=7 reltol=1e-4 klu",
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"

@@ -26,7 +26,7 @@ def corner_of(name):
 def hand_files(name, folder, temp=None):
     """A model header and a netlist like the ones that sign-off hands a command bench."""
     corner = corner_of(name)
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = " ".join(f"{key}={value}" for key, value in corner.get("params", {}).items())
     header = folder / "header.spice"

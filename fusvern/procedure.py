@@ -74,6 +74,22 @@ def gain_means(codes):
     return statistics.fmean(codes[:DITHER_COUNT]), statistics.fmean(codes[DITHER_COUNT:])
 
 
+def line_residual_lsb(intervals_ps, codes):
+    """Largest distance of the codes from their least-squares line against interval, in LSB."""
+    if len(intervals_ps) != len(codes) or len(codes) < 3:
+        raise ProcedureError(f"a line needs three or more codes with their intervals, not {len(codes)} and {len(intervals_ps)}")
+    if len(set(intervals_ps)) != len(intervals_ps):
+        raise ProcedureError("the intervals of a line must differ")
+    for value in (*intervals_ps, *codes):
+        if not isinstance(value, (int, float)) or value != value:
+            raise ProcedureError(f"{value!r} is not a number")
+    mean_x = statistics.fmean(intervals_ps)
+    mean_y = statistics.fmean(codes)
+    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(intervals_ps, codes))
+             / sum((x - mean_x) ** 2 for x in intervals_ps))
+    return max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(intervals_ps, codes))
+
+
 def run(convert):
     """Trim and offset of one part."""
     mean_short, mean_long = gain_means([convert(*step) for step in gain_plan()])

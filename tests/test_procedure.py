@@ -98,3 +98,35 @@ def test_plans_are_ordered():
     widths = [step[0] for step in procedure.gain_plan()]
     assert widths == [990.625, 996.875, 1003.125, 1009.375, 2990.625, 2996.875, 3003.125, 3009.375]
     assert [step[2] for step in procedure.anchor_plan(40)] == ["high", "high", "low", "low"]
+
+
+# Line residual of short conversions
+
+def test_codes_on_a_line_have_no_residual():
+    assert procedure.line_residual_lsb([250.0, 500.0, 750.0, 1000.0, 1250.0], [22, 32, 42, 52, 62]) == pytest.approx(0.0)
+
+
+def test_one_code_off_the_line_gives_known_residual():
+    # residuals of (0, 0, 2, 0, 0) about their fit: the middle one is 2 - 0.4
+    residual = procedure.line_residual_lsb([250.0, 500.0, 750.0, 1000.0, 1250.0], [22, 32, 44, 52, 62])
+    assert residual == pytest.approx(1.6)
+
+
+def test_residual_is_the_same_in_either_order():
+    intervals = [250.0, 500.0, 750.0, 1000.0, 1250.0]
+    codes = [22, 31, 42, 53, 62]
+    forward = procedure.line_residual_lsb(intervals, codes)
+    backward = procedure.line_residual_lsb(intervals[::-1], codes[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(0.8)
+
+
+def test_garbled_line_inputs_fail():
+    with pytest.raises(procedure.ProcedureError):
+        procedure.line_residual_lsb([250.0, 500.0], [22, 32])
+    with pytest.raises(procedure.ProcedureError):
+        procedure.line_residual_lsb([250.0, 500.0, 750.0], [22, 32])
+    with pytest.raises(procedure.ProcedureError):
+        procedure.line_residual_lsb([250.0, 250.0, 750.0], [22, 32, 42])
+    with pytest.raises(procedure.ProcedureError):
+        procedure.line_residual_lsb([250.0, 500.0, 750.0], [22, float("nan"), 42])

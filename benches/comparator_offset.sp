@@ -1,0 +1,59 @@
+fusvern comparator static offset
+* ============================================================================
+* comparator_offset.sp  static input offset at three common modes
+* ============================================================================
+
+.param vdd=1.8
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+
+vdd       vdd    0    {vdd}
+ibias_n   vdd    vbn  5u
+xbias_n   vbn    vbn  0    0    sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibias_p   vbp    0    5u
+xbias_p   vbp    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ----------------------------------------------------------------------------
+* Inputs through 1 kohm, vs swept about vm
+* ----------------------------------------------------------------------------
+
+vcm       cm     0    0.75
+rinn      cm     inn  1k
+vdiff     inp_src cm  0
+rinp      inp_src inp 1k
+xdut      vdd 0 vbn vbp inp inn out fusvern_comparator
+xload     out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+let half = 0
+
+* offset at each common mode: the differential input where out crosses vdd/2
+op
+let half = v(vdd)/2
+dc vdiff -15m 15m 0.1m
+meas dc offset_a when v(out)=half rise=1
+alter vcm dc = 1.0
+dc vdiff -15m 15m 0.1m
+meas dc offset_b when v(out)=half rise=1
+alter vcm dc = 1.26
+dc vdiff -15m 15m 0.1m
+meas dc offset_c when v(out)=half rise=1
+
+let offset_0p75_mv = dc1.offset_a*1e3
+let offset_1p00_mv = dc2.offset_b*1e3
+let offset_1p26_mv = offset_c*1e3
+
+* signed worst of the three
+let offset_mv = offset_0p75_mv
+if abs(offset_1p00_mv) > abs(offset_mv)
+  let offset_mv = offset_1p00_mv
+end
+if abs(offset_1p26_mv) > abs(offset_mv)
+  let offset_mv = offset_1p26_mv
+end
+print offset_0p75_mv offset_1p00_mv offset_1p26_mv offset_mv
+.endc
+.end

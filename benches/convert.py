@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+# ============================================================================
+# convert.py  untrimmed gain and zero step at trim 32
+# ============================================================================
+
+from fusvern import bench, conversion, procedure
+
+INTERVALS_PS = (0.0, 25.0, 1000.0, 3000.0)
+
+
+def main():
+    header, netlist, folder = bench.files()
+    runs = [conversion.Conversion(interval, procedure.TRIM_MID) for interval in INTERVALS_PS]
+    results = conversion.run_many(runs, folder, header, netlist, workers=len(runs))
+    raw = {interval: one["raw"] for interval, one in zip(INTERVALS_PS, results)}
+
+    for interval, one in zip(INTERVALS_PS, results):
+        label = f"{interval:g}ps" if interval < 1000 else f"{interval / 1000:g}ns"
+        bench.show(f"raw_{label}", one["raw"])
+        bench.show(f"done_{label}_ns", one["done_ns"])
+    bench.show("overflow_3ns", results[-1]["overflow"])
+    bench.show("error_lsb", raw[3000.0] - raw[1000.0] - procedure.IDEAL_SPAN)
+    bench.show("step_0_25ps", raw[25.0] - raw[0.0])
+
+    # Single normal-mode conversions, so the estimate can differ from the
+    # tester's dithered trim by a code or two. It is not clamped to the DAC.
+    span = raw[3000.0] - raw[1000.0]
+    bench.show("trim_estimate", procedure.TRIM_MID + round((procedure.IDEAL_SPAN / span - 1) / procedure.DAC_STEP))
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main)

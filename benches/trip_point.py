@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+# ============================================================================
+# trip_point.py  comparator trip point on the real staircase
+# ============================================================================
+
+import concurrent.futures
+import os
+
+import numpy as np
+
+from fusvern import bench, conversion, spicerun
+
+LEVELS_V = (0.75, 1.0, 1.26)
+TEMPS_C = (-40.0, 85.0)
+PRECHARGE_V = 0.72
+MARGIN_STEPS = 6
+STEPS = 10
+STEP_NS = 5.0
+SLOPE_MV_PS = 0.1
+SLAVE_NS_PER_V = 2e-12 / 12.5e-6 * 1e9
+RUNS = 6
+CHARGE_START_NS = 14.0
+
+
+def timeline(level, shift_mv):
+    """Charge width, up-preset width and the staircase's first edge, in ns."""
+    charge_ns = (level - PRECHARGE_V) * 1e3 / SLOPE_MV_PS / 1e3 + shift_mv / SLOPE_MV_PS / 1e3
+    preset_ns = (level - PRECHARGE_V - MARGIN_STEPS * 2.5e-3) * SLAVE_NS_PER_V
+    first_edge = CHARGE_START_NS + max(charge_ns, preset_ns) + 6.0
+    return charge_ns, preset_ns, first_edge
+
+
+def pulse(name, windows):
+    """PWL source of windows (start, width) with 100 ps edges, through a kit buffer."""
+    points = ["0 0"]
+    for start, width in windows:
+        points += [f"{start:.4f}n 0", f"{start + 0.1:.4f}n {{vdd}}", f"{start + width:.4f}n {{vdd}}",
+                   f"{start + width + 0.1:.4f}n 0"]
+    return [f"v{name} {name}_src 0 pwl({' '.join(points)})",
+            f"x{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
+
+def deck(header, netlist, level, shift_mv):
+    charge_ns, preset_ns, first_edge = timeline(level, shift_mv)
+    edges = [first_edge + step * STEP_NS for step in range(STEPS + 1)]
+    stop = edges[-1] + 0.5
+    lines = [
+        f"* fusvern trip point at {level:g} V",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        spicerun.kit_cells(),
+        f'.include "{conversion.ROOT / "spice/fusvern_pumps.spice"}"',
+        "vvdd vdd 0 {vdd}",
+        f"vvpre vpre_src 0 {PRECHARGE_V}",
+        "rvpre vpre_src vpre 1k",
+        "iibm ibm 0 {iref}",
+        "iibs ibs 0 {iref}",
+        "ivbn vdd vbn 5u",
+        "xvbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "ivbp vbp 0 5u",
+        "xvbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+    ]
+    lines += pulse("pre", [(0.0, 10.0)])
+    lines += pulse("charge", [(CHARGE_START_NS, charge_ns)])
+    lines += pulse("dn", [(edge + 0.05, 0.4) for edge in edges[:-1]])
+    lines += pulse("up", [(CHARGE_START_NS, preset_ns)] + [(edge + 0.55, 0.775) for edge in edges[:-1]])
+    lines += [
+        "xpumps vdd 0 ibm ibs vbn charge up dn pre vpre vm vs fusvern_pumps",
+        "xcmp vdd 0 vbn vbp vs vm cmp_out fusvern_comparator",
+        "xbuf cmp_out 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2",
+        "cwire cmp 0 5f",
+        ".option reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "save v(vs) v(vm) v(cmp)",
+        f"tran 100p {stop:.3f}n 0 100p",
+        "wrdata trip.txt v(vs) v(vm) v(cmp)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", edges
+
+
+def samples(table, edges, supply):
+    """Overdrive vs - vm and the comparator decision at each step's closing edge."""
+    time, vs, vm, cmp = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    at = np.array(edges[1:]) * 1e-9 + 0.2e-9
+    overdrive = (np.interp(at, time, vs) - np.interp(at, time, vm)) * 1e3
+    high = np.interp(at, time, cmp) > supply / 2
+    return overdrive, high
+
+
+def first_trip(high):
+    """Index of the first of two successive high samples, as the controller's filter takes it."""
+    for index in range(len(high) - 1):
+        if high[index] and high[index + 1]:
+            return index
+    return None
+
+
+def trip(header, netlist, folder, level):
+    """Bracket the trip overdrive by moving Vm so that one step lands inside the open interval."""
+    supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    below, above, shift = -np.inf, np.inf, 0.0
+    for run in range(RUNS):
+        text, edges = deck(header, netlist, level, shift)
+        table = spicerun.run_table(text, folder / f"run{run}", "trip.txt")
+        overdrive, high = samples(table, edges, supply)
+        index = first_trip(high)
+        # The first run only places the staircase: its steps may all sit on one side.
+        if index is None:
+            shift -= 2.5 - overdrive[-1] + 2.5 * 3
+            continue
+        if index == 0:
+            shift += overdrive[0] + 2.5 * 3
+            continue
+        below = max(below, overdrive[index - 1])
+        above = min(above, overdrive[index])
+        if below >= above:
+            raise bench.BenchError(f"{folder}/run{run}: trip bracket {below:.3f} to {above:.3f} mV is empty")
+        # a Vm shift moves every step's overdrive by the same amount
+        shift += overdrive[index] - (below + above) / 2
+    if not (np.isfinite(below) and np.isfinite(above)):
+        raise bench.BenchError(f"{folder}: no trip inside the staircase after {RUNS} runs")
+    return (below + above) / 2, above - below
+
+
+def main():
+    header, netlist, folder = bench.files()
+    combos = [(level, temp) for temp in TEMPS_C for level in LEVELS_V]
+    workers = max(1, min(len(combos), int(os.environ.get("FUSVERN_WORKERS", "3"))))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        jobs = {}
+        for level, temp in combos:
+            hot = bench.at_temperature(header, temp, folder)
+            jobs[(level, temp)] = pool.submit(trip, hot, netlist, folder / f"{temp:g}C_{level:g}V", level)
+        found = {combo: job.result() for combo, job in jobs.items()}
+    for (level, temp), (point, width) in found.items():
+        label = f"{level:.2f}".replace(".", "p") + f"_{temp:g}c".replace("-", "m")
+        bench.show(f"trip_{label}_mv", point)
+        bench.show(f"bracket_{label}_mv", width)
+    points = [point for point, _ in found.values()]
+    bench.show("trip_span_mv", max(points) - min(points))
+    bench.show("trip_resolution_mv", max(width for _, width in found.values()))
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main)
