@@ -28,22 +28,39 @@ xload     out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-let half = 0
 
-* offset at each common mode: the differential input where out crosses vdd/2
+* Each common mode: a coarse sweep over +-50 mV finds the crossing, and a
+* fine sweep of +-1 mV about it reads the offset. Measure names are not
+* reused, because a failed measure keeps its old value.
 op
 let half = v(vdd)/2
-dc vdiff -15m 15m 0.1m
-meas dc offset_a when v(out)=half rise=1
-alter vcm dc = 1.0
-dc vdiff -15m 15m 0.1m
-meas dc offset_b when v(out)=half rise=1
-alter vcm dc = 1.26
-dc vdiff -15m 15m 0.1m
-meas dc offset_c when v(out)=half rise=1
+set threshold = "$&half"
 
-let offset_0p75_mv = dc1.offset_a*1e3
-let offset_1p00_mv = dc2.offset_b*1e3
+dc vdiff -50m 50m 1m
+meas dc coarse_a when v(out)=$threshold rise=1
+let from = coarse_a - 1m
+let to = coarse_a + 1m
+dc vdiff $&from $&to 0.02m
+meas dc offset_a when v(out)=$threshold rise=1
+
+alter vcm dc = 1.0
+dc vdiff -50m 50m 1m
+meas dc coarse_b when v(out)=$threshold rise=1
+let from = coarse_b - 1m
+let to = coarse_b + 1m
+dc vdiff $&from $&to 0.02m
+meas dc offset_b when v(out)=$threshold rise=1
+
+alter vcm dc = 1.26
+dc vdiff -50m 50m 1m
+meas dc coarse_c when v(out)=$threshold rise=1
+let from = coarse_c - 1m
+let to = coarse_c + 1m
+dc vdiff $&from $&to 0.02m
+meas dc offset_c when v(out)=$threshold rise=1
+
+let offset_0p75_mv = dc2.offset_a*1e3
+let offset_1p00_mv = dc4.offset_b*1e3
 let offset_1p26_mv = offset_c*1e3
 
 * signed worst of the three

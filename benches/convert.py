@@ -24,8 +24,7 @@ def main():
 
     # Single normal-mode conversions, so the estimate can differ from the
     # tester's dithered trim by a code or two. It is not clamped to the DAC.
-    span = raw[3000.0] - raw[1000.0]
-    bench.show("trim_estimate", procedure.TRIM_MID + round((procedure.IDEAL_SPAN / span - 1) / procedure.DAC_STEP))
+    bench.show("trim_estimate", procedure.trim_needed(raw[1000.0], raw[3000.0]))
     return 0
 
 

@@ -19,7 +19,11 @@ def main():
     # Gain step at mid trim, high phases
     gain = convert_all(procedure.gain_plan(), "gain")
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
-    trim = procedure.trim_code(mean_short, mean_long)
+    needed = procedure.trim_needed(mean_short, mean_long)
+
+    # A part that needs a code past the DAC is rejected by the tester. The
+    # bench goes on at the nearest code, so the code errors are still printed.
+    trim = min(max(needed, 0), procedure.TRIM_MAX)
 
     # Offset anchors and normal-mode checks at the new trim, side by side
     # The checks run before the offset is known, so their code is formed here
@@ -35,6 +39,7 @@ def main():
 
     bench.show("mean_1ns_codes", mean_short)
     bench.show("mean_3ns_codes", mean_long)
+    bench.show("trim_needed", needed)
     bench.show("trim", trim)
     bench.show("offset", offset)
     for interval, code in zip(CHECKED_PS, checked):

@@ -10,24 +10,35 @@ import numpy as np
 
 from fusvern import bench, conversion, spicerun
 
-LEVELS_V = (0.75, 1.0, 1.26)
+LEVELS_V = (0.78, 1.0, 1.26)
 TEMPS_C = (-40.0, 85.0)
-PRECHARGE_V = 0.72
-MARGIN_STEPS = 6
-STEPS = 10
+CHARGE_V = 0.1
+PRECHARGE_LOW_V = 0.75
+PRECHARGE_HIGH_V = 0.95
+MARGIN_MV = 12.5
+STEP_MV = 2.5
+STEPS = 8
 STEP_NS = 5.0
-SLOPE_MV_PS = 0.1
+MASTER_NS_PER_V = 1e-12 / 100e-6 * 1e9
 SLAVE_NS_PER_V = 2e-12 / 12.5e-6 * 1e9
-RUNS = 6
+RUNS = 4
+NOISE_MV = 0.1
 CHARGE_START_NS = 14.0
 
 
-def timeline(level, shift_mv):
-    """Charge width, up-preset width and the staircase's first edge, in ns."""
-    charge_ns = (level - PRECHARGE_V) * 1e3 / SLOPE_MV_PS / 1e3 + shift_mv / SLOPE_MV_PS / 1e3
-    preset_ns = (level - PRECHARGE_V - MARGIN_STEPS * 2.5e-3) * SLAVE_NS_PER_V
-    first_edge = CHARGE_START_NS + max(charge_ns, preset_ns) + 6.0
-    return charge_ns, preset_ns, first_edge
+def precharge(level):
+    """Precharge level of both pumps.
+
+    0.1 V under the level, but never under the 0.75 V where the followers
+    hold the dummy nodes, nor over what an lvt switch passes at 1.62 V. The
+    lowest level, 0.78 V, is where a zero interval leaves Vm.
+    """
+    return min(max(level - CHARGE_V, PRECHARGE_LOW_V), PRECHARGE_HIGH_V)
+
+
+def timeline(charge_ns, preset_ns):
+    """First edge of the staircase, after the charge and the preset, in ns."""
+    return CHARGE_START_NS + max(charge_ns, preset_ns) + 6.0
 
 
 def pulse(name, windows):
@@ -40,8 +51,8 @@ def pulse(name, windows):
             f"x{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
 
 
-def deck(header, netlist, level, shift_mv):
-    charge_ns, preset_ns, first_edge = timeline(level, shift_mv)
+def deck(header, netlist, level, charge_ns, preset_ns):
+    first_edge = timeline(charge_ns, preset_ns)
     edges = [first_edge + step * STEP_NS for step in range(STEPS + 1)]
     stop = edges[-1] + 0.5
     lines = [
@@ -51,7 +62,7 @@ def deck(header, netlist, level, shift_mv):
         spicerun.kit_cells(),
         f'.include "{conversion.ROOT / "spice/fusvern_pumps.spice"}"',
         "vvdd vdd 0 {vdd}",
-        f"vvpre vpre_src 0 {PRECHARGE_V}",
+        f"vvpre vpre_src 0 {precharge(level)}",
         "rvpre vpre_src vpre 1k",
         "iibm ibm 0 {iref}",
         "iibs ibs 0 {iref}",
@@ -69,7 +80,9 @@ def deck(header, netlist, level, shift_mv):
         "xcmp vdd 0 vbn vbp vs vm cmp_out fusvern_comparator",
         "xbuf cmp_out 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2",
         "cwire cmp 0 5f",
-        ".option reltol=1e-4",
+        # The overdrive is read from the simulated nodes themselves, so the
+        # default reltol serves; the conversion decks need 1e-4 for the step.
+        ".option klu",
         ".control",
         "set num_threads=1",
         "save v(vs) v(vm) v(cmp)",
@@ -99,27 +112,47 @@ def first_trip(high):
 
 
 def trip(header, netlist, folder, level):
-    """Bracket the trip overdrive by moving Vm so that one step lands inside the open interval."""
+    """Bracket the trip overdrive by moving the staircase so that one step lands inside the open interval.
+
+    The first run measures both pumps' slopes from their nominal windows, so
+    Vm lands at the level and Vs some steps under it whatever the corner.
+    """
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    start = precharge(level)
+    charge_ns = (level - start) * MASTER_NS_PER_V
+    preset_ns = (level - start - MARGIN_MV * 1e-3) * SLAVE_NS_PER_V
+    text, edges = deck(header, netlist, level, charge_ns, preset_ns)
+    table = spicerun.run_table(text, folder / "run0", "trip.txt")
+    time, vs, vm = table[:, 0], table[:, 1], table[:, 3]
+    at = edges[0] * 1e-9
+    master_v_ns = (np.interp(at, time, vm) - start) / charge_ns
+    slave_v_ns = (np.interp(at, time, vs) - start) / preset_ns
+    if not (master_v_ns > 0 and slave_v_ns > 0):
+        raise bench.BenchError(f"{folder}/run0: the pumps did not charge (Vm {master_v_ns:.4f} V/ns, Vs {slave_v_ns:.4f} V/ns)")
+    charge_ns = (level - start) / master_v_ns
+    base_ns = (level - start - MARGIN_MV * 1e-3) / slave_v_ns
+
     below, above, shift = -np.inf, np.inf, 0.0
-    for run in range(RUNS):
-        text, edges = deck(header, netlist, level, shift)
+    for run in range(1, RUNS + 1):
+        text, edges = deck(header, netlist, level, charge_ns, base_ns + shift * 1e-3 / slave_v_ns)
         table = spicerun.run_table(text, folder / f"run{run}", "trip.txt")
         overdrive, high = samples(table, edges, supply)
         index = first_trip(high)
-        # The first run only places the staircase: its steps may all sit on one side.
+        # A run whose steps all sit on one side only places the staircase.
         if index is None:
-            shift -= 2.5 - overdrive[-1] + 2.5 * 3
+            shift += STEP_MV * 3 - overdrive[-1]
             continue
         if index == 0:
-            shift += overdrive[0] + 2.5 * 3
+            shift -= overdrive[0] + STEP_MV * 3
             continue
         below = max(below, overdrive[index - 1])
         above = min(above, overdrive[index])
-        if below >= above:
+        if below >= above + NOISE_MV:
             raise bench.BenchError(f"{folder}/run{run}: trip bracket {below:.3f} to {above:.3f} mV is empty")
-        # a Vm shift moves every step's overdrive by the same amount
-        shift += overdrive[index] - (below + above) / 2
+        if below >= above:
+            # runs disagree by less than the simulator's noise: keep this run's own bracket
+            below, above = overdrive[index - 1], overdrive[index]
+        shift += (below + above) / 2 - overdrive[index]
     if not (np.isfinite(below) and np.isfinite(above)):
         raise bench.BenchError(f"{folder}: no trip inside the staircase after {RUNS} runs")
     return (below + above) / 2, above - below

@@ -188,31 +188,134 @@ place of about 88 mV/ns. The LSB then read 27.8 ps where the step and slope
 give 25.1 ps (first CI run at tt, 27 C). The window now runs from 1.0 ns
 after ``charge`` rises to 0.3 ns before it falls.
 
+1.19 Master steering make edge
+------------------------------
+
+The master's steering gates were pulled down to ``vsw`` by 4/0.15
+nfet_01v8 devices whose source sits at ``vsw``, so the make edge took
+about 150 ps and began 0.35 ns after ``charge``. ``vsw`` was held only by
+PMOS diodes, and in a train of pulses 6 ns apart it rose from 0.52 to
+0.73 V. Charge against pulse width from 0.3 to 1.0 ns left a straight line
+by 1.04 LSB at tt and 3.6 LSB at ss_cold, with 26 and 44 ps of dead time
+(``pump_charge.sp`` on the first build's pumps, before any change). The
+pull-downs are now 8/0.15 nfet_01v8_lvt and ``vsw`` has four diodes on four
+bias units and 20 pF of decoupling, which brings the make edge to 60 to
+80 ps. The linearity did not improve (1.03 LSB at tt, 4.8 LSB at ss_cold),
+because the latch and inverter chain in front of the drivers shrinks a
+0.3 ns pulse and swallows it at ss_cold, and ``mps1`` (eight 40/1 cascode
+drains, 61.5 fF of extracted wiring) dips while both steering devices
+conduct.
+
+1.20 Slave step edge terms over temperature
+-------------------------------------------
+
+The slave step's edge term (measured charge less Iup·T1 - Idn·T2, with
+fixed pulses of 0.4 and 0.775 ns through kit buffers) moved from +0.065 to
+-0.165 fC between -40 and 85 C at tt, about 4.9 % of the 4.69 fC step, and
+about 3.8 % at ss (``pump_charge.sp`` on the first build's pumps). The slow
+make of the up steering and the gate charge returned into ``vswp`` follow
+mobility and threshold. The up drivers are now 4/0.15 lvt pull-downs fed
+from inv_2, ``vswp`` has four 1.5/3 diodes on four bias units and 10 pF of
+decoupling, and ``vswn`` has 10 pF. ``pgvs`` falls in about 40 ps and
+``vswp`` stays flat while stepping. The drift is 0.97 % at tt, with a step
+ratio of 0.989 (``pump_charge.sp``, the three temperatures run inside the
+deck).
+
+1.21 Slave steering tail capacitance
+------------------------------------
+
+Each up pulse moves ``sps1`` by the steering pair's threshold difference,
+so ``vs`` loses C(sps1)·dVt a step. The 40/1 cascode and 5/0.15 pair of
+the first build put about 33 fF on ``sps1``. The cascodes are now 10/1 (up)
+and 4/1 (down), each with its single drain drawn as the source diffusion of
+its pair, and the pairs are 8/0.3 and 2/0.5. A first set of ``vswp``
+diodes (2/2) left the up cascode in triode at ss_cold, where ``sps1`` read
+59 fF and the slave match -2.40 %. With the present rails the extracted
+array gives 5.3 fF of wiring on ``sps1`` and 2.0 fF on ``sns1``, but the up
+cascode still works below its Vdsat (Vds 0.12 V against 0.21 V at tt), so
+its channel charge adds to ``sps1``, which reads 19 to 37 fF over the
+corners against the 15 fF budget (``slave_match.sp``, AC current into the
+node with every steering device off). ``sns1`` reads 8 to 11 fF.
+
+1.22 Pulse generator windows
+----------------------------
+
+The pulse generator of the first build is still in the netlist. Its down
+ramp falls below the detector threshold within the charge-sharing
+transient, because the share capacitor's reset releases one inverter after
+the pass gate opens, and its up ramp loses about 0.55 V to the copies'
+drain node, which idles at 0 V. T2 is therefore a gate delay, and T1 - T2
+(375.3, 458.4 and 328.1 ps at tt, ss_cold and ff_hot, +0.1, +22.2 and
+-12.5 % against 375 ps) follows gate delays and vdd. ``pulse_gen_tb.sp``
+now prints T1 - T2 averaged over five steps against that nominal and saves
+the ramp and share nodes. Three redesigns were made, each in a scratch
+folder with its own runs at tt, ss_cold and ff_hot:
+
+1. A switched-capacitor reference, cascoded banks steered to a dummy and a
+   charge step injected through a capacitor. At tt the ramps started from
+   vdd with no sharing drop, with T1 - T2 of 288 to 441 ps, spans of 2.27
+   to 2.31 ns and 149 uA. At ss_cold each step ran past the 5 ns half
+   period, edges were missed and the reference node climbed to vdd. The
+   plate charge must be 0.55 to 0.6 of the ramp's swing, and the reference
+   must stay under about 0.8 V at 1.62 V, so the step capacitor exceeded
+   15 fF and each cell needed 35 to 70 uA.
+2. One ramp cell used for both windows, a charge step from a plate that
+   samples an open-loop switched-capacitor node, and a bank copied from
+   that node's feed, so that T1 - T2 = C_plate/(sum C·M·f). T1 - T2 was
+   369.4 ps at tt (-1.9 %) and 357.2 ps at ff_hot (-4.8 %), but an inverter
+   detector trips only near 0.6 to 0.7 V at tt and 0.3 to 0.45 V at ss and
+   -40 C, so the ramp swings 1.1 to 1.3 V, the span was 2.0 to 2.5 ns, the
+   supply 191 to 225 uA, and at ss_cold every other edge was lost. The
+   reference node climbed out of its PMOS source's compliance during a
+   step, and 0.42/0.15 transmission gates did not conduct near 1 V at ss,
+   -40 C and 1.62 V (T1 - T2 611 ps).
+3. The third attempt is recorded in section 7.
+
 2 Simulation cost
 =================
 
-The converter with its controller in d_cosim took 59 s of analysis for
-250 ns of simulated time at tt, with ``xtrtol=7`` and the default reltol
-(3699 time points, 5 Newton iterations a point, 2.1 ms of device evaluation
-an iteration). That is about 240 CPU seconds per simulated microsecond, and
-about 360 s at the reltol of 1e-4 that the conversion decks use (profile
-runs by hand in the scratch folder, 2026-12-21, on the machine that runs
-CI). The kit cells dominate the device count: the gate, the pulse generator,
-the pumps' drivers and the buffers hold about 100 cells against 311 MOSFETs
-of the blocks' own.
+2.1 Profile of one conversion
+-----------------------------
 
-A conversion of 1 ns takes about 0.45 us and one of 3 ns about 0.85 us of
-simulated time, precharge and synchronisation included. The ``trimmed``
-bench makes 15 conversions at each corner, so that bench alone is about
-4 CPU hours over the three corners, and it sets the length of a CI run.
-To keep CI inside its time, ``lsb_temp`` trims at 27 C from the analog LSB
-of one conversion in place of the tester's eight, and ``trimmed`` runs its
-anchor and normal-mode conversions side by side.
+One conversion deck was profiled over its first 200 ns (precharge, arming,
+a 2 ns interval and 15 steps) at tt, with ``rusage all`` after the
+transient (scratch runs, committed netlists of the first build, six other
+ngspice runs on the machine at the same time). The table below gives the
+figures of each setting. The step is the mean Vs step over the last 12
+steps, against a run at reltol 1e-5 with a 10 ps maximum step.
 
-The second whole CI run on a clean clone (2026-12-21, 8 cores) took about
-76 minutes, of which the spec check was 4474 s, against the 60-minute aim. The ``convert``
-deck at tt took about 45 minutes of that with every core shared by three
-runs. This is listed as open.
+=====================================  ========  ========  ==========  ========  ==========
+Setting                                Accepted  Rejected  Iterations  CPU s     Vs step
+=====================================  ========  ========  ==========  ========  ==========
+reltol 1e-5, 10 ps maximum step        32302     6546      131974      938       2.1662 mV
+reltol 1e-4 (conversion decks)         6341      2285      35672       253       +0.42 %
+reltol 1e-4, KLU                       6340      2299      35732       181       +0.42 %
+reltol 2e-4                            4887      1564      28140       218       +1.27 %
+reltol 1e-4, gear order 2              8809      3521      47296       331       -0.54 %
+reltol 1e-4, trtol 10, chgtol 2e-14    4305      1195      24927       157       +1.81 %
+reltol 1e-4, chgtol 1e-13              2772      423       15845       128       +15.8 %
+reltol 1e-4, raw and code kept digital 6329      2246      35543       299       not read
+=====================================  ========  ========  ==========  ========  ==========
+
+The time points are spread evenly over the run, about 280 a 10 ns window
+while idle and 355 while stepping, because the pulse generator's ramps and
+the clock path switch on every clock edge whether or not steps are enabled.
+About six Newton iterations are taken a point, and one iteration costs 5 to
+8 ms of device evaluation (about 800 MOSFETs, 450 of them in kit cells),
+depending on the load of the machine. Only the reltol of 1e-4 keeps the
+step within 0.5 % of the reference, so no tolerance was eased. abstol and
+vntol alone change nothing, and bridging raw and code back to analog nodes
+costs nothing measurable. KLU takes the same steps as the default solver
+and was 14 % faster in a side-by-side run of 100 ns (91.5 s against
+78.6 s), so every conversion deck now uses it.
+
+At that rate a conversion costs 700 to 1300 CPU seconds a simulated
+microsecond under full load, against the 360 measured on an idle machine
+for the first build. The whole CI simulates about 47 us of conversions, so
+CI cannot come within 30 minutes on 8 cores without fewer time points a
+clock edge. Conversions end at ``done`` and run side by side (``convert``
+now runs its four conversions as parallel runs), and the CI time stays
+listed as unmet.
 
 3 Start-up
 ==========
@@ -221,3 +324,124 @@ No block is self-biased. Every bias current is a copy of ``iref`` through
 ``fusvern_bias``, and the followers, comparator and pulse generator take
 their tails from vbn and vbp units. There is therefore no start-up bench and
 no start-up row.
+
+4 Pump array layout
+===================
+
+The drawn cell ``fusvern_pump_array`` is written by
+``layout/fusvern_pump_array.py`` with gdstk. The script reads each device's
+W, L and instance name from the schematic, splits each device into fingers
+of equal width and draws the cell flat. ``make layout`` writes the GDS
+under ``build/layout`` and the picture ``doc/fusvern_pump_array.png``. The
+cell measures 263.3 um by 256.7 um (67,579 um²). It is not compacted, and
+about half of the bounding box is empty beside the narrow cascode rows and
+above the capacitor array.
+
+4.1 Floorplan
+-------------
+
+The transistors stand in ten rows in one column, the master's five below the
+slave's five. Each row is a run of diffusion islands, top-aligned, with its
+gate tracks below and its source and drain tracks above. A tap strip runs on
+both sides of the diffusion, so every diffusion lies within 15 um of a tap.
+The substrate has one ground, vss. Tracks are met2. A net that reaches more
+than one row, the capacitor array or a port is given a vertical met3 spine to
+the right of the rows, and every port is labelled on its spine (met3 label
+and pin). The capacitor array is placed to the right of the spines.
+
+Nets local to one row (``mps1``, ``mns1``, ``sps1``, ``sns1``) get no spine,
+so their tracks span their own straps only. In each row the local tracks lie
+next to the diffusion, and the tracks of the capacitor nets lie next to the
+rail, with ``vs`` and ``vm`` nearest to it.
+
+4.2 Common-centroid patterns
+----------------------------
+
+Each letter below is one island of two fingers that share a drain, and d is
+a dummy island. The patterns of the matched groups are given in the
+following table. Two-row groups are point-symmetric, so the centroid of every
+device is at the centre of its group.
+
+=============================================  =====================================
+Group                                          Pattern
+=============================================  =====================================
+Master source (S), reference (R), copy (C)     d S S S S R C S S S S d
+                                               d S S S S C R S S S S d
+Master sink (S), reference (R)                 d S S S S R S S S S d
+Slave up (U), reference (R), copy (C)          d R U C C U R d
+                                               d U C R R C U d
+Slave down (D), reference (R)                  d R D D R d
+=============================================  =====================================
+
+The master steering pairs are two mirrored islands at the end of their
+cascode row, so ``mps1`` and ``mns1`` are one track each. In the slave each
+cascode is split into two fingers whose drains are the sources of the
+steering pair, in one island (vs, steering gate, sps1, cascode, sps0,
+cascode, sps1, steering gate, ds). ``sps1`` and ``sns1`` are then two
+diffusion strips and one short track.
+
+The capacitor array is 6 by 5 units, with m for Cm (``vm``), d for the
+master dummy node (``dm``), s for Cs (``vs``) and e for the slave dummy node
+(``ds``)::
+
+    s m s s m s
+    e s m m s e
+    s s d d s s
+    e s m m s e
+    s m s s m s
+
+The grid is point-symmetric, so every net's centroid is at the array centre.
+The array is surrounded by a ring of 26 dummy units. Bottom plates are met3
+strips, one for each unit row, joined by a met3 bar on the right. Each top
+plate is contacted by one column of via3 under a met4 strip, which drops into
+a met3 track in the channel below its row and ends on a met4 collector for
+its net at the left.
+
+4.3 Dummies
+-----------
+
+Every transistor row ends in a dummy island on each side that copies its
+neighbour. Its gates go to the tap strip and its strips to the rail track.
+A dummy MIM unit has its top plate tied to its own bottom-plate strip
+through a via3 in the column gap. LVS drops both kinds as shorted devices.
+
+4.4 Layout failures
+-------------------
+
+The rows of 20 um fingers first had a tap strip below the diffusion only.
+Magic reported p-diffusion farther than 15 um from an n-tap (LU.3) and the
+same for n-diffusion (LU.2). A second tap strip now runs above the
+diffusion. Its li1 passes under the drain straps, so it is fed from met1 at
+both row ends.
+
+The last spine stood 0.15 um from the array's vss bar (met3.2, m3.3cd). The
+array was moved 10 um to the right of the spines.
+
+Where a 5 um cascode finger met an 8 um steering finger, the taller strip
+ran beside the short finger's gate poly and its npc (poly.4, licon.4). The
+part of the strip below the short finger is now set back 0.1 um from that
+poly, and its contacts sit on the taller side.
+
+Magic counts met4 over the bottom plate as wiring even where capm lies
+between them. With a full met4 sheet on every top plate and the collectors
+crossing the bottom-plate strips, ``vm`` carried 163 fF of wiring and ``vs``
+273 fF. With one met4 strip on each unit and the vss bar moved to the far
+side, the figures are 97 fF and 164 fF.
+
+4.5 Checks
+----------
+
+The checks of ``signoff run signoff/pumps.toml`` on the drawn array (a run
+of the configuration with the slave match deck as committed) gave the
+results below.
+
+=======================================  ==========================================
+Check                                    Result
+=======================================  ==========================================
+DRC, Magic and KLayout                   0 and 0 errors
+LVS                                      86 devices and 20 ports match
+Wiring capacitance, vm, vs, dm, ds       97.1, 163.7, 93.4, 126.4 fF
+Wiring capacitance, sps1, sns1           5.3, 2.0 fF
+Wiring capacitance, mps1, mns1           61.5, 27.7 fF
+Planted fault (a Cs top plate left open) caught by LVS
+=======================================  ==========================================

@@ -39,12 +39,18 @@ def dithered_widths(centre_ps):
     return [first + DITHER_PS * index for index in range(DITHER_COUNT)]
 
 
-def trim_code(mean_short, mean_long, step=DAC_STEP):
-    """Trim that brings the 1 ns to 3 ns span to 80 codes, from the span at mid trim."""
+def trim_needed(mean_short, mean_long, step=DAC_STEP):
+    """Trim that brings the 1 ns to 3 ns span to 80 codes, from the span at mid trim, whatever the DAC's range."""
     span = mean_long - mean_short
     if not span > 0:
         raise ProcedureError(f"the 3 ns code {mean_long} is not above the 1 ns code {mean_short}")
-    code = TRIM_MID + round((IDEAL_SPAN / span - 1) / step)
+    return TRIM_MID + round((IDEAL_SPAN / span - 1) / step)
+
+
+def trim_code(mean_short, mean_long, step=DAC_STEP):
+    """Trim that brings the 1 ns to 3 ns span to 80 codes, from the span at mid trim."""
+    code = trim_needed(mean_short, mean_long, step)
+    span = mean_long - mean_short
     if not 0 <= code <= TRIM_MAX:
         raise ProcedureError(f"the span of {span:.2f} codes needs trim {code}, outside 0 to {TRIM_MAX}")
     return code

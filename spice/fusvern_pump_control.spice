@@ -94,8 +94,9 @@ Cm_wvsw      vsw     vss     10f
 * ----------------------------------------------------------------------------
 
 * vcp: 3.5/2.5 diode on one bias unit. It keeps the 10/1 cascodes saturated at
-* ss_cold, where a triode cascode shows its gate capacitance on sps1, and
-* leaves the up source 0.03 V above its Vdsat.
+* ss_cold, where a triode cascode shows its gate capacitance on sps1. The up
+* source is then left with 0.09 V at ss_cold, just under its Vdsat, and up
+* reads about 1 % below down there.
 Xs_pbias     vcps    vcps    vdd     vdd     sky130_fd_pr__pfet_01v8     w=3.5     l=2.5     ad=1.015  as=1.015  pd=7.58   ps=7.58
 Xs_nbiasp    vcps    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
 * vcn: 64/8 copy gives 5 uA, 1/2 diode sets 0.17 to 0.19 V across the sink unit

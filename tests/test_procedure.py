@@ -130,3 +130,10 @@ def test_garbled_line_inputs_fail():
         procedure.line_residual_lsb([250.0, 250.0, 750.0], [22, 32, 42])
     with pytest.raises(procedure.ProcedureError):
         procedure.line_residual_lsb([250.0, 500.0, 750.0], [22, float("nan"), 42])
+
+
+def test_trim_needed_is_not_clamped():
+    # span 62 codes: 32 + round((80 / 62 - 1) / 0.00794) = 69, past the DAC
+    assert procedure.trim_needed(40.0, 102.0) == 69
+    with pytest.raises(procedure.ProcedureError):
+        procedure.trim_code(40.0, 102.0)

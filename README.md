@@ -26,59 +26,48 @@ finds Vs at Vm, so LSB = (T1 − T2)·Cm/(N·Cs) = 25 ps.
 
 ## 1 Results
 
-The table below gives the figures of the whole CI run on a clean clone of
-2026-12-21 (`signoff run signoff/fusvern.toml`, schematics with estimated
-wire loads, controller in d_cosim). Rows that are not met stand in
-`signoff/pending` with their reasons.
+Every figure below comes from transistor-level simulation in ngspice. The
+matched core of both pumps (`fusvern_pump_array`) is simulated as the netlist
+that Magic extracts from its drawn layout (capacitance only); every other
+block is simulated as its schematic with estimated wire loads, and the
+controller runs in Icarus through d_cosim. The Status column of each table
+says which of the two a row was judged on. A row that is not met stands in
+`signoff/pending` with its reason and best figure, and CI prints that list.
+The tables are written by `doc/results.py` from the `spec/table.md` files
+that sign-off leaves under `build/signoff/` (`make results` after a whole
+`signoff run`), and they are not edited by hand.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| `convert_typical`: c3 − c1 − 80 at trim 32 | ±4 LSB | 0 (codes 50 and 130) | | |
-| `convert_in_trim_range` | ±16 LSB | 0 | −16 | +9 |
-| Code at 2 ns after trim and offset (`code_2ns`) | 80 ± 2 | 80 (trim 33, offset 10) | procedure stops: trim 65 needed | 80 (trim 15, offset 15) |
-| Code errors at 0.5, 2, 3.5 ns | ±2 LSB | 0, 0, 0 | not measured | −1, 0, 0 |
-| `slave_match` (0.75 to 1.15 V) | ±2 % | +0.041 % | −0.034 % | +0.094 % |
-| `master_follower_pm`, `slave_follower_pm` | ≥ 60° | 92.8°, 90.0° | 94.4°, 90.3° | 92.4°, 90.0° |
-| `supply_current` while converting | ≤ 0.9 mA | 0.640 mA (0.508 analog, 0.131 controller) | | |
-| `comparator_decision` (project row) | ≤ 3.5 ns | 4.06 ns | 4.38 ns | 4.03 ns |
-| `pulse_span` T2 + gap + T1 (project row) | ≤ 1.5 ns | 0.949 ns | 1.571 ns | 0.696 ns |
-| `pulse_first_step` (project row) | ±2.5 ps | −0.40 ps | −0.42 ps | −0.42 ps |
-| `gate_zero_interval` (project row) | 20 to 30 ps | 25.1 ps | 25.4 ps | 25.3 ps |
-| `gate_test_phase` (project row) | ±12.5 ps | 5.5 ps | 9.6 ps | 4.6 ps |
-| `convert_zero_step`: codes of 25 ps less 0 ps (project row) | 0 to 2 | 3 | 1 | 4 |
-| `logic_bench`, `logic_reset` | 0 | 0, 0 | | |
+<!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
+<!-- results end -->
 
-The supply figure is the average over one 2 ns conversion (raw 89 at trim
-32): the analog blocks, gate and output buffers, plus the controller's
-synthesised netlist at transistor level driven by the same sequence. The
-run's spec check took 4474 s.
-
-The untrimmed LSB at tt is 25.1 ps, from the Vs step (2.204 mV) and the Vm
-slope (87.8 mV/ns) of one 3 ns conversion at trim 32, run by hand with the
-committed netlists. The model rows, the flow rows and the drawn pumps are
-not built yet.
+The CI time, the simulation cost of one conversion and the attempts on the
+rows that are still open are recorded in `doc/design_notes.rst`.
 
 ## 2 Blocks
 
 Each block is one hand-written SPICE subcircuit under `spice/`, sized from the
-gm/ID and delay tables that `make sizing` writes (`sizing/`). The plot
-`doc/sizing_tables.png` is generated from those tables by
-`sizing/plot_tables.py`.
+gm/ID and delay tables that `make sizing` writes. `make sizing-plot` draws
+`doc/sizing_tables.png` from those tables.
 
 | Block | File | Function |
 |---|---|---|
 | `fusvern_bias` | `spice/fusvern_bias.spice` | iref mirror, 6-bit trim DAC of N·I (code 32 = 100 uA, 0.79 % a code), vbn and vbp |
-| `fusvern_master_pump` | `spice/fusvern_master_pump.spice` | cascoded N·I source steered between vm and a follower-held dummy, Cm as 8 unit MIM capacitors |
-| `fusvern_slave_pump` | `spice/fusvern_slave_pump.spice` | cascoded up source and down sink of I, own follower, Cs as 16 unit MIM capacitors |
-| `fusvern_pumps` | `spice/fusvern_pumps.spice` | both pumps as one leaf for the common-centroid layout |
-| `fusvern_comparator` | `spice/fusvern_comparator.spice` | two-stage continuous-time comparator with an nfet_01v8_lvt input pair |
-| `fusvern_pulse_gen` | `spice/fusvern_pulse_gen.spice` | one trigger per clock edge, T2 and T1 windows from current-starved cells, retimed enable |
+| `fusvern_pump_array` | `spice/fusvern_pump_array.spice` | drawn: the matched units of both pumps (master sources and sinks, slave up and down, their references, cascodes and steering pairs) and the Cm, Cs and dummy-node MIM units, in common centroid |
+| `fusvern_pump_control` | `spice/fusvern_pump_control.spice` | schematic: cascode and steering bias rails, steering drivers, precharge switches and both OTA followers that hold the dummy nodes |
+| `fusvern_comparator` | `spice/fusvern_comparator.spice` | four-stage continuous-time comparator: nfet_01v8_lvt input pair with level-shifted PMOS loads, two split-load gain stages, a tailed PMOS output pair clamped under an lvt detector |
+| `fusvern_pulse_gen` | `spice/fusvern_pulse_gen.spice` | one trigger per clock edge, T2 and T1 windows from current-starved ramp cells, retimed enable (`stepping`) |
 | `fusvern_gate` | `spice/fusvern_gate.spice` | one-shot charge latch of kit cells, normal and test mode |
 | `fusvern_ctrl` | `rtl/fusvern_ctrl.sv` | precharge, arming, synchronised end of interval, glitch-filtered count, overflow, timeout, raw − offset |
 
+`spice/fusvern_pumps.spice` joins the array to its control leaf, and
 `spice/fusvern_core.spice` connects the analog blocks and the gate with kit
-buffers. In transistor testbenches the controller runs in Icarus through
-ngspice's d_cosim (`benches/include/ctrl_cosim.spice`).
+buffers. Neither is a listed cell, so every deck includes them. In
+transistor testbenches the controller runs in Icarus through ngspice's
+d_cosim (`benches/include/ctrl_cosim.spice`).
+
+The array is drawn by `layout/fusvern_pump_array.py` (gdstk), which takes
+every device size from the array's schematic. The layout is shown in
+`doc/fusvern_pump_array.png`.
 
 ## 3 Ports
 
@@ -115,22 +104,53 @@ The part then converts in normal mode with that trim and offset.
 ## 5 Use
 
 The tools that the project needs are ngspice 45, Icarus Verilog, Yosys,
-GNU make, Python 3.11 with numpy and pytest, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line
-of SIGNOFF PASS from `signoff` is signed off.
+Magic, Netgen, KLayout, GNU make, Python 3.11 with numpy, pytest,
+matplotlib and gdstk, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a last line of SIGNOFF PASS from `signoff`
+is signed off.
 
-One 2 ns conversion at the typical corner, printing the code:
+One 2 ns conversion at the typical corner, printing the code (about ten
+minutes of one core):
 
 ```
 make convert
 ```
 
-The tests and the whole sign-off (`.ci/run` calls this):
+Any bench at one corner, printing every figure and the rows that it feeds
+(`--samples 0` leaves out the mismatch samples, `--at temp=-40,85` adds
+temperatures):
+
+```
+make rtl layout
+signoff sim signoff/fusvern.toml slave_match --corner ss_cold
+```
+
+The tests and the whole sign-off of both configurations (`.ci/run` calls
+this):
 
 ```
 make check
 ```
 
-Open items are listed in `signoff/pending`, which CI prints. The design review
-record is `doc/design_review.rst`, and design failures met while building are
-in `doc/design_notes.rst`.
+`make crossings` runs the shortest bench of each block at the crossings of
+the specification's ranges (`crossings/fusvern_crossings.toml`), and
+`make results` rewrites section 1 from the last sign-off run.
+
+The folders of the project are listed below.
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit per block, and the two joining levels |
+| `rtl/` | the controller and its d_cosim shell |
+| `layout/` | the gdstk script of the pump array |
+| `benches/` | ngspice decks and command benches that sign-off runs |
+| `fusvern/` | tester procedure, conversion decks, waveform and gate-level helpers |
+| `signoff/` | configurations, the project's copy of the locked limits, the pending list |
+| `crossings/` | the configuration of the crossings, outside CI |
+| `sizing/` | gm/ID and delay table scripts and their plot |
+| `tests/` | unit tests, the controller's Icarus testbench, test cases and planted faults |
+| `doc/` | design notes, design review record, results script, plots |
+
+Open items are listed in `signoff/pending`. The design review record is
+`doc/design_review.rst`, and design failures met while building are in
+`doc/design_notes.rst`.
