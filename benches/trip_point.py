@@ -15,15 +15,17 @@ TEMPS_C = (-40.0, 85.0)
 CHARGE_V = 0.1
 PRECHARGE_LOW_V = 0.75
 PRECHARGE_HIGH_V = 0.95
-MARGIN_MV = 12.5
+MARGIN_MV = 10.0
 STEP_MV = 2.5
-STEPS = 8
+STEPS = 12
 STEP_NS = 5.0
 MASTER_NS_PER_V = 1e-12 / 100e-6 * 1e9
 SLAVE_NS_PER_V = 2e-12 / 12.5e-6 * 1e9
-RUNS = 4
+RUNS = 5
 NOISE_MV = 0.1
 CHARGE_START_NS = 14.0
+SHORTEST_CHARGE_NS = 0.3
+SHORTEST_PRESET_NS = 3.0
 
 
 def precharge(level):
@@ -114,27 +116,36 @@ def first_trip(high):
 def trip(header, netlist, folder, level):
     """Bracket the trip overdrive by moving the staircase so that one step lands inside the open interval.
 
-    The first run measures both pumps' slopes from their nominal windows, so
-    Vm lands at the level and Vs some steps under it whatever the corner.
+    Vm is charged from the precharge level for the nominal time (0.3 ns at
+    least, like a zero interval) and read at the first edge. The first run
+    also measures the slave's slope, so the later staircases start some steps
+    under that Vm whatever the corner.
     """
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     start = precharge(level)
-    charge_ns = (level - start) * MASTER_NS_PER_V
-    preset_ns = (level - start - MARGIN_MV * 1e-3) * SLAVE_NS_PER_V
+    charge_ns = max((level - start) * MASTER_NS_PER_V, SHORTEST_CHARGE_NS)
+    preset_ns = max((level - start - MARGIN_MV * 1e-3) * SLAVE_NS_PER_V, SHORTEST_PRESET_NS)
     text, edges = deck(header, netlist, level, charge_ns, preset_ns)
     table = spicerun.run_table(text, folder / "run0", "trip.txt")
     time, vs, vm = table[:, 0], table[:, 1], table[:, 3]
     at = edges[0] * 1e-9
-    master_v_ns = (np.interp(at, time, vm) - start) / charge_ns
+    reached = float(np.interp(at, time, vm))
     slave_v_ns = (np.interp(at, time, vs) - start) / preset_ns
-    if not (master_v_ns > 0 and slave_v_ns > 0):
-        raise bench.BenchError(f"{folder}/run0: the pumps did not charge (Vm {master_v_ns:.4f} V/ns, Vs {slave_v_ns:.4f} V/ns)")
-    charge_ns = (level - start) / master_v_ns
-    base_ns = (level - start - MARGIN_MV * 1e-3) / slave_v_ns
+    if not slave_v_ns > 0:
+        raise bench.BenchError(f"{folder}/run0: the slave did not charge ({slave_v_ns:.4f} V/ns)")
+
+    # The master adds a fixed kick to its ramp (charge parked on its cascode
+    # node), so the charge time is set again from the level that it reached.
+    kick = reached - start - charge_ns / MASTER_NS_PER_V
+    charge_ns = max((level - start - kick) * MASTER_NS_PER_V, SHORTEST_CHARGE_NS)
+    expected = start + kick + charge_ns / MASTER_NS_PER_V
+    base_ns = (expected - start - MARGIN_MV * 1e-3) / slave_v_ns
+    if base_ns < SHORTEST_PRESET_NS:
+        raise bench.BenchError(f"{folder}/run0: Vm reached only {reached:.4f} V, too close to the precharge level")
 
     below, above, shift = -np.inf, np.inf, 0.0
     for run in range(1, RUNS + 1):
-        text, edges = deck(header, netlist, level, charge_ns, base_ns + shift * 1e-3 / slave_v_ns)
+        text, edges = deck(header, netlist, level, charge_ns, max(base_ns + shift * 1e-3 / slave_v_ns, SHORTEST_PRESET_NS))
         table = spicerun.run_table(text, folder / f"run{run}", "trip.txt")
         overdrive, high = samples(table, edges, supply)
         index = first_trip(high)
@@ -155,7 +166,7 @@ def trip(header, netlist, folder, level):
         shift += (below + above) / 2 - overdrive[index]
     if not (np.isfinite(below) and np.isfinite(above)):
         raise bench.BenchError(f"{folder}: no trip inside the staircase after {RUNS} runs")
-    return (below + above) / 2, above - below
+    return (below + above) / 2, above - below, float(np.interp(edges[0] * 1e-9, table[:, 0], table[:, 3]))
 
 
 def main():
@@ -168,13 +179,14 @@ def main():
             hot = bench.at_temperature(header, temp, folder)
             jobs[(level, temp)] = pool.submit(trip, hot, netlist, folder / f"{temp:g}C_{level:g}V", level)
         found = {combo: job.result() for combo, job in jobs.items()}
-    for (level, temp), (point, width) in found.items():
+    for (level, temp), (point, width, reached) in found.items():
         label = f"{level:.2f}".replace(".", "p") + f"_{temp:g}c".replace("-", "m")
+        bench.show(f"vm_{label}_v", reached)
         bench.show(f"trip_{label}_mv", point)
         bench.show(f"bracket_{label}_mv", width)
-    points = [point for point, _ in found.values()]
+    points = [point for point, _, _ in found.values()]
     bench.show("trip_span_mv", max(points) - min(points))
-    bench.show("trip_resolution_mv", max(width for _, width in found.values()))
+    bench.show("trip_resolution_mv", max(width for _, width, _ in found.values()))
     return 0
 
 
