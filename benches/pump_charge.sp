@@ -68,7 +68,7 @@ vvs      vs        0     0.95
 
 .control
 set num_threads=1
-option reltol=1e-4 abstol=1e-13 chgtol=1e-17
+option reltol=1e-4 abstol=1e-13 chgtol=1e-16
 
 * ----------------------------------------------------------------------------
 * DC currents of the slave, each pump steered statically
@@ -95,8 +95,8 @@ save v(up) v(dn) v(charge) i(vvs) i(vvm)
 + v(xpumps.xcontrol.vsw) v(xpumps.dm)
 + v(xpumps.pgvs) v(xpumps.pgds) v(xpumps.ngvs) v(xpumps.ngds) v(xpumps.xarray.sps1) v(xpumps.xarray.sns1)
 + v(xpumps.xcontrol.vswp) v(xpumps.xcontrol.vswn) v(xpumps.ds)
-tran 2p 215n 0 5p
-write pump_charge.raw
+tran 10p 215n 0 20p
+
 let half = $supply/2
 
 * step charge, mean of the steps at 15 to 30 ns
@@ -172,7 +172,7 @@ foreach temperature -40 27 85
   let current = -i(vvs)
   set idn = $&current
   alter vdnhold dc = 0
-  tran 2p 35n 0 5p
+  tran 10p 35n 0 10p
   meas tran q_steps_t integ i(vvs) from=14.5n to=34.5n
   let ideal_t = 1e15*($iup*$t1_width - $idn*$t2_width)
   let edge_t = 1e15*q_steps_t/4 - ideal_t

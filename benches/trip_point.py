@@ -24,8 +24,8 @@ SLAVE_NS_PER_V = 2e-12 / 12.5e-6 * 1e9
 RUNS = 5
 NOISE_MV = 0.1
 CHARGE_START_NS = 14.0
-SHORTEST_CHARGE_NS = 0.3
-SHORTEST_PRESET_NS = 3.0
+SHORTEST_CHARGE_NS = 0.5
+SHORTEST_PRESET_NS = 1.0
 
 
 def precharge(level):
@@ -116,8 +116,8 @@ def first_trip(high):
 def trip(header, netlist, folder, level):
     """Bracket the trip overdrive by moving the staircase so that one step lands inside the open interval.
 
-    Vm is charged from the precharge level for the nominal time (0.3 ns at
-    least, like a zero interval) and read at the first edge. The first run
+    Vm is charged from the precharge level for the nominal time (0.5 ns at
+    least, a 0.2 ns interval) and read at the first edge. The first run
     also measures the slave's slope, so the later staircases start some steps
     under that Vm whatever the corner.
     """
@@ -178,7 +178,17 @@ def main():
         for level, temp in combos:
             hot = bench.at_temperature(header, temp, folder)
             jobs[(level, temp)] = pool.submit(trip, hot, netlist, folder / f"{temp:g}C_{level:g}V", level)
-        found = {combo: job.result() for combo, job in jobs.items()}
+        found, unplaced = {}, []
+        for combo, job in jobs.items():
+            try:
+                found[combo] = job.result()
+            except bench.BenchError as error:
+                # A point whose staircase cannot be placed is counted, and the
+                # others are still printed; a failed simulation stops the bench.
+                print(f"unplaced: {error}")
+                unplaced.append(combo)
+    if not found:
+        raise bench.BenchError("no trip point could be placed")
     for (level, temp), (point, width, reached) in found.items():
         label = f"{level:.2f}".replace(".", "p") + f"_{temp:g}c".replace("-", "m")
         bench.show(f"vm_{label}_v", reached)
@@ -187,6 +197,7 @@ def main():
     points = [point for point, _, _ in found.values()]
     bench.show("trip_span_mv", max(points) - min(points))
     bench.show("trip_resolution_mv", max(width for _, width, _ in found.values()))
+    bench.show("unplaced_points", len(unplaced))
     return 0
 
 

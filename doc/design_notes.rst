@@ -133,12 +133,13 @@ keep the excursion's history for A·C/gm, and its high-impedance output slews
 from rail to threshold on a small current. A chain of self-biased inverter
 gain stages was no better (2.7 ns at tt, 11 ns at ss_cold), because
 inverters at their threshold at 1.62 V and -40 C are nearly subthreshold.
-The comparator is now four stages: the lvt input pair with level-shifted
-mirror gates, two split-load stages of gain about 5, and a tailed PMOS pair
-whose output is clamped 0.3 V under an lvt detector. It decides in 4.06 ns at
-tt and 4.38 ns at ss_cold (``comparator_tb.sp``), which still misses the
-3.5 ns budget and is listed as open. Copy stages without a tail drew about
-200 uA while resolved low, so the fourth stage has a vbp tail.
+The comparator was then made four stages: the lvt input pair with
+level-shifted mirror gates, two split-load stages of gain about 5, and a
+tailed PMOS pair whose output is clamped 0.3 V under an lvt detector. It
+decided in 4.06 ns at tt and 4.38 ns at ss_cold (``comparator_tb.sp``).
+The decision-time row measured the wrong property and was replaced by the
+trip-point row, and the four-stage circuit gave way to the two-stage circuit
+of note 1.25.
 
 1.15 Ramp cells that drift with temperature
 -------------------------------------------
@@ -270,6 +271,76 @@ folder with its own runs at tt, ss_cold and ff_hot:
    step, and 0.42/0.15 transmission gates did not conduct near 1 V at ss,
    -40 C and 1.62 V (T1 - T2 611 ps).
 3. The third attempt is recorded in section 7.
+
+1.23 Trip-point bench under the followers' range
+------------------------------------------------
+
+The first trip-point bench precharged both pumps to 0.65 V and 0.72 V so
+that a short charge would put Vm at 0.75 V. Below 0.74 V the followers'
+lvt pairs lose their tails' headroom, ``dm`` sat at 1.55 V instead of at
+``vm``, and the steering then dumped the charge held on ``mps1`` into
+``vm``: a 0.3 ns pulse raised Vm by 106 mV, and a 1 ns pulse by 280 mV
+(scratch runs of the bench at tt, 85 C). The pumps are now precharged to
+0.75 V or more, the lowest level is the 0.78 V that a zero interval leaves
+on Vm, and a first run measures the master's kick and the slave's slope so
+that Vm lands on the level and the staircase starts some steps under it.
+The master's kick is the same parked charge that finding V2 describes.
+
+1.24 Retiming flip-flop set at power-up
+---------------------------------------
+
+The first enable sweep counted an up pulse at 3 ns, before any enable,
+because the retiming flip-flop of the pulse generator came out of the
+operating point set. Only pulses after 15 ns, when the flip-flop has been
+clocked with the enable low, are counted (``pulse_en_sweep.sp``). In the
+converter the controller holds ``pulse_en`` low for the whole precharge, so
+such a pulse ends long before an interval.
+
+1.25 Two-stage comparator
+-------------------------
+
+The comparator must hold a steady trip point rather than decide fast. The
+trip point is read by ``trip_point.py`` as the overdrive Vs - Vm at the
+clock edge where the first of two high samples is taken, on the real slave
+staircase, at Vm of 0.78, 1.0 and 1.26 V and at -40 and 85 C. Its spread
+must stay within 0.5 mV at each corner. Three two-stage circuits were tried
+against the four-stage circuit of note 1.14, each with the lvt input pair
+(20/0.5), the PMOS loads whose gates are lifted by lvt followers, and a
+cut-off copy of the pair with its gates swapped, so that near balance each
+input sees one conducting and one cut-off gate. The trip spans below come
+from a scratch wrapper of the bench that skips the points it cannot place
+(five points or fewer at each corner).
+
+1. A common-source second stage of four load copies against eight fixed vbn
+   units. The static offset moved with the common mode from 1.40 to
+   -0.02 mV at tt and from 2.07 to 0.30 mV at ss_cold, because the pair's
+   tail lost current at 0.748 V in, and the output did not cross within
+   15 ns of a 0.25 mV overdrive at tt.
+2. A 60 uA tail and a second stage of four load copies on each side
+   compared by a 2/1 NMOS mirror, so that the stage trips where both first
+   stage outputs are equal whatever the tail current. The static offset
+   stays within 0.026 mV over the common mode at every corner, the output
+   crosses 3.9 to 4.7 ns after a 0.25 mV overdrive, the supply is 126 to
+   143 uA, and the offset over 30 mismatch samples at tt has a 3 sigma of
+   10.05 mV. The trip span is 1.61, 1.86 and 1.10 mV at tt, ss_cold and
+   ff_hot, against 2.84, 3.26 and 1.80 mV for the four-stage circuit. Most
+   of it is dynamic: the trip point is 0.5 to 0.7 mV at -40 C and 1.2 to
+   2.1 mV at 85 C at tt, because the total gain is only about 400 and the
+   output node's time constant (about 1.5 ns) grows with temperature.
+3. A seven-to-one split load with half-current units and eight copies a side
+   in the second stage. The gain rose only from about 310 to 400 because
+   each unit's gm fell with its current, and the output crossed 8.2 ns after
+   a 0.25 mV overdrive, so its trip point was not run.
+
+The second circuit is in the netlist, because it beats the four-stage
+circuit at every corner, but it misses the 0.5 mV row at every corner. At
+ss_cold its pair has Vgs = 0.63 V at 30 uA and the tail keeps 0.11 V at
+0.74 V in, against 0.60 V and 0.12 V in the budget, as the four-stage
+circuit did (0.108 V). The cut-off dummy pair cannot cancel the Miller part
+of the input capacitance on ``vs``, so finding W3 is not closed by it.
+At ss_cold, 85 C and 1.26 V the slave's steps were 0.5 to 1 mV in place of
+2.5 mV, because the up source runs out of headroom there, and Vs - Vm
+creeps up by about 0.3 mV/ns while Vs rests.
 
 2 Simulation cost
 =================
@@ -445,3 +516,31 @@ Wiring capacitance, sps1, sns1           5.3, 2.0 fF
 Wiring capacitance, mps1, mns1           61.5, 27.7 fF
 Planted fault (a Cs top plate left open) caught by LVS
 =======================================  ==========================================
+
+5 Attribution of the drift and the zero step
+============================================
+
+Before any block was changed, ``pump_charge.sp`` fed fixed-width pulses
+through kit buffers into each pump of the first build: a down pulse of
+0.4 ns and an up pulse of 0.775 ns into the slave, and charge pulses of
+0.3 to 1.0 ns in 25 ps steps into the master. The figures are given in the
+table below (runs at tt with the -40, 27 and 85 C transients inside the
+deck, and at ss_cold; ff_hot was not run on the first build).
+
+=======================================  ==============  ==============
+Figure                                   tt              ss_cold
+=======================================  ==============  ==============
+Slave step over I·(T1 - T2)              0.971           0.990
+Slave edge term at -40, 27, 85 C         +0.065, -0.136,  -0.048, -0.205,
+                                         -0.165 fC       -0.228 fC
+Slave edge drift, -40 to 85 C            4.9 % of step   3.8 % of step
+Master charge off its line               1.04 LSB        3.60 LSB
+Master dead time                         26 ps           44 ps
+=======================================  ==============  ==============
+
+The slave's edge terms move by about 5 % of the step over temperature,
+which accounts for a large part of the LSB drift that ``lsb_temp`` printed,
+together with T1 - T2 of the pulse generator (+4.6 and -3.9 % from -40 to
+85 C, note 1.15). The master's charge leaves its line by more than a code
+for the shortest pulses, which accounts for the 3 codes between the 0 ps
+and 25 ps conversions (finding V2).

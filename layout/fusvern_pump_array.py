@@ -228,6 +228,15 @@ def resolve_islands(row, devices, widths):
 Strip = collections.namedtuple("Strip", "x0 x1 contact high low low_x0 low_x1")
 
 
+def strip_setback(length):
+    """Set-back of a strip's lower part from a shorter finger's gate edge.
+
+    0.1 um clears the poly pad. A gate shorter than the 0.17 um poly contact
+    puts the contact outside the gate edge, and the contact must then stay
+    0.235 um from p-diffusion (licon.9 with psdm.5a)."""
+    return max((max(length, POLY_PAD) - length) / 2 + 0.1, (0.17 - length) / 2 + 0.25)
+
+
 def island_geometry(fingers, x0):
     """Gates and strips of one island, top-aligned.
 
@@ -250,11 +259,11 @@ def island_geometry(fingers, x0):
             if high == low:
                 strips.append(Strip(x, x + strip, x + strip / 2, high, low, x, x + strip))
             elif finger.width < following.width:
-                setback = (max(finger.length, POLY_PAD) - finger.length) / 2 + 0.1
+                setback = strip_setback(finger.length)
                 strip = max(strip, setback + 0.3)
                 strips.append(Strip(x, x + strip, x + strip - 0.145, high, low, x + setback, x + strip))
             else:
-                setback = (max(following.length, POLY_PAD) - following.length) / 2 + 0.1
+                setback = strip_setback(following.length)
                 strip = max(strip, setback + 0.3)
                 strips.append(Strip(x, x + strip, x + 0.145, high, low, x, x + strip - setback))
             x += strip

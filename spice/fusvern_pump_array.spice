@@ -74,30 +74,26 @@ Xm_nswdm    dm      ngdm    mns1    vss     sky130_fd_pr__nfet_01v8     w=16    
 * ----------------------------------------------------------------------------
 * 160/8 unit: long L for up against down matching, Vdsat 0.11 V
 Xs_pref     spr0    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=160   l=8    ad=46.4   as=46.4   pd=320.58  ps=320.58
-* 10/1 cascodes, narrow to keep sps1 small; reference and copy match the up unit
-Xs_pcref    ibs     vcps    spr0    vdd     sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58   ps=20.58
+Xs_pcref    ibs     vcps    spr0    vdd     sky130_fd_pr__pfet_01v8     w=40    l=1    ad=11.6   as=11.6   pd=80.58   ps=80.58
 Xs_pcopy    spc0    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=160   l=8    ad=46.4   as=46.4   pd=320.58  ps=320.58
-Xs_pccopy   sgn     vcps    spc0    vdd     sky130_fd_pr__pfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58   ps=20.58
-* 60/8 unit for matching, 4/1 cascode as in the down sink
-Xs_nccopy   sgn     vcns    snr0    vss     sky130_fd_pr__nfet_01v8     w=4     l=1    ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xs_pccopy   sgn     vcps    spc0    vdd     sky130_fd_pr__pfet_01v8     w=40    l=1    ad=11.6   as=11.6   pd=80.58   ps=80.58
+* 60/8 unit for matching, 16/1 cascode
+Xs_nccopy   sgn     vcns    snr0    vss     sky130_fd_pr__nfet_01v8     w=16    l=1    ad=4.64   as=4.64   pd=32.58   ps=32.58
 Xs_nref     snr0    sgn     vss     vss     sky130_fd_pr__nfet_01v8     w=60    l=8    ad=17.4   as=17.4   pd=120.58  ps=120.58
 
 * ----------------------------------------------------------------------------
 * Slave up source and down sink
 * ----------------------------------------------------------------------------
 Xs_pup      sps0    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=160   l=8    ad=46.4   as=46.4   pd=320.58  ps=320.58
-* The cascode's single drain is the steering sources' diffusion, so sps1 stays
-* near 15 fF: its threshold step between the pair's devices costs vs charge.
-Xs_pcup     sps1    vcps    sps0    vdd     sky130_fd_pr__pfet_01v8     w=10    l=1    ad=1.45   as=2.9    pd=10.29   ps=20.58
-* 8/0.3 up pair, on gate at vswp: area for threshold match
-Xs_pstvs    vs      pgvs    sps1    vdd     sky130_fd_pr__pfet_01v8     w=8     l=0.3  ad=2.32   as=1.16   pd=16.58   ps=8.29
-Xs_pstdm    ds      pgds    sps1    vdd     sky130_fd_pr__pfet_01v8     w=8     l=0.3  ad=2.32   as=1.16   pd=16.58   ps=8.29
+Xs_pcup     sps1    vcps    sps0    vdd     sky130_fd_pr__pfet_01v8     w=40    l=1    ad=11.6   as=11.6   pd=80.58   ps=80.58
+* up steering pair, on gate at vswp, so sps1 does not follow vs
+Xs_pstvs    vs      pgvs    sps1    vdd     sky130_fd_pr__pfet_01v8     w=5     l=0.15 ad=1.45   as=1.45   pd=10.58   ps=10.58
+Xs_pstdm    ds      pgds    sps1    vdd     sky130_fd_pr__pfet_01v8     w=5     l=0.15 ad=1.45   as=1.45   pd=10.58   ps=10.58
 Xs_ndn      sns0    sgn     vss     vss     sky130_fd_pr__nfet_01v8     w=60    l=8    ad=17.4   as=17.4   pd=120.58  ps=120.58
-* 4/1 cascode, its drain shared with the pair's sources as in the up sink
-Xs_ncdn     sns1    vcns    sns0    vss     sky130_fd_pr__nfet_01v8     w=4     l=1    ad=0.58   as=1.16   pd=4.29    ps=8.58
-* 2/0.5 down pair, on gate at vswn: area for threshold match
-Xs_nstvs    vs      ngvs    sns1    vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.29   pd=4.58    ps=2.29
-Xs_nstdm    ds      ngds    sns1    vss     sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.29   pd=4.58    ps=2.29
+Xs_ncdn     sns1    vcns    sns0    vss     sky130_fd_pr__nfet_01v8     w=16    l=1    ad=4.64   as=4.64   pd=32.58   ps=32.58
+* down steering pair, on gate at vswn
+Xs_nstvs    vs      ngvs    sns1    vss     sky130_fd_pr__nfet_01v8     w=0.6   l=0.5  ad=0.174  as=0.174  pd=1.78    ps=1.78
+Xs_nstdm    ds      ngds    sns1    vss     sky130_fd_pr__nfet_01v8     w=0.6   l=0.5  ad=0.174  as=0.174  pd=1.78    ps=1.78
 
 * ----------------------------------------------------------------------------
 * Capacitors

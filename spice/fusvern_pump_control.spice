@@ -17,21 +17,14 @@ Xm_nbiasp    vcpm    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8    
 Xm_pbiasn    vcnm    ibm     vdd     vdd     sky130_fd_pr__pfet_01v8     w=32      l=4       ad=9.28   as=9.28   pd=64.58  ps=64.58
 Xm_nbias     vcnm    vcnm    vss     vss     sky130_fd_pr__nfet_01v8     w=1       l=3       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* vsw: on level of the steering gates, 4/2 diodes on four bias units. The
-* bias units are the only sink for the charge of the falling steering gates.
+* vsw: on level of the steering gates, 4/2 diodes on two bias units
 Xm_pbiassw0  vsw     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=2       ad=1.16   as=1.16   pd=8.58   ps=8.58
 Xm_nbiassw0  vsw     vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
 Xm_pbiassw1  vsw     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=2       ad=1.16   as=1.16   pd=8.58   ps=8.58
 Xm_nbiassw1  vsw     vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xm_pbiassw2  vsw     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=2       ad=1.16   as=1.16   pd=8.58   ps=8.58
-Xm_nbiassw2  vsw     vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xm_pbiassw3  vsw     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=2       ad=1.16   as=1.16   pd=8.58   ps=8.58
-Xm_nbiassw3  vsw     vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-* 30/20 gate decoupling, about 5 pF each
+* 30/20 gate decoupling, about 5 pF each, absorbs the steering gate charge
 Xm_pdecap0   vdd     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
 Xm_pdecap1   vdd     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
-Xm_pdecap2   vdd     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
-Xm_pdecap3   vdd     vsw     vdd     vdd     sky130_fd_pr__pfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
 
 * ----------------------------------------------------------------------------
 * Master steering
@@ -46,13 +39,11 @@ Xm_rq1       chg     q2      vss     vss     vdd     vdd     q1      sky130_fd_s
 Xm_rq2       chgb    q1      vss     vss     vdd     vdd     q2      sky130_fd_sc_hd__nor2_1
 Xm_bq1a      q1      vss     vss     vdd     vdd     q1b     sky130_fd_sc_hd__inv_2
 Xm_bq2a      q2      vss     vss     vdd     vdd     q2b     sky130_fd_sc_hd__inv_2
-* Steering gate drivers between vdd and vsw. 8/0.15 lvt pull-downs: a standard
-* nfet with its source at vsw takes 0.2 ns to pull 70 fF of gate down, which
-* left the 100 uA without a path after each make.
+* steering gate drivers between vdd and vsw, 8/4 for 70 fF of gate
 Xm_pdrvm     pgvm    q1b     vdd     vdd     sky130_fd_pr__pfet_01v8     w=8       l=0.15    ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xm_ndrvm     pgvm    q1b     vsw     vss     sky130_fd_pr__nfet_01v8_lvt w=8       l=0.15    ad=2.32   as=2.32   pd=16.58  ps=16.58
+Xm_ndrvm     pgvm    q1b     vsw     vss     sky130_fd_pr__nfet_01v8     w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
 Xm_pdrdm     pgdm    q2b     vdd     vdd     sky130_fd_pr__pfet_01v8     w=8       l=0.15    ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xm_ndrdm     pgdm    q2b     vsw     vss     sky130_fd_pr__nfet_01v8_lvt w=8       l=0.15    ad=2.32   as=2.32   pd=16.58  ps=16.58
+Xm_ndrdm     pgdm    q2b     vsw     vss     sky130_fd_pr__nfet_01v8     w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * sink switch drivers
 Xm_bq1n      q1b     vss     vss     vdd     vdd     ngvdd   sky130_fd_sc_hd__buf_2
 Xm_bq2n      q2b     vss     vss     vdd     vdd     ngdm    sky130_fd_sc_hd__buf_2
@@ -93,39 +84,28 @@ Cm_wvsw      vsw     vss     10f
 * Slave bias rails
 * ----------------------------------------------------------------------------
 
-* vcp: 3.5/2.5 diode on one bias unit. It keeps the 10/1 cascodes saturated at
-* ss_cold, where a triode cascode shows its gate capacitance on sps1. The up
-* source is then left with 0.09 V at ss_cold, just under its Vdsat, and up
-* reads about 1 % below down there.
-Xs_pbias     vcps    vcps    vdd     vdd     sky130_fd_pr__pfet_01v8     w=3.5     l=2.5     ad=1.015  as=1.015  pd=7.58   ps=7.58
+* vcp: 2.5/2 diode on one bias unit sets 0.17 to 0.23 V across the units
+Xs_pbias     vcps    vcps    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2.5     l=2       ad=0.725  as=0.725  pd=5.58   ps=5.58
 Xs_nbiasp    vcps    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
 * vcn: 64/8 copy gives 5 uA, 1/2 diode sets 0.17 to 0.19 V across the sink unit
 Xs_pbiasn    vcns    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=64      l=8       ad=18.56  as=18.56  pd=128.58 ps=128.58
-Xs_nbias     vcns    vcns    vss     vss     sky130_fd_pr__nfet_01v8     w=1       l=2.6      ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xs_nbias     vcns    vcns    vss     vss     sky130_fd_pr__nfet_01v8     w=1       l=2       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* vswp: on level of the up steering gates, 1.5/3 diodes on four bias units. The
-* 8/0.3 pair's gates bring about 30 fC a falling edge, 12 uA at the step rate.
-Xs_pswp0     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.5     l=3       ad=0.435  as=0.435  pd=3.58   ps=3.58
+* vswp: on level of the up steering gates, 3/2 diodes on two bias units
+Xs_pswp0     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=3       l=2       ad=0.87   as=0.87   pd=6.58   ps=6.58
 Xs_nswp0     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xs_pswp1     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.5     l=3       ad=0.435  as=0.435  pd=3.58   ps=3.58
+Xs_pswp1     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=3       l=2       ad=0.87   as=0.87   pd=6.58   ps=6.58
 Xs_nswp1     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xs_pswp2     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.5     l=3       ad=0.435  as=0.435  pd=3.58   ps=3.58
-Xs_nswp2     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xs_pswp3     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1.5     l=3       ad=0.435  as=0.435  pd=3.58   ps=3.58
-Xs_nswp3     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-* 30/20 gate decoupling, about 5 pF each
-Xs_pdecp0    vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
-Xs_pdecp1    vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
-
+* 20/20 gate decoupling, about 3 pF
+Xs_pdecp     vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
 * vswn: on level of the down steering gates, 0.42/4.5 diodes fed 5 uA each,
 * about 1.3 V so that a pfet can pull the gates up to it
 Xs_pswn0     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=64      l=8       ad=18.56  as=18.56  pd=128.58 ps=128.58
 Xs_nswn0     vswn    vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=4.5     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 Xs_pswn1     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=64      l=8       ad=18.56  as=18.56  pd=128.58 ps=128.58
 Xs_nswn1     vswn    vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=4.5     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* 30/20 gate decoupling, about 5 pF each
-Xs_ndecn0    vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
-Xs_ndecn1    vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=30      l=20      ad=8.7    as=8.7    pd=60.58  ps=60.58
+* 20/20 gate decoupling, about 3 pF
+Xs_ndecn     vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
 
 * ----------------------------------------------------------------------------
 * Slave up steering
@@ -134,13 +114,13 @@ Xs_ndecn1    vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=30   
 Xs_iup       up      vss     vss     vdd     vdd     upb     sky130_fd_sc_hd__inv_1
 Xs_rup1      up      uq2     vss     vss     vdd     vdd     uq1     sky130_fd_sc_hd__nor2_1
 Xs_rup2      upb     uq1     vss     vss     vdd     vdd     uq2     sky130_fd_sc_hd__nor2_1
-Xs_iuq1      uq1     vss     vss     vdd     vdd     uq1b    sky130_fd_sc_hd__inv_2
-Xs_iuq2      uq2     vss     vss     vdd     vdd     uq2b    sky130_fd_sc_hd__inv_2
-* drivers between vdd and vswp as in the master, 4/0.15 for 30 fF of gate
-Xs_pdrvs     pgvs    uq1b    vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
-Xs_ndrvs     pgvs    uq1b    vswp    vss     sky130_fd_pr__nfet_01v8_lvt w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
-Xs_pdrdm     pgds    uq2b    vdd     vdd     sky130_fd_pr__pfet_01v8     w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
-Xs_ndrdm     pgds    uq2b    vswp    vss     sky130_fd_pr__nfet_01v8_lvt w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xs_iuq1      uq1     vss     vss     vdd     vdd     uq1b    sky130_fd_sc_hd__inv_1
+Xs_iuq2      uq2     vss     vss     vdd     vdd     uq2b    sky130_fd_sc_hd__inv_1
+* drivers between vdd and vswp, minimum size for 8 fF of gate
+Xs_pdrvs     pgvs    uq1b    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xs_ndrvs     pgvs    uq1b    vswp    vss     sky130_fd_pr__nfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xs_pdrdm     pgds    uq2b    vdd     vdd     sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xs_ndrdm     pgds    uq2b    vswp    vss     sky130_fd_pr__nfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Slave down steering
@@ -153,10 +133,10 @@ Xs_idq1      dq1     vss     vss     vdd     vdd     dq1b    sky130_fd_sc_hd__in
 Xs_idq2      dq2     vss     vss     vdd     vdd     dq2b    sky130_fd_sc_hd__inv_1
 Xs_idq1c     dq1b    vss     vss     vdd     vdd     dq1c    sky130_fd_sc_hd__inv_1
 Xs_idq2c     dq2b    vss     vss     vdd     vdd     dq2c    sky130_fd_sc_hd__inv_1
-* drivers between vswn and vss, 2/0.15 pull-ups for 10 fF of gate
-Xs_pdnvs     ngvs    dq1c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=2       l=0.15    ad=0.58   as=0.58   pd=4.58   ps=4.58
+* drivers between vswn and vss, minimum size for 3 fF of gate
+Xs_pdnvs     ngvs    dq1c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xs_ndnvs     ngvs    dq1c    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=0.15    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-Xs_pdndm     ngds    dq2c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=2       l=0.15    ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xs_pdndm     ngds    dq2c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xs_ndndm     ngds    dq2c    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=0.15    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
