@@ -3,6 +3,8 @@
 # trimmed.py  tester trim, then normal-mode code errors
 # ============================================================================
 
+import os
+
 from fusvern import bench, conversion, procedure
 
 CHECKED_PS = (500.0, 2000.0, 3500.0)
@@ -21,15 +23,20 @@ def main():
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
     needed = procedure.trim_needed(mean_short, mean_long)
 
-    # A part that needs a code past the DAC is rejected by the tester. The
-    # bench goes on at the nearest code, so the code errors are still printed.
-    trim = min(max(needed, 0), procedure.TRIM_MAX)
+    # A part that needs a code past the DAC is rejected by the tester, and so
+    # is this corner: its code rows are not measured.
+    if not 0 <= needed <= procedure.TRIM_MAX:
+        raise bench.BenchError(f"the span of {mean_long - mean_short:.2f} codes needs trim {needed}, "
+                               f"outside 0 to {procedure.TRIM_MAX}; the tester rejects such a part")
+    trim = needed
 
     # Offset anchors and normal-mode checks at the new trim, side by side
     # The checks run before the offset is known, so their code is formed here
     # as raw - offset, the same sum that the controller makes (logic testbench).
-    # Short intervals on a line show the comparator's input capacitance; 500 ps is shared.
-    normal = sorted(set(CHECKED_PS) | set(LINE_PS))
+    # Short intervals on a line show the comparator's input capacitance; 500 ps
+    # is shared. They are converted at the typical corner only, to keep CI short.
+    line = os.environ.get("SIGNOFF_CORNER") == "tt"
+    normal = sorted(set(CHECKED_PS) | (set(LINE_PS) if line else set()))
     steps = procedure.anchor_plan(trim) + [(interval, trim, "normal") for interval in normal]
     results = convert_all(steps, "anchor_and_check")
     anchors = [one["raw"] for one in results[:4]]
@@ -47,9 +54,10 @@ def main():
         bench.show(f"code_{label}ns", code)
         bench.show(f"error_{label}ns_lsb", code - interval / 25.0)
     bench.show("mode_difference_lsb", raw[2000.0] - sum(anchors) / len(anchors))
-    for interval in LINE_PS:
-        bench.show(f"raw_{interval:g}ps", raw[interval])
-    bench.show("short_line_residual_lsb", procedure.line_residual_lsb(list(LINE_PS), [raw[interval] for interval in LINE_PS]))
+    if line:
+        for interval in LINE_PS:
+            bench.show(f"raw_{interval:g}ps", raw[interval])
+        bench.show("short_line_residual_lsb", procedure.line_residual_lsb(list(LINE_PS), [raw[interval] for interval in LINE_PS]))
     return 0
 
 

@@ -207,6 +207,20 @@ because the latch and inverter chain in front of the drivers shrinks a
 drains, 61.5 fF of extracted wiring) dips while both steering devices
 conduct.
 
+Five further driver variants were tried in scratch runs: NOR-interlocked
+steering gates between vdd and ``vsw`` fed from ``charge`` or from a nand2
+and an inverter, pull-ups from 2/0.15 to 24/0.15, and eight ``vsw`` bias
+units. They gave 4.52, 1.41, 2.19, 1.36 and 3.01 LSB at tt, and none beat
+the first build's drivers (1.04 LSB at tt, 5.06 at ss_cold, 0.29 at
+ff_hot). ``mps1`` reads 347 fF at 1.86 mS (AC at 1 GHz, tt), so the vm
+current creeps to 100 uA over about 0.5 ns after each make. A single 96/0.3
+cascode would halve ``mps1`` but raises the current drop from vm 0.75 to
+1.25 V at ss_cold from 0.14 % to 0.25 %, because the steering pair works at
+its Vdsat there. The likely cure is triode steering switches with a defined
+gap, which the headroom budget's 0.05 V switch assumes, and it needs a
+review of its own. The netlist keeps the first build's master drivers, and
+the row stays open.
+
 1.20 Slave step edge terms over temperature
 -------------------------------------------
 
@@ -237,6 +251,30 @@ cascode still works below its Vdsat (Vds 0.12 V against 0.21 V at tt), so
 its channel charge adds to ``sps1``, which reads 19 to 37 fF over the
 corners against the 15 fF budget (``slave_match.sp``, AC current into the
 node with every steering device off). ``sns1`` reads 8 to 11 fF.
+
+A 3.5/2.5 ``vcps`` diode keeps the up cascode saturated and brings
+``sps1`` to 11.0, 14.1 and 9.9 fF (tt, ss_cold, ff_hot), but it leaves the
+up source below its Vdsat at ss_cold, and 30 mismatch samples of the slave
+match gave -3.10 % at 3 sigma against 3 %. Thirty samples of two steps
+from the pulse generator gave a step-charge sigma over mean of 0.068 against
+0.04 (``step_mismatch.sp``, tt), with the shares of the delay cells and of
+the steering pairs not separated.
+
+1.21.1 Slave changes not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slave changes of notes 1.20 and 1.21 were sized with the 0.4 ns and
+0.775 ns pulses that the pulse generator is meant to give. The pulse
+generator in the netlist gives T2 = 0.20 ns at tt (note 1.22). Driven by it
+in the whole converter, the new down pair's gate reached only 0.93 V of the
+1.33 V ``vswn`` within the down pulse, the step came out about 4.3 mV in
+place of 2.2 mV, and the 1 ns and 3 ns conversions read 26 and 86 (error
+-20 LSB, ``convert`` at tt with the extracted array). A 0.6/0.5 down pair
+gave -19 LSB, and the first build's control leaf with the new array gave a
+slave match of -2.37 % at tt. The netlist therefore keeps the first build's
+slave, whose sizes were trimmed against the pulse generator that is in it,
+and the rows of notes 1.20 and 1.21 stay open until the pulse generator
+gives its planned T2.
 
 1.22 Pulse generator windows
 ----------------------------
@@ -270,7 +308,25 @@ folder with its own runs at tt, ss_cold and ff_hot:
    reference node climbed out of its PMOS source's compliance during a
    step, and 0.42/0.15 transmission gates did not conduct near 1 V at ss,
    -40 C and 1.62 V (T1 - T2 611 ps).
-3. The third attempt is recorded in section 7.
+3. Two ramps, one a window, each parked at its own detector's trip point by
+   an auto-zero switch while idle, kicked by MIM plates charged from an
+   open-loop switched-capacitor level, and discharged by one NMOS bank
+   steered at the sources of three cascodes. Both ramps fell linearly from
+   their first picosecond at tt, but the plates charged only to 0.43 V
+   against a 0.65 to 0.93 V level at tt and to 0.13 to 0.15 V at ss_cold,
+   because the pass pulse of a six-inverter chain peaks at 0.85 V there
+   and at ss and -40 C a pass switch conducts almost nothing between 0.85
+   and 1.05 V. T1 - T2 was 321.5, 95.2 and 359.6 ps at tt, ss_cold and
+   ff_hot, the span 1.50, 1.71 and 1.37 ns and the supply 134 to 212 uA. A
+   single ramp re-armed at each trip had failed first, because the kit
+   gates' 0.15 to 0.3 ns from crossing to kick left the ramp too little time
+   below the trip point.
+
+None of the three beat the first build's cell at every corner, so that cell
+stays in the netlist and its rows stay open with the figures above. What the
+analysis points to is a pass pulse several RC constants long at ss_cold with
+a stiffer reference, or a comparator detector against a fixed fraction of
+vdd, so that both windows run from one trip to the next.
 
 1.23 Trip-point bench under the followers' range
 ------------------------------------------------
@@ -332,8 +388,15 @@ from a scratch wrapper of the bench that skips the points it cannot place
    each unit's gm fell with its current, and the output crossed 8.2 ns after
    a 0.25 mV overdrive, so its trip point was not run.
 
-The second circuit is in the netlist, because it beats the four-stage
-circuit at every corner, but it misses the 0.5 mV row at every corner. At
+The second circuit beats the four-stage circuit's trip spread at every
+corner but misses the 0.5 mV row at every corner. It was put in the netlist
+and run in the whole converter with the drawn array: the 0 ps and 25 ps
+conversions finished, but the 1 ns conversions at tt, ss_cold and ff_hot
+never raised ``done`` within 730 ns (``convert``, CI run of this build on a
+clean clone, stopped after the conversions). The cause was not found in
+this build, so the four-stage circuit stays in the netlist, the
+specification's two-stage comparator is listed as open, and the second
+circuit is kept for the next attempt. At
 ss_cold its pair has Vgs = 0.63 V at 30 uA and the tail keeps 0.11 V at
 0.74 V in, against 0.60 V and 0.12 V in the budget, as the four-stage
 circuit did (0.108 V). The cut-off dummy pair cannot cancel the Miller part
@@ -341,6 +404,19 @@ of the input capacitance on ``vs``, so finding W3 is not closed by it.
 At ss_cold, 85 C and 1.26 V the slave's steps were 0.5 to 1 mV in place of
 2.5 mV, because the up source runs out of headroom there, and Vs - Vm
 creeps up by about 0.3 mV/ns while Vs rests.
+
+1.26 Slave match deck on the extracted array
+--------------------------------------------
+
+With the drawn array extracted, the operating points of ``slave_match.sp``
+failed dynamic gmin stepping at every sweep and a run took more than 8
+minutes at tt where the schematic took seconds; 30 mismatch samples would
+have taken more CPU time than the whole converter benches. The deck now
+sets ``rshunt`` to 1e12 ohm, which ties every node to ground through 1 pA
+at 1 V (a millionth of 12.5 uA), and a run takes about 3 minutes on the
+loaded machine. The capacitance of the steering tail nodes, which needs a
+second array and chokes, moved to its own deck (``tail_cap.sp``), so the 30
+samples of the match run only the DC sweeps.
 
 2 Simulation cost
 =================
@@ -404,9 +480,11 @@ The drawn cell ``fusvern_pump_array`` is written by
 W, L and instance name from the schematic, splits each device into fingers
 of equal width and draws the cell flat. ``make layout`` writes the GDS
 under ``build/layout`` and the picture ``doc/fusvern_pump_array.png``. The
-cell measures 263.3 um by 256.7 um (67,579 um²). It is not compacted, and
-about half of the bounding box is empty beside the narrow cascode rows and
-above the capacitor array.
+floorplan was first drawn for the slave of notes 1.20 and 1.21 (263.3 um by
+256.7 um), and the same script now draws the first build's array, which the
+netlist keeps (note 1.21.1), at 263.3 um by 274.7 um (72,318 um²). It is not
+compacted, and about half of the bounding box is empty beside the narrow
+cascode rows and above the capacitor array.
 
 4.1 Floorplan
 -------------
@@ -493,6 +571,13 @@ ran beside the short finger's gate poly and its npc (poly.4, licon.4). The
 part of the strip below the short finger is now set back 0.1 um from that
 poly, and its contacts sit on the taller side.
 
+With the first build's slave, a 5/0.15 steering finger stands beside a
+taller 20/1 cascode finger. Its poly contact, wider than the 0.15 um gate,
+came 0.18 um from the taller strip, and Magic reported licon.14 and
+licon.9 with psdm.5a (10 and 14 places). The strip's lower part is now set
+back so that a poly contact outside its gate keeps 0.235 um from the
+diffusion.
+
 Magic counts met4 over the bottom plate as wiring even where capm lies
 between them. With a full met4 sheet on every top plate and the collectors
 crossing the bottom-plate strips, ``vm`` carried 163 fF of wiring and ``vs``
@@ -544,3 +629,19 @@ together with T1 - T2 of the pulse generator (+4.6 and -3.9 % from -40 to
 85 C, note 1.15). The master's charge leaves its line by more than a code
 for the shortest pulses, which accounts for the 3 codes between the 0 ps
 and 25 ps conversions (finding V2).
+
+6 Crossings
+===========
+
+``crossings/fusvern_crossings.toml`` runs the shortest bench of each block
+and the untrimmed-gain conversions at the crossings of the specification's
+ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, ss at 1.62 V and
+-40 C with resistors and capacitors low, and ff at 1.98 V and 85 C with
+them high. Its rows are the block rows of ``signoff/fusvern.toml`` and the
+trim code estimated from the 1 ns to 3 ns span (``convert.trim_estimate``,
+3 to 60). ``make crossings`` was not run in this build, because the whole
+CI run and the block redesigns took the machine's time, so no crossing
+figure and no trim code at a crossing is recorded yet. The pulse
+generator's scratch runs give an idea of what to expect: its T1 - T2 follows
+vdd and the MIM value (finding W1), so the trim code will fall outside 3 to
+60 at some crossings until that block is redesigned.

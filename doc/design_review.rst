@@ -178,8 +178,10 @@ plan. A finding whose fix is not in place yet keeps its row open in
        fast, so charge parks on the cascode node and short charge pulses
        give too little charge (0 ps and 25 ps read 3 to 4 codes apart).
      - high
-     - lvt pull-downs for the steering gates, a decoupled ``vsw`` rail; the
-       latch in front of the drivers is the remaining cause (design notes).
+     - Not in place. lvt pull-downs, a decoupled ``vsw`` rail and five
+       interlocked drivers did not beat the first build's drivers; the latch
+       in front of them and the 347 fF on ``mps1`` remain (design notes
+       1.19).
      - ``pump_charge.sp`` (row ``master_charge_linearity``),
        ``convert_zero_step``
    * - V3
@@ -187,16 +189,20 @@ plan. A finding whose fix is not in place yet keeps its row open in
        ``vswp`` follow mobility and threshold, so the step's edge terms
        drift with temperature.
      - high
-     - lvt up drivers fed from inv_2, ``vswp`` on four diodes with 10 pF of
-       decoupling, ``vswn`` decoupled.
+     - Designed and measured with the planned pulse widths (drift 0.97 %
+       to 0.89 % at tt), but not in the netlist, because with the pulse
+       generator's 0.2 ns T2 it doubled the converter's step (design notes
+       1.20, 1.21.1).
      - ``pump_charge.sp`` (row ``slave_edge_drift``),
        ``lsb_over_temperature``
    * - V4
      - Each up pulse moves ``sps1`` by the steering pair's threshold
        difference, so ``vs`` loses C(sps1)·dVt a step, about 23 % at 3 sigma.
      - high
-     - Narrow cascodes whose single drain is the pair's source, pairs 8/0.3
-       up and 2/0.5 down.
+     - Narrow cascodes whose single drain is the pair's source and pairs of
+       8/0.3 and 2/0.5 gave 16 to 26 fF and a step mismatch of 0.068 sigma
+       over mean; not in the netlist for the reason of V3 (design notes
+       1.21, 1.21.1).
      - ``slave_match.sp`` (rows ``slave_tail_up``, ``slave_tail_down``),
        ``step_mismatch.sp`` (row ``slave_step_mismatch``, 30 samples),
        ``trim_code``
@@ -206,8 +212,9 @@ plan. A finding whose fix is not in place yet keeps its row open in
        ``vs`` unequally near balance.
      - medium
      - Trip-point row on the real staircase in place of the decision row.
-       The comparator in the netlist is still the four-stage circuit
-       (design notes).
+       A two-stage comparator halved the trip-point spread at block level
+       but did not finish a 1 ns conversion in the converter, so the
+       four-stage circuit stays (design notes 1.25).
      - ``trip_point.py`` (row ``comparator_trip_point``), ``short_line``
    * - V6
      - The pulse generator's waveforms show the down ramp falling below the
@@ -229,14 +236,16 @@ plan. A finding whose fix is not in place yet keeps its row open in
        mismatch inside the trim budget while ``ps1`` carries a wide
        cascode's drain.
      - high
-     - As V4: narrow cascodes, ``sps1`` and ``sns1`` at most 15 fF.
+     - As V4: narrow cascodes, ``sps1`` and ``sns1`` at most 15 fF; not in
+       the netlist.
      - ``slave_tail_up``, ``slave_tail_down``, ``slave_step_mismatch``
    * - W3
      - The comparator's unequal input capacitance leaves 0.2 to 0.45 LSB
        at 0.5 ns through the procedure.
      - high
-     - Codes of 0.25 to 1.25 ns held on a line. The cross-coupled dummy
-       pair belongs to the two-stage comparator, which is not in place.
+     - Codes of 0.25 to 1.25 ns held on a line. The cut-off dummy pair of
+       the two-stage attempt cannot cancel the Miller part on ``vs``, and
+       that circuit is not in the netlist (design notes 1.25).
      - ``trimmed`` (row ``short_line``)
    * - W4
      - At 360 CPU seconds a simulated microsecond the conversions alone

@@ -38,6 +38,13 @@ that sign-off leaves under `build/signoff/` (`make results` after a whole
 `signoff run`), and they are not edited by hand.
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
+
+No whole sign-off run of the present netlists finished before this revision
+was committed, so no table is written here yet. `.ci/run` prints every
+row's figure at every corner, and `make results` writes the tables from
+that run. The last figures that were measured, bench by bench, are quoted
+with their runs in `doc/design_notes.rst`.
+
 <!-- results end -->
 
 The CI time, the simulation cost of one conversion and the attempts on the
@@ -54,7 +61,7 @@ gm/ID and delay tables that `make sizing` writes. `make sizing-plot` draws
 | `fusvern_bias` | `spice/fusvern_bias.spice` | iref mirror, 6-bit trim DAC of N·I (code 32 = 100 uA, 0.79 % a code), vbn and vbp |
 | `fusvern_pump_array` | `spice/fusvern_pump_array.spice` | drawn: the matched units of both pumps (master sources and sinks, slave up and down, their references, cascodes and steering pairs) and the Cm, Cs and dummy-node MIM units, in common centroid |
 | `fusvern_pump_control` | `spice/fusvern_pump_control.spice` | schematic: cascode and steering bias rails, steering drivers, precharge switches and both OTA followers that hold the dummy nodes |
-| `fusvern_comparator` | `spice/fusvern_comparator.spice` | two-stage continuous-time comparator: nfet_01v8_lvt input pair with split PMOS loads whose gates are lifted by lvt followers and a cut-off dummy pair on the inputs, then a common-source stage of load copies against a replica, into a kit buffer |
+| `fusvern_comparator` | `spice/fusvern_comparator.spice` | four-stage continuous-time comparator (the specification names two stages; see the design notes, 1.25): nfet_01v8_lvt input pair with level-shifted PMOS loads, two split-load gain stages, a tailed PMOS output pair clamped under an lvt detector |
 | `fusvern_pulse_gen` | `spice/fusvern_pulse_gen.spice` | one trigger per clock edge, T2 and T1 windows from current-starved ramp cells, retimed enable (`stepping`) |
 | `fusvern_gate` | `spice/fusvern_gate.spice` | one-shot charge latch of kit cells, normal and test mode |
 | `fusvern_ctrl` | `rtl/fusvern_ctrl.sv` | precharge, arming, synchronised end of interval, glitch-filtered count, overflow, timeout, raw − offset |
