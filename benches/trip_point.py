@@ -84,7 +84,7 @@ def deck(header, netlist, level, charge_ns, preset_ns):
         "cwire cmp 0 5f",
         # The overdrive is read from the simulated nodes themselves, so the
         # default reltol serves; the conversion decks need 1e-4 for the step.
-        ".option klu",
+        ".option klu rshunt=1e12",
         ".control",
         "set num_threads=1",
         "save v(vs) v(vm) v(cmp)",

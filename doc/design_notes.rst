@@ -456,6 +456,15 @@ costs nothing measurable. KLU takes the same steps as the default solver
 and was 14 % faster in a side-by-side run of 100 ns (91.5 s against
 78.6 s), so every conversion deck now uses it.
 
+With the drawn array extracted (capacitance only), a zero-interval
+conversion at tt took 150 s for 98 ns with the array's schematic and about
+300 s for its 133 ns with the extracted array and ``rshunt`` set to
+1e12 ohm; the same deck without ``rshunt`` had not finished after 770 s
+(scratch runs on a half-loaded machine, 2026-12-22). Every conversion deck
+now sets ``rshunt``, which moves Vm by about 1 uV over a conversion, and
+the code of that conversion (raw 2) is unchanged. The extracted array
+still costs about 1.5 times the schematic's time a simulated microsecond.
+
 At that rate a conversion costs 700 to 1300 CPU seconds a simulated
 microsecond under full load, against the 360 measured on an idle machine
 for the first build. The whole CI simulates about 47 us of conversions, so

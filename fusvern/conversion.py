@@ -145,8 +145,10 @@ def deck(conversion, header, netlist):
     control = [
         # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points.
         # At the default reltol of 1e-3 the slave step came out 10 % large. KLU takes the
-        # same steps as the default solver about 14 % faster.
-        ".option xtrtol=7 reltol=1e-4 klu",
+        # same steps as the default solver about 14 % faster. rshunt ties every node to
+        # ground through 1 pA at 1 V (1 uV of Vm over a conversion); without it a zero
+        # interval on the extracted array ran more than 2.5 times as long.
+        ".option xtrtol=7 reltol=1e-4 klu rshunt=1e12",
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
