@@ -469,7 +469,11 @@ At that rate a conversion costs 700 to 1300 CPU seconds a simulated
 microsecond under full load, against the 360 measured on an idle machine
 for the first build. The whole CI simulates about 47 us of conversions, so
 CI cannot come within 30 minutes on 8 cores without fewer time points a
-clock edge. Conversions end at ``done`` and run side by side (``convert``
+clock edge. A run of this build's CI on a clean clone (2026-12-22, with
+the two-stage comparator then in the netlist) took 14 minutes for the
+tests, the layout and ``signoff/pumps.toml``, and was stopped 35 minutes
+into ``signoff/fusvern.toml`` with twenty conversions sharing the 8 cores;
+no whole CI wall time of the final netlists was measured. Conversions end at ``done`` and run side by side (``convert``
 now runs its four conversions as parallel runs), and the CI time stays
 listed as unmet.
 
