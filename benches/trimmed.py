@@ -21,14 +21,9 @@ def main():
     # Gain step at mid trim, high phases
     gain = convert_all(procedure.gain_plan(), "gain")
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
-    needed = procedure.trim_needed(mean_short, mean_long)
-
     # A part that needs a code past the DAC is rejected by the tester, and so
     # is this corner: its code rows are not measured.
-    if not 0 <= needed <= procedure.TRIM_MAX:
-        raise bench.BenchError(f"the span of {mean_long - mean_short:.2f} codes needs trim {needed}, "
-                               f"outside 0 to {procedure.TRIM_MAX}; the tester rejects such a part")
-    trim = needed
+    trim = procedure.trim_code(mean_short, mean_long)
 
     # Offset anchors and normal-mode checks at the new trim, side by side
     # The checks run before the offset is known, so their code is formed here
@@ -46,7 +41,6 @@ def main():
 
     bench.show("mean_1ns_codes", mean_short)
     bench.show("mean_3ns_codes", mean_long)
-    bench.show("trim_needed", needed)
     bench.show("trim", trim)
     bench.show("offset", offset)
     for interval, code in zip(CHECKED_PS, checked):
