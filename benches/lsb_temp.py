@@ -16,16 +16,19 @@ def main():
     header, netlist, folder = bench.files()
     temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
 
-    # Trim at 27 C from the analog LSB of one conversion at mid trim. The
-    # tester's own procedure is run by the trimmed bench; one conversion
-    # here in place of its eight keeps the bench inside the CI time.
-    at_trim_temp = conversion.run(conversion.Conversion(LONG_PS, procedure.TRIM_MID, slope=True),
+    # Trim at 27 C from the analog LSB at mid trim. The tester's own procedure
+    # is run by the trimmed bench; one run here in place of its conversions
+    # keeps the bench inside the CI time. The LSB is the mean Vs step over the
+    # slope window against the Vm slope, so the runs that give only an LSB stop
+    # after that window (window_only) instead of converting the whole 4 ns.
+    at_trim_temp = conversion.run(conversion.Conversion(LONG_PS, procedure.TRIM_MID, slope=True, window_only=True),
                                   folder / "trim_27C", bench.at_temperature(header, TRIM_TEMP, folder), netlist)
     trim = procedure.trim_code(0.0, procedure.IDEAL_SPAN * 25.0 / at_trim_temp["lsb_ps"])
 
-    # LSB from the Vs step and Vm slope, trimmed and at mid trim
+    # LSB trimmed (a whole conversion, for the overflow margin) and at mid trim
     trimmed, untrimmed = conversion.run_many(
-        [conversion.Conversion(LONG_PS, trim, slope=True), conversion.Conversion(LONG_PS, procedure.TRIM_MID, slope=True)],
+        [conversion.Conversion(LONG_PS, trim, slope=True),
+         conversion.Conversion(LONG_PS, procedure.TRIM_MID, slope=True, window_only=True)],
         folder / "lsb", header, netlist)
 
     bench.show("temp_c", temp)

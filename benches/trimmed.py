@@ -16,7 +16,9 @@ def main():
 
     def convert_all(steps, group):
         runs = [conversion.Conversion(interval, trim, polarity) for interval, trim, polarity in steps]
-        return conversion.run_many(runs, folder / group, header, netlist)
+        # every conversion of a group at once: the groups are the bench's critical
+        # path, and the machine is shared with the other benches anyway
+        return conversion.run_many(runs, folder / group, header, netlist, workers=len(runs))
 
     # Gain step at mid trim, high phases
     gain = convert_all(procedure.gain_plan(), "gain")

@@ -43,6 +43,11 @@ class Conversion:
     offset: int = 0
     slope: bool = False
     record: bool = False
+    window_only: bool = False
+
+    def __post_init__(self):
+        if self.window_only and not self.slope:
+            raise ConversionError("a run that stops after the slope window must measure the slope")
 
     def name(self):
         return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}".replace(".", "p")
@@ -72,7 +77,17 @@ def _edge(time, before, after):
     return [(time, before), (time + 0.1, after)]
 
 
+# The Vs step is taken over WINDOW_STEPS steps after SETTLE_STEPS, once the
+# steering rails have taken up their stepping level.
+SETTLE_STEPS = 10
+WINDOW_STEPS = 40
+FIRST_UP_NS = 30.0
+
+
 def stop_time_ns(conversion):
+    if conversion.window_only:
+        # the first up pulse comes some 22 ns after the interval closes; FIRST_UP_NS bounds it
+        return START_NS + conversion.interval_ps / 1000 + FIRST_UP_NS + 3.5 + (SETTLE_STEPS + WINDOW_STEPS + 2) * STEP_NS
     steps = (conversion.interval_ps + 600.0) / 25.0 * 1.35 + 30
     return START_NS + conversion.interval_ps / 1000 + TESTER_PERIOD_NS * 2 + steps * STEP_NS
 
@@ -146,9 +161,12 @@ def deck(conversion, header, netlist):
         # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points.
         # At the default reltol of 1e-3 the slave step came out 10 % large. KLU takes the
         # same steps as the default solver about 14 % faster. rshunt ties every node to
-        # ground through 1 pA at 1 V (1 uV of Vm over a conversion); without it a zero
-        # interval on the extracted array ran more than 2.5 times as long.
-        ".option xtrtol=7 reltol=1e-4 klu rshunt=1e12",
+        # ground through 10 pA at 1 V (about 10 uV of Vm over a conversion, 0.004 LSB);
+        # without it a zero interval on the extracted array ran more than 2.5 times as
+        # long, and at 1e12 ohm the operating point of the extracted array failed gmin
+        # and source stepping and fell back to a transient operating point of more
+        # than 14 minutes.
+        ".option xtrtol=7 reltol=1e-4 klu rshunt=1e11",
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
@@ -179,7 +197,7 @@ def deck(conversion, header, netlist):
 
 
 def _slope_lines(conversion, opening, half):
-    """Vm slope inside the charging window, and the mean Vs step over 100 steps."""
+    """Vm slope inside the charging window, and the mean Vs step over WINDOW_STEPS steps."""
     if opening is None:
         raise ConversionError("the slope figures are taken from a normal-mode conversion")
     if conversion.interval_ps < 3000.0:
@@ -193,20 +211,40 @@ def _slope_lines(conversion, opening, half):
         "meas tran vm_early find v(vm) at=$&vm_from",
         "meas tran vm_late find v(vm) at=$&vm_to",
         f"meas tran first_up when v(xcore.up)={half} rise=1",
-        "let vs_from = first_up + 3.5e-9",
-        f"let vs_to = vs_from + {100 * STEP_NS}e-9",
+        f"let vs_from = first_up + {3.5 + SETTLE_STEPS * STEP_NS:g}e-9",
+        f"let vs_to = vs_from + {WINDOW_STEPS * STEP_NS:g}e-9",
         "meas tran vs_first find v(vs) at=$&vs_from",
         "meas tran vs_last find v(vs) at=$&vs_to",
         "let vm_slope_mv_ns = (vm_late - vm_early) * 1e-6 / (vm_to - vm_from)",
-        "let vs_step_mv = (vs_last - vs_first) * 1e3 / 100",
+        f"let vs_step_mv = (vs_last - vs_first) * 1e3 / {WINDOW_STEPS}",
         "let lsb_ps = vs_step_mv / vm_slope_mv_ns * 1e3",
         "print vm_slope_mv_ns vs_step_mv lsb_ps",
     ]
 
 
-def read(log, slope=False, record=False):
-    """Figures of one conversion from its ngspice log. Anything missing, garbled or unfinished fails."""
+def read(log, slope=False, record=False, window_only=False):
+    """Figures of one conversion from its ngspice log. Anything missing, garbled or unfinished fails.
+
+    A window-only run stops after the slope window, before done: it gives the
+    slope figures and its end time, never a code.
+    """
+    if window_only:
+        if not slope:
+            raise ConversionError("a window-only run gives slope figures only")
+        found = _figures(log, ("done_ns",) + SLOPE_FIGURES)
+        return found
     wanted = ("finished",) + FIGURES + (SLOPE_FIGURES if slope else ()) + (("idd_ua",) if record else ())
+    found = _figures(log, wanted)
+    if found.pop("finished") != 1:
+        raise ConversionError(f"the conversion never raised done (the run ended at {found['done_ns']:.1f} ns)")
+    for name in ("raw", "code", "overflow", "timeout"):
+        if found[name] != round(found[name]):
+            raise ConversionError(f"{name} = {found[name]} is not a whole number")
+        found[name] = int(found[name])
+    return found
+
+
+def _figures(log, wanted):
     found = {}
     for name in wanted:
         values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
@@ -215,12 +253,6 @@ def read(log, slope=False, record=False):
         if not re.fullmatch(NUMBER, values[0]) or not math.isfinite(float(values[0])):
             raise ConversionError(f"{name} = {values[0]} is not a finite number")
         found[name] = float(values[0])
-    if found.pop("finished") != 1:
-        raise ConversionError(f"the conversion never raised done (the run ended at {found['done_ns']:.1f} ns)")
-    for name in ("raw", "code", "overflow", "timeout"):
-        if found[name] != round(found[name]):
-            raise ConversionError(f"{name} = {found[name]} is not a whole number")
-        found[name] = int(found[name])
     return found
 
 
@@ -232,7 +264,7 @@ def run(conversion, folder, header, netlist, minutes=60):
     link.symlink_to(ROOT / "build/fusvern_ctrl.vvp")
     log = spicerun.run(deck(conversion, header, netlist), folder, minutes)
     try:
-        return read(log, conversion.slope, conversion.record)
+        return read(log, conversion.slope, conversion.record, conversion.window_only)
     except ConversionError as error:
         raise ConversionError(f"{folder}: {error}") from None
 

@@ -15,8 +15,8 @@ TRIM_MAX = 63
 DAC_STEP = 0.00794
 SHORT_PS = 1000.0
 LONG_PS = 3000.0
-DITHER_PS = 6.25
-DITHER_COUNT = 4
+DITHER_PS = 12.5
+DITHER_COUNT = 2
 IDEAL_SPAN = (LONG_PS - SHORT_PS) / 25.0
 
 
@@ -34,7 +34,11 @@ class Trim:
 
 
 def dithered_widths(centre_ps):
-    """Four widths 6.25 ps apart, centred on the nominal width."""
+    """Two widths half an LSB apart, centred on the nominal width.
+
+    Their mean code resolves half a code, so the span's quantisation costs at
+    most 0.6 % of gain; two widths in place of four halve the tester's time.
+    """
     first = centre_ps - DITHER_PS * (DITHER_COUNT - 1) / 2
     return [first + DITHER_PS * index for index in range(DITHER_COUNT)]
 

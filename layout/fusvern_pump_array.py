@@ -49,6 +49,13 @@ TRACK_PITCH   = 0.80
 SPINE_WIDTH   = 0.50
 SPINE_PITCH   = 1.10
 ROW_GAP       = 1.00
+SWITCH_GAP    = 1.60    # extra space on each side of a steering gate's track
+
+# The steering gates swing 1.3 V every step. Their tracks ran the length of
+# the row at least pitch beside the cascode bias and each other, coupling
+# 12 fF into vcps and vcns and 12 fF between the pair; the on-level rails take
+# that charge every step. SWITCH_GAP cuts the coupling about threefold.
+SWITCHING = {"pgvm", "pgdm", "ngvdd", "ngdm", "pgvs", "pgds", "ngvs", "ngds"}
 
 CAP_GAP_X     = 1.60    # column gap, holds the via3 of a dummy top plate
 CAP_CLEAR     = 1.50    # capm to unrelated met3, Magic asks 1.34
@@ -289,9 +296,14 @@ def draw_row(canvas, row, fingers_list, x_start, y0, spined, quiet):
     strip_nets.sort(key=lambda net: (net == rail, quiet.index(net) if net in quiet else -1, net in spined))
 
     tap_y = y0 + 0.5
-    gate_y = {net: y0 + 1.5 + TRACK_PITCH * index for index, net in enumerate(gate_nets)}
+    gate_y, y = {}, y0 + 1.5
+    for index, net in enumerate(gate_nets):
+        if index and (net in SWITCHING or gate_nets[index - 1] in SWITCHING):
+            y += SWITCH_GAP
+        gate_y[net] = snap(y)
+        y += TRACK_PITCH
     top_width = max(finger.width for fingers in fingers_list for finger in fingers)
-    diff_top = y0 + 1.5 + TRACK_PITCH * max(len(gate_nets) - 1, 0) + 1.3 + top_width
+    diff_top = (max(gate_y.values()) if gate_y else y0 + 1.5) + 1.3 + top_width
     upper_tap_y = diff_top + 0.8
     strip_y = {net: diff_top + 1.8 + TRACK_PITCH * index for index, net in enumerate(strip_nets)}
     row_top = max(strip_y.values()) + 0.5

@@ -126,28 +126,34 @@ xd53    nd5    iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16 
 xsw5     ibm    trim5 nd5   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ----------------------------------------------------------------------------
-* Bias voltages vbp and vbn (5 uA diodes)
+* Bias voltages vbp and vbn (20 uA diodes)
 * ----------------------------------------------------------------------------
-* 48 u of the 50 u (4.96 uA) that feed the PMOS diode
-xtop0    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtop1    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtop2    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtop3    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtop4    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtop5    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* Every bias unit in the blocks is an 8/2 device at 5 uA; these diodes are four
+* units wide at four times the current, so the voltage is the same. Some
+* 5 pF of unit gates hang on vbn, and a precharge or a rail kick moved it by
+* 14 mV; one 8/2 diode (50 uS) took over 100 ns to recover, so a conversion
+* started 70 ns after its precharge saw its bias currents drift by 1 %.
+* ----------------------------------------------------------------------------
+* 48 u of the 50 u (4.96 uA), each device four units wide (19.8 uA), feed the PMOS diode
+xtop0    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtop1    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtop2    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtop3    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtop4    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtop5    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
 * 2 u
-xtopak0   ntop   iref  topas1 vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtopak1   topas1 iref  topas2 vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtopak2   topas2 iref  topas3 vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtopak3   topas3 iref  vss   vss  sky130_fd_pr__nfet_01v8  w=4     l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xtopsw   vbp    vdd   ntop  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xtopak0   ntop   iref  topas1 vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtopak1   topas1 iref  topas2 vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtopak2   topas2 iref  topas3 vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtopak3   topas3 iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58
+xtopsw   vbp    vdd   ntop  vss  sky130_fd_pr__nfet_01v8  w=16    l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 
-* 8/2 PMOS diode: the unit that every block copies for a 5 uA source
-xpdio    vbp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
-* 8/2 PMOS unit, 5 uA into the NMOS diode
-xpsrc    vbn    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
-* 8/2 NMOS diode: the unit that every block copies for a 5 uA sink
-xndio    vbn    vbn   vss   vss  sky130_fd_pr__nfet_01v8  w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+* 32/2 PMOS diode: four of the 8/2 unit that every block copies for a 5 uA source
+xpdio    vbp    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
+* 32/2 PMOS, four units, 20 uA into the NMOS diode
+xpsrc    vbn    vbp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
+* 32/2 NMOS diode: four of the 8/2 unit that every block copies for a 5 uA sink
+xndio    vbn    vbn   vss   vss  sky130_fd_pr__nfet_01v8  w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
 
 * ----------------------------------------------------------------------------
 * Wiring

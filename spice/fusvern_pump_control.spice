@@ -91,21 +91,44 @@ Xs_nbiasp    vcps    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8    
 Xs_pbiasn    vcns    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=64      l=8       ad=18.56  as=18.56  pd=128.58 ps=128.58
 Xs_nbias     vcns    vcns    vss     vss     sky130_fd_pr__nfet_01v8     w=1       l=2       ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* vswp: on level of the up steering gates, 3/2 diodes on two bias units
-Xs_pswp0     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=3       l=2       ad=0.87   as=0.87   pd=6.58   ps=6.58
-Xs_nswp0     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xs_pswp1     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=3       l=2       ad=0.87   as=0.87   pd=6.58   ps=6.58
-Xs_nswp1     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=8       l=2       ad=2.32   as=2.32   pd=16.58  ps=16.58
-* 20/20 gate decoupling, about 3 pF
-Xs_pdecp     vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
-* vswn: on level of the down steering gates, 0.42/4.5 diodes fed 5 uA each,
-* about 1.3 V so that a pfet can pull the gates up to it
-Xs_pswn0     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=64      l=8       ad=18.56  as=18.56  pd=128.58 ps=128.58
-Xs_nswn0     vswn    vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=4.5     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-Xs_pswn1     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=64      l=8       ad=18.56  as=18.56  pd=128.58 ps=128.58
-Xs_nswn1     vswn    vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=4.5     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* 20/20 gate decoupling, about 3 pF
-Xs_ndecn     vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
+* vswp: on level of the up steering gates. Every step pulls pgvs and pgds
+* down into this rail once each, about 50 fC with the extracted wiring (10 uA
+* at one step in 5 ns), and only the nfet sinks take it away, so the diodes'
+* current falls by that much and the level rises. On two bias units the rail
+* climbed to 0.8 V and starved the up source within ten steps; on sixteen
+* (80 uA) it moves about 50 mV and settles in a few steps.
+* 24/2 diodes, eight 3/2 units each, so the level is that of one unit pair
+Xs_pswp0     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=24      l=2       ad=6.96   as=6.96   pd=48.58  ps=48.58
+Xs_pswp1     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=24      l=2       ad=6.96   as=6.96   pd=48.58  ps=48.58
+* 64/2 sinks, eight bias units each
+Xs_nswp0     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=64      l=2       ad=18.56  as=18.56  pd=128.58 ps=128.58
+Xs_nswp1     vswp    vbn     vss     vss     sky130_fd_pr__nfet_01v8     w=64      l=2       ad=18.56  as=18.56  pd=128.58 ps=128.58
+* two 20/20 gate decouplers, about 6 pF: 8 mV of ripple a step
+Xs_pdecp0    vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
+Xs_pdecp1    vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
+
+* vswn: on level of the down steering gates. sns1 sits one steering Vgs below
+* it and needs 0.3 V for the down cascode and sink, so vswn is about 1.35 V.
+* Every step draws ngvs and ngds up out of this rail, and only the pfet
+* sources feed it. A long diode (0.42/4.5) gave the level with 0.6 V of
+* overdrive, so 8 uA of load moved it 45 mV and starved the down cascode; two
+* wide diodes in series give the same level at 0.1 V of overdrive each, about
+* 1.2 kohm, about 10 mV.
+* 512/8 sources, eight 64/8 copies of ibs each (80 uA)
+Xs_pswn0     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=512     l=8       ad=148.48 as=148.48 pd=1024.58 ps=1024.58
+Xs_pswn1     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=512     l=8       ad=148.48 as=148.48 pd=1024.58 ps=1024.58
+* 80/1 lvt diode over an 80/1 diode
+Xs_nswn0     vswn    vswn    vswnm   vss     sky130_fd_pr__nfet_01v8_lvt w=80      l=1       ad=23.2   as=23.2   pd=160.58  ps=160.58
+Xs_nswn1     vswnm   vswnm   vss     vss     sky130_fd_pr__nfet_01v8     w=80      l=1       ad=23.2   as=23.2   pd=160.58  ps=160.58
+* two 20/20 gate decouplers, about 6 pF
+Xs_ndecn0    vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
+Xs_ndecn1    vss     vswn    vss     vss     sky130_fd_pr__nfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
+
+* Cascode rails: each step couples the steering gates' swing into vcps and
+* vcns, and a diode on one bias unit recovers only one way, so the rail
+* creeps. 12/10 gate decouplers, about 1 pF each, hold the kick near 15 mV.
+Xs_pdecc     vdd     vcps    vdd     vdd     sky130_fd_pr__pfet_01v8     w=12      l=10      ad=3.48   as=3.48   pd=24.58  ps=24.58
+Xs_ndecc     vss     vcns    vss     vss     sky130_fd_pr__nfet_01v8     w=12      l=10      ad=3.48   as=3.48   pd=24.58  ps=24.58
 
 * ----------------------------------------------------------------------------
 * Slave up steering
@@ -133,11 +156,13 @@ Xs_idq1      dq1     vss     vss     vdd     vdd     dq1b    sky130_fd_sc_hd__in
 Xs_idq2      dq2     vss     vss     vdd     vdd     dq2b    sky130_fd_sc_hd__inv_1
 Xs_idq1c     dq1b    vss     vss     vdd     vdd     dq1c    sky130_fd_sc_hd__inv_1
 Xs_idq2c     dq2b    vss     vss     vdd     vdd     dq2c    sky130_fd_sc_hd__inv_1
-* drivers between vswn and vss, minimum size for 3 fF of gate
-Xs_pdnvs     ngvs    dq1c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
-Xs_ndnvs     ngvs    dq1c    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=0.15    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-Xs_pdndm     ngds    dq2c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
-Xs_ndndm     ngds    dq2c    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42    l=0.15    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* drivers between vswn and vss, 4/0.15 and 1.68/0.15 for 18 fF of gate and
+* wire: minimum devices on the extracted wiring swung ngvs and ngds only
+* partly in a 0.2 ns down pulse, so T2 shrank from 0.20 to 0.08 ns at the gates
+Xs_pdnvs     ngvs    dq1c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xs_ndnvs     ngvs    dq1c    vss     vss     sky130_fd_pr__nfet_01v8     w=1.68    l=0.15    ad=0.4872 as=0.4872 pd=3.74   ps=3.74
+Xs_pdndm     ngds    dq2c    vswn    vdd     sky130_fd_pr__pfet_01v8     w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xs_ndndm     ngds    dq2c    vss     vss     sky130_fd_pr__nfet_01v8     w=1.68    l=0.15    ad=0.4872 as=0.4872 pd=3.74   ps=3.74
 
 * ----------------------------------------------------------------------------
 * Slave precharge

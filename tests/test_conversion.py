@@ -86,3 +86,22 @@ def test_trim_and_offset_bits():
 def test_out_of_range_trim_fails():
     with pytest.raises(conversion.ConversionError):
         conversion.stimulus(conversion.Conversion(1000.0, trim=64))
+
+
+def test_window_only_run_gives_slope_without_done():
+    found = conversion.read(log("conversion_done.log"), slope=True, window_only=True)
+    assert found["lsb_ps"] == pytest.approx(24.80558) and "raw" not in found
+    text = log("conversion_done.log").replace("lsb_ps = 2.480558e+01\n", "")
+    with pytest.raises(conversion.ConversionError, match="lsb_ps"):
+        conversion.read(text, slope=True, window_only=True)
+
+
+def test_window_only_run_must_measure_the_slope():
+    with pytest.raises(conversion.ConversionError):
+        conversion.Conversion(4000.0, window_only=True)
+
+
+def test_window_only_run_stops_after_its_window():
+    whole = conversion.Conversion(4000.0, slope=True)
+    window = conversion.Conversion(4000.0, slope=True, window_only=True)
+    assert conversion.stop_time_ns(window) < conversion.stop_time_ns(whole) / 2

@@ -96,7 +96,7 @@ def test_wrong_number_of_codes_fails():
 
 def test_plans_are_ordered():
     widths = [step[0] for step in procedure.gain_plan()]
-    assert widths == [990.625, 996.875, 1003.125, 1009.375, 2990.625, 2996.875, 3003.125, 3009.375]
+    assert widths == [993.75, 1006.25, 2993.75, 3006.25]
     assert [step[2] for step in procedure.anchor_plan(40)] == ["high", "high", "low", "low"]
 
 
