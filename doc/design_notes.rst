@@ -418,6 +418,84 @@ loaded machine. The capacitance of the steering tail nodes, which needs a
 second array and chokes, moved to its own deck (``tail_cap.sp``), so the 30
 samples of the match run only the DC sweeps.
 
+1.27 Slave steps collapse on the extracted array
+-----------------------------------------------
+
+On the drawn array every conversion of 1 ns or more ran to its stop time
+without ``done``. A 1 ns conversion at tt, run by hand with the slave's inner
+nodes saved (scratch run, 2026-12-22), showed Vs climbing about 2 mV a step
+for the first steps and then 0.05 mV a step, never reaching Vm. Over the
+same time the up steering rail vswp rose from 0.47 to 0.80 V and the down
+rail vswn fell from 1.30 to 1.13 V, so sps1 rose from 1.35 to 1.67 V and
+sns1 fell from 0.30 to 0.12 V, and both the up source and the down sink ran
+out of headroom.
+
+Cause: each step pulls pgvs and pgds down into vswp once each and draws
+ngvs and ngds up out of vswn once each, so the rails carry a one-way current
+of C·ΔV at the step rate. Only the bias units can take it away (the diodes
+conduct in one direction only), and on two units (10 uA) the rails could
+not. The extracted gate nets carried 20 to 28 fF each against 7 fF of gate,
+because the gate tracks ran the length of the steering rows at least pitch
+beside vcps, vcns and each other (12 fF each). With the schematic array the
+same rails drifted too (vswp from 0.43 to 0.48 V in 180 ns), so the fault
+was in the control leaf and the layout made it fatal.
+
+Fixes, each run on the 1 ns deck with the extracted array (scratch runs):
+
+- The gate tracks of the steering pairs are spaced 1.6 um further from
+  their neighbours; the couplings fell from 12 fF to 3.5 to 3.9 fF and each
+  gate net from 20 to 28 fF to 15 to 17 fF.
+- vswp is held by sixteen bias units (80 uA) and vswn by 80 uA from ibs
+  into two wide diodes in series (0.1 V of overdrive each in place of the
+  0.6 V of the long diode), with 6 pF of gate decoupling each, and vcps and
+  vcns have 1 pF each. The rails now move 35 and 20 mV and settle within
+  about six steps.
+- The slave's down drivers were minimum devices for 3 fF of gate. On the
+  extracted wiring they swung ngvs and ngds only partly in the 0.2 ns down
+  pulse, so T2 at the steering gates was 0.08 ns, not 0.20 ns, and the step
+  came out 40 % large. 4/0.15 and 1.68/0.15 drivers pass the pulse whole
+  (0.21 ns).
+- vbn and vbp were single 8/2 diodes (50 uS) under some 5 pF of unit gates.
+  The precharge of Vm and Vs kicked vbn by 14 mV and it took more than
+  100 ns to recover, so the bias of every block still moved by 1 % while
+  the first steps were taken. Both diodes are now four units at 20 uA;
+  vbn is back within 0.3 mV by the start of the interval.
+
+With these fixes the Vs step at tt is constant within ±2 % from the sixth
+step to the comparator (alternate steps differ by about 1 %, one clock
+phase against the other), and no rail or bias node moves after the sixth
+step. The steps measured before and after each fix (mean of steps 10 to
+30 at tt, 1 ns deck) were:
+
+=============================================  ==========
+Netlist                                        Vs step
+=============================================  ==========
+Schematic array, first control                 2.2 mV, rising 4 % over 36 steps
+Extracted array, rails at 40 uA                3.2 mV
+Extracted array, gate tracks spaced            3.2 mV
+Down drivers 4/0.15                            2.4 to 2.8 mV, rising
+Rails at 80 uA, series diodes on vswn          2.3 mV, flat
+Bias diodes at 20 uA                           2.15 mV, flat
+=============================================  ==========
+
+The last step gives an LSB of 21 ps at tt: with the down pulse now whole,
+T1 - T2 at the steering gates is 0.34 ns. The pulse generator's share
+capacitors were enlarged from 3.7 to 4.3 fF (T1 - T2 0.35 ns, LSB 22 ps)
+and its ramp diode widened from 0.93/1 to 1.05/1, which lowers the copy
+current by 11 % and lengthens both windows with it: T1 - T2 is then
+0.41 ns at the steering gates (T1 0.62 ns, T2 0.21 ns), the step 2.54 mV
+and the Vm slope 102 mV/ns, an LSB of 24.9 ps at tt (scratch run of the
+1 ns deck). The step still falls by about 2.5 % as Vs nears Vm at the end
+of that conversion.
+
+The operating point of the extracted array at 1e12 ohm of ``rshunt``
+failed gmin and source stepping and fell back to a transient operating
+point that had not ended after 14 minutes; at 1e11 ohm it converges by gmin
+stepping in seconds. Every conversion deck now uses 1e11 ohm, which moves
+Vm by about 10 uV over a conversion (0.004 LSB).
+
+The rails and bias diodes add about 170 uA to the supply current.
+
 2 Simulation cost
 =================
 
