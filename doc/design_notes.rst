@@ -555,6 +555,31 @@ no whole CI wall time of the final netlists was measured. Conversions end at ``d
 now runs its four conversions as parallel runs), and the CI time stays
 listed as unmet.
 
+2.2 Fewer simulated microseconds
+--------------------------------
+
+With every conversion finishing (note 1.27), the CI simulates fewer
+microseconds of conversions than it did, for three reasons, none of which
+removes a row or a corner:
+
+- The LSB over temperature is the mean Vs step over a window of steps
+  against the Vm slope. The runs that give only an LSB (the 27 C trim and
+  the untrimmed LSB) stop after that window (``window_only``), 40 steps
+  after the tenth step, in place of converting the whole 4 ns; the trimmed
+  4 ns conversion, which gives the overflow margin, still runs to ``done``.
+  A run now ends near 390 ns in place of 1050 ns.
+- The tester procedure converts each of 1 ns and 3 ns at two widths half an
+  LSB apart, not four widths 6.25 ps apart, so its gain step is four
+  conversions. The mean of two codes half an LSB apart still resolves the
+  design review's case R2 (``test_procedure.py``), and the worst code error
+  over the procedure's known-answer grid stays within 1.5 LSB.
+- The trimmed bench starts all conversions of a group at once, so its two
+  groups, not four waves, set its length.
+
+Per corner this leaves about 5.7 us for the trimmed bench (1.2 us more at
+tt for the short line), 1.4 us for the convert bench, and 3.5 us for the
+temperature bench at tt, about 26 us in all against 37 us before.
+
 3 Start-up
 ==========
 
@@ -573,8 +598,9 @@ of equal width and draws the cell flat. ``make layout`` writes the GDS
 under ``build/layout`` and the picture ``doc/fusvern_pump_array.png``. The
 floorplan was first drawn for the slave of notes 1.20 and 1.21 (263.3 um by
 256.7 um), and the same script now draws the first build's array, which the
-netlist keeps (note 1.21.1), at 263.3 um by 274.7 um (72,318 um²). It is not
-compacted, and about half of the bounding box is empty beside the narrow
+netlist keeps (note 1.21.1), at 263.3 um by 274.7 um (72,318 um²); with the
+steering gate tracks spaced from their neighbours (note 1.27) it is 263.3 um
+by 287.5 um (75,687 um²). It is not compacted, and about half of the bounding box is empty beside the narrow
 cascode rows and above the capacitor array.
 
 4.1 Floorplan

@@ -46,8 +46,9 @@ the test or run that covers it.
        Gain 1.000125 with 0.99 LSB of fractional offset reads 41 and 122,
        trims to 30 and leaves 2 LSB of error at 3.5 ns.
      - high
-     - Four widths 6.25 ps apart at each of 1 ns and 3 ns, trim from the mean
-       codes. Offset anchored at 2 ns.
+     - Two widths 12.5 ps (half an LSB) apart at each of 1 ns and 3 ns, trim
+       from the mean codes; the first build used four widths 6.25 ps apart,
+       halved to keep CI short. Offset anchored at 2 ns.
      - ``test_procedure.py`` (known answers over gains and fractional
        offsets), ``trimmed``
    * - R3

@@ -100,8 +100,8 @@ The ports of the converter are listed below.
 The procedure (`fusvern/procedure.py`) runs in test mode, where the interval is
 one phase of the tester clock on `start`.
 
-1. At trim 32, convert 1 ns and 3 ns high phases, each at four widths 6.25 ps
-   apart. m1 and m3 are the mean codes.
+1. At trim 32, convert 1 ns and 3 ns high phases, each at two widths 12.5 ps
+   (half an LSB) apart. m1 and m3 are the mean codes.
 2. Set trim k = 32 + round((80/(m3 − m1) − 1)/0.00794).
 3. Convert 1 ns and 3 ns once as a high phase and once as a low phase. The
    offset code is round(mean of the four) − 80.
