@@ -478,15 +478,15 @@ Rails at 80 uA, series diodes on vswn          2.3 mV, flat
 Bias diodes at 20 uA                           2.15 mV, flat
 =============================================  ==========
 
-The last step gives an LSB of 21 ps at tt: with the down pulse now whole,
-T1 - T2 at the steering gates is 0.34 ns. The pulse generator's share
-capacitors were enlarged from 3.7 to 4.3 fF (T1 - T2 0.35 ns, LSB 22 ps)
-and its ramp diode widened from 0.93/1 to 1.05/1, which lowers the copy
-current by 11 % and lengthens both windows with it: T1 - T2 is then
-0.41 ns at the steering gates (T1 0.62 ns, T2 0.21 ns), the step 2.54 mV
-and the Vm slope 102 mV/ns, an LSB of 24.9 ps at tt (scratch run of the
-1 ns deck). The step still falls by about 2.5 % as Vs nears Vm at the end
-of that conversion.
+The pulse generator is unchanged. A retune of it was tried and undone: the
+rise of Vm over a 1 ns interval, 102 mV, includes the master's make-edge
+charge, and read as a slope it gave an LSB of 21 ps at tt, so the ramp
+copies were weakened by 11 % and the share capacitors enlarged. The Vm slope
+inside a 4 ns charging window is 84.5 mV/ns at 27 C, and the first corners
+of a CI run on that netlist (stopped, 2026-12-22) read spans of 67 codes at
+tt and 62 at ss_cold between 1 and 3 ns, an LSB of 30 ps, with trim 70
+needed at ss_cold. With the pulse generator as it was, the step of 2.15 mV
+against 84.5 mV/ns is an LSB of 25.4 ps at tt.
 
 The operating point of the extracted array at 1e12 ohm of ``rshunt``
 failed gmin and source stepping and fell back to a transient operating

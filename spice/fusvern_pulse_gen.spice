@@ -10,12 +10,10 @@
 
 * 8/2: one vbp unit, 5 uA into the ramp diode
 Xbias_source   ramp_bias vbp       vdd vdd sky130_fd_pr__pfet_01v8 w=8    l=2    ad=2.32   as=2.32   pd=16.58 ps=16.58
-* 1.05/1: Vov 0.25 V at 5 uA, small drain for the switched copies. The
-* 5 % wider diode gives each 1/1 copy 4.8 uA, which trims T1 - T2 so the
-* whole converter's LSB is 25 ps at tt on the extracted pump array. (With
-* the slave's down drivers too small for the drawn wiring, the down pulse
-* lost 0.12 ns at the steering gates, and a 0.93/1 diode had made up for it.)
-Xbias_diode    ramp_bias ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=1    ad=0.3045 as=0.3045 pd=2.68  ps=2.68
+* 0.93/1: Vov 0.25 V at 5 uA, small drain for the switched copies. The
+* 7 % narrower diode gives each 1/1 copy 5.3 uA, which trims T1 - T2 so the
+* whole converter's LSB is 25 ps at tt with the pumps' parasitic loads.
+Xbias_diode    ramp_bias ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=0.93 l=1    ad=0.2697 as=0.2697 pd=2.44  ps=2.44
 * 20/5: about 0.8 pF of gate. Holds ramp_bias when the ramp switches
 * turn on, since the copies kick their gates through Cgd.
 Xbias_bypass   vss       ramp_bias vss vss sky130_fd_pr__nfet_01v8 w=20   l=5    ad=5.8    as=5.8    pd=40.58 ps=40.58
@@ -62,8 +60,8 @@ Xdown_copy6    down_sink  ramp_bias    vss         vss sky130_fd_pr__nfet_01v8 w
 Xdown_copy7    down_sink  ramp_bias    vss         vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 * 1.78/1.78 MIM, 7.6 fF: sets the ramp slope with the parasitics
 Xdown_cap      down_ramp  vss          sky130_fd_pr__cap_mim_m3_1 w=1.78  l=1.78
-* 1.32/1.32 MIM, 4.3 fF: sets T1 - T2 with the copy current
-Xdown_share_c  down_share vss          sky130_fd_pr__cap_mim_m3_1 w=1.32  l=1.32
+* 1.216/1.216 MIM, 3.7 fF: sets T1 - T2
+Xdown_share_c  down_share vss          sky130_fd_pr__cap_mim_m3_1 w=1.216 l=1.216
 Xdown_in_n     down_start vss vss vdd vdd down_in_n sky130_fd_sc_hd__inv_1
 * 1/0.15: transmission gate, settles the charge sharing in tens of ps
 Xdown_pass_n   down_ramp  down_start   down_share  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -101,7 +99,7 @@ Xup_copy5      up_sink    ramp_bias    vss         vss sky130_fd_pr__nfet_01v8 w
 Xup_copy6      up_sink    ramp_bias    vss         vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_copy7      up_sink    ramp_bias    vss         vss sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_cap        up_ramp    vss          sky130_fd_pr__cap_mim_m3_1 w=1.78  l=1.78
-Xup_share_c    up_share   vss          sky130_fd_pr__cap_mim_m3_1 w=1.32  l=1.32
+Xup_share_c    up_share   vss          sky130_fd_pr__cap_mim_m3_1 w=1.216 l=1.216
 Xup_in_n       up_start   vss vss vdd vdd up_in_n sky130_fd_sc_hd__inv_1
 Xup_pass_n     up_ramp    up_start     up_share    vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_pass_p     up_ramp    up_in_n      up_share    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
