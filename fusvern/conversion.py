@@ -210,7 +210,10 @@ def _slope_lines(conversion, opening, half):
         "let vm_to = charge_fall - 0.3e-9",
         "meas tran vm_early find v(vm) at=$&vm_from",
         "meas tran vm_late find v(vm) at=$&vm_to",
-        f"meas tran first_up when v(xcore.up)={half} rise=1",
+        # the first up pulse after the interval: up can glitch once while the
+        # operating point settles at power-up, and a window from there took in
+        # the idle time before stepping and read the LSB 27 % short
+        f"meas tran first_up when v(xcore.up)={half} rise=1 td=$&charge_fall",
         f"let vs_from = first_up + {3.5 + SETTLE_STEPS * STEP_NS:g}e-9",
         f"let vs_to = vs_from + {WINDOW_STEPS * STEP_NS:g}e-9",
         "meas tran vs_first find v(vs) at=$&vs_from",
