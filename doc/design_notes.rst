@@ -496,6 +496,30 @@ Vm by about 10 uV over a conversion (0.004 LSB).
 
 The rails and bias diodes add about 170 uA to the supply current.
 
+In the CI run on a clean clone of 93b2881 (2026-12-22), the first whole run
+with every conversion finishing, the span between 1 and 3 ns at trim 32 was
+-1, -8 and +8 LSB from 80 at tt, ss_cold and ff_hot, the tester procedure
+trimmed to 33, 45 and 19, and the code errors after trim and offset at
+0.5, 2 and 3.5 ns lay from -2 to +1 LSB at every corner. The short intervals
+of 0.25 to 1.25 ns read 19, 29, 39, 49 and 59 at tt, on a line. The supply
+current at tt was 0.839 mA (0.707 mA analog, 0.132 mA logic).
+
+1.28 Slope window opened at a power-up glitch
+---------------------------------------------
+
+The temperature bench reads the LSB from the mean Vs step over a window
+of steps that starts some steps after the first rise of ``up``. With the
+operating point now reached through a transient operating point, ``up``
+rises once near 3.7 ns while the circuit settles, so the window opened
+there and took in the idle time before stepping: the CI run on a clean
+clone of 93b2881 (2026-12-22) read 18.5 ps at 27 C against about 25.5 ps,
+asked for trim -1 and stopped the bench at both temperatures. The window
+now starts at the first rise of ``up`` after the charge pulse has ended.
+``signoff sim signoff/fusvern.toml lsb_temp --corner tt`` on 6a7cac5
+(2026-12-22) then read 25.69 ps at 27 C (trim 35), +0.74 % at -40 C and
+-3.00 % at 85 C after that trim (limit ±8 %), +3.09 % and -0.96 %
+untrimmed, and raw 171 with 69 steps of overflow margin at -40 C.
+
 2 Simulation cost
 =================
 
@@ -579,6 +603,14 @@ removes a row or a corner:
 Per corner this leaves about 5.7 us for the trimmed bench (1.2 us more at
 tt for the short line), 1.4 us for the convert bench, and 3.5 us for the
 temperature bench at tt, about 26 us in all against 37 us before.
+
+A whole ``.ci/run`` on a clean clone of 93b2881 with an empty HOME took
+74 min 26 s of wall time and 528 min of user CPU time on 8 cores
+(2026-12-22); the spec stage of ``signoff/fusvern.toml`` took 4402 s of
+it, and for its last 40 minutes one more ngspice run of the temperature
+bench (niced) shared the machine. That run is under the 120-minute stop
+and over the 30-minute aim, so the CI time stays listed. The trimmed
+bench's two groups of conversions at each corner are the longest chain.
 
 3 Start-up
 ==========

@@ -39,13 +39,78 @@ that sign-off leaves under `build/signoff/` (`make results` after a whole
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-No whole sign-off run of the present netlists finished before this revision
-was committed, so no table is written here yet. `.ci/run` prints every
-row's figure at every corner, and `make results` writes the tables from
-that run. The last figures that were measured, bench by bench, are quoted
-with their runs in `doc/design_notes.rst`.
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 93b2881):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | -1 | LSB | tt | -1 | -1 | met on the schematic |
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | -8 | LSB | ss_cold | -8 | 8 | met on the schematic |
+| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | tt | -1 | 1 | met on the schematic |
+| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | tt | -1 | 1 | met on the schematic |
+| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 | -2 | LSB | ss_cold | -2 | -1 | met on the schematic |
+| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 |  | % |  |  |  | not measured |
+| LSB error from 25 ps at mid trim, printed only | no limit |  | % |  |  |  | not measured (stretch) |
+| Slave up against down current, worst from 0.75 to 1.15 V | at least -2, at most 2 | 0.64207 | % | ff_hot | -0.037906 | 0.64207 | met on the schematic |
+| Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.338 | % | tt, 3sigma of 30 samples | -0.95802 | 1.338 | met on the schematic |
+| Phase margin of the master pump's follower | at least 60 | 92.782 | deg | ff_hot | 92.782 | 94.772 | met on the schematic |
+| Phase margin of the slave pump's follower | at least 60 | 89.112 | deg | ff_hot | 89.112 | 89.327 | met on the schematic |
+| Average supply current while converting | at most 0.9 | 0.83904 | mA | tt | 0.83904 | 0.83904 | met on the schematic |
+| Largest DNL over 4 ns after trim, by code density | at most 0.5 |  | LSB |  |  |  | not measured |
+| Largest INL over 4 ns after trim, by code density | at most 2 |  | LSB |  |  |  | not measured |
+| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 |  | LSB |  |  |  | not measured |
+| Largest INL over 4 ns after trim, by the slope equations | at most 2 |  | LSB |  |  |  | not measured |
+| Largest INL by code density, stretch goal | at most 1 |  | LSB |  |  |  | not measured (stretch) |
+| Single-shot noise, estimated from .noise | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
+| Model code less transistor code at 2 ns | at least -1, at most 1 |  | LSB |  |  |  | not measured |
+| Failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 4 | LSB | ff_hot | 1 | 4 | missed on the schematic |
+| T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.548 | ps | ff_hot | -0.548 | -0.526 | met on the schematic |
+| T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5711 | ns | ss_cold | 0.69553 | 1.5711 | missed on the schematic |
+| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 3.078 | mV | ff_hot | 0 | 3.078 | missed on the schematic |
+| Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 25.356 | ps | ss_cold | 25.137 | 25.356 | met on the schematic |
+| Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 9.572 | ps | ss_cold | 4.595 | 9.572 | met on the schematic |
+| Charge pulses after one arming with a free-running tester clock | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 5 |  | ss_cold | 0 | 5 | missed on the schematic |
+| Codes of 0.25 to 1.25 ns after trim, largest distance from their line | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Trim code that the tester procedure finds | at least 3, at most 60 | 45 |  | ss_cold | 19 | 45 | met on the schematic |
+| T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.242 | % | ss_cold | -12.518 | 22.242 | missed on the schematic |
+| T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 4.7701 | % | tt temp=-40 | -3.8389 | 4.7701 | missed on the schematic |
+| Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.3053 | LSB | ss_cold | 4.5696 | 7.3053 | missed on the schematic |
+| Slave step edge term from -40 to 85 C, in percent of the step | at most 1 | 7.7937 | % | ff_hot | 4.1183 | 7.7937 | missed on the schematic |
+| Capacitance of the up steering pair's source node | at most 15 | 55.922 | fF | ss_cold | 36.2 | 55.922 | missed on the schematic |
+| Capacitance of the down steering pair's source node | at most 15 | 119.91 | fF | ff_hot | 26.984 | 119.91 | missed on the schematic |
+| Slave step charge from the pulse generator over mismatch, sigma over mean | at most 0.04 | 0.10421 |  | tt, sigma/mean of 30 samples | 0.10421 | 0.10421 | missed on the schematic |
+| Steps made less steps counted, enable swept across the retiming edge | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
+| First-step moves in the enable sweep, which show that it crosses the retiming edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Comparator static offset over mismatch, 3 sigma about the mean | at least -15, at most 15 | -10.774 | mV | tt, 3sigma of 30 samples | -10.774 | 8.8347 | met on the schematic |
+| Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 |  | steps |  |  |  | not measured |
+
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 93b2881):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Slave up against down current on the extracted array, worst from 0.75 to 1.15 V | at least -2, at most 2 | 0.64207 | % | ff_hot | -0.037906 | 0.64207 | met |
 
 <!-- results end -->
+
+The temperature rows above (LSB over temperature, the untrimmed LSB and the
+overflow margin at -40 C) gave no value in that run: the slope window of
+the temperature bench started at a power-up glitch of `up` and read the
+LSB at 27 C as 18.5 ps, so the trim fell outside the DAC. The window now
+starts at the first up pulse after the interval. Run alone after that fix
+(`signoff sim signoff/fusvern.toml lsb_temp --corner tt`, commit 6a7cac5,
+2026-12-22), the bench read an LSB of 25.69 ps at 27 C and mid trim, trim
+35, and after that trim an LSB of 25.19 ps (+0.74 %) at -40 C and 24.25 ps
+(-3.00 %) at 85 C; untrimmed +3.09 % and -0.96 %; the 4 ns conversion at
+-40 C read raw 171 with no overflow (69 steps of margin). Those figures
+come from the extracted pump array with every other block as its
+schematic.
 
 The CI time, the simulation cost of one conversion and the attempts on the
 rows that are still open are recorded in `doc/design_notes.rst`.
