@@ -520,6 +520,23 @@ now starts at the first rise of ``up`` after the charge pulse has ended.
 -3.00 % at 85 C after that trim (limit ±8 %), +3.09 % and -0.96 %
 untrimmed, and raw 171 with 69 steps of overflow margin at -40 C.
 
+1.29 LSB of the schematic array against the extracted one
+---------------------------------------------------------
+
+The README's ``make convert`` runs the schematic of every block. On 93b2881
+it read raw 110 for 2 ns at trim 32 and tt, where the sign-off benches read
+89. The same deck with sign-off's netlists (extracted array, every other
+block as its schematic) and the kit's corner library read 89, and with the
+schematic netlists and sign-off's model header 110 (scratch runs,
+2026-12-22), so the difference is the array's extraction, not the models:
+the LSB is about 22.5 ps on the schematic array and 25.3 ps on the drawn
+one. The slave's short down pulse (T2 about 0.2 ns) is the part most
+sensitive to the gate wiring (note 1.27). The design is tuned on the
+extracted array, which sign-off judges; the trim covers the difference,
+but it shows that the net step still depends on the steering gates' edges
+by several per cent. Not yet attributed in detail; the slave's edge-term
+rows (slave_edge_drift) stay open.
+
 2 Simulation cost
 =================
 

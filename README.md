@@ -188,6 +188,14 @@ minutes of one core):
 make convert
 ```
 
+`make convert` simulates every block as its schematic, the pump array
+included, because it needs no extraction. The drawn array's wiring slows
+the slave's steering gates and changes the LSB: at trim 32 the 2 ns
+conversion reads raw 110 on the schematic and raw 89 on the extracted
+array, which is the netlist that sign-off judges (scratch runs of the same
+deck on 93b2881, 2026-12-22). Run `signoff sim` (below) for the extracted
+array.
+
 Any bench at one corner, printing every figure and the rows that it feeds
 (`--samples 0` leaves out the mismatch samples, `--at temp=-40,85` adds
 temperatures):
