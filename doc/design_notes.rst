@@ -529,8 +529,9 @@ it read raw 110 for 2 ns at trim 32 and tt, where the sign-off benches read
 block as its schematic) and the kit's corner library read 89, and with the
 schematic netlists and sign-off's model header 110 (scratch runs,
 2026-12-22), so the difference is the array's extraction, not the models:
-the LSB is about 22.5 ps on the schematic array and 25.3 ps on the drawn
-one. The slave's short down pulse (T2 about 0.2 ns) is the part most
+the schematic array reads 21 codes (24 %) more at 2 ns than the drawn
+one, whose span between 1 and 3 ns gives 25.3 ps at tt. The schematic's
+0 ps and 3 ns codes were not run, so its LSB is not quoted. The slave's short down pulse (T2 about 0.2 ns) is the part most
 sensitive to the gate wiring (note 1.27). The design is tuned on the
 extracted array, which sign-off judges; the trim covers the difference,
 but it shows that the net step still depends on the steering gates' edges
