@@ -627,11 +627,12 @@ A whole ``.ci/run`` on a clean clone of 93b2881 with an empty HOME took
 (2026-12-22); the spec stage of ``signoff/fusvern.toml`` took 4402 s of
 it, and for its last 40 minutes one more ngspice run of the temperature
 bench (niced) shared the machine. In that run the temperature bench
-stopped early (note 1.28), freeing its cores; a second run on 43323c9,
-with that bench whole, had passed 55 minutes and was still in the spec
-stage of ``signoff/fusvern.toml`` when last read, so a whole CI is
-expected near 95 minutes: under the 120-minute stop and over the
-30-minute aim, and the CI time stays listed. The trimmed
+stopped early (note 1.28). A second run on a clean clone of 43323c9, with
+that bench whole and nothing else on the machine, ended with
+``signoff/pumps.toml`` SIGNOFF PASS and ``signoff/fusvern.toml`` SIGNOFF
+OPEN in 67 min 55 s of wall time (4074 s as ``.ci/run`` prints it) and
+499 min of user CPU time (2026-12-22): under the 120-minute stop and over
+the 30-minute aim, so the CI time stays listed. The trimmed
 bench's two groups of conversions at each corner are the longest chain.
 
 3 Start-up
