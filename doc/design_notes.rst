@@ -457,8 +457,8 @@ Fixes, each run on the 1 ns deck with the extracted array (scratch runs):
   (0.21 ns).
 - vbn and vbp were single 8/2 diodes (50 uS) under some 5 pF of unit gates.
   The precharge of Vm and Vs kicked vbn by 14 mV and it took more than
-  100 ns to recover, so the bias of every block still moved by 1 % while
-  the first steps were taken. Both diodes are now four units at 20 uA;
+  100 ns to recover, so vbn was still 8 to 9 mV off while the first steps
+  were taken, several per cent of every bias unit's current. Both diodes are now four units at 20 uA;
   vbn is back within 0.3 mV by the start of the interval.
 
 With these fixes the Vs step at tt is constant within ±2 % from the sixth

@@ -82,12 +82,13 @@ def _edge(time, before, after):
 SETTLE_STEPS = 10
 WINDOW_STEPS = 40
 FIRST_UP_NS = 30.0
+UP_TO_SAMPLE_NS = 3.5   # from an up pulse's rise to a settled Vs
 
 
 def stop_time_ns(conversion):
     if conversion.window_only:
         # the first up pulse comes some 22 ns after the interval closes; FIRST_UP_NS bounds it
-        return START_NS + conversion.interval_ps / 1000 + FIRST_UP_NS + 3.5 + (SETTLE_STEPS + WINDOW_STEPS + 2) * STEP_NS
+        return START_NS + conversion.interval_ps / 1000 + FIRST_UP_NS + UP_TO_SAMPLE_NS + (SETTLE_STEPS + WINDOW_STEPS + 2) * STEP_NS
     steps = (conversion.interval_ps + 600.0) / 25.0 * 1.35 + 30
     return START_NS + conversion.interval_ps / 1000 + TESTER_PERIOD_NS * 2 + steps * STEP_NS
 
@@ -214,7 +215,7 @@ def _slope_lines(conversion, opening, half):
         # operating point settles at power-up, and a window from there took in
         # the idle time before stepping and read the LSB 27 % short
         f"meas tran first_up when v(xcore.up)={half} rise=1 td=$&charge_fall",
-        f"let vs_from = first_up + {3.5 + SETTLE_STEPS * STEP_NS:g}e-9",
+        f"let vs_from = first_up + {UP_TO_SAMPLE_NS + SETTLE_STEPS * STEP_NS:g}e-9",
         f"let vs_to = vs_from + {WINDOW_STEPS * STEP_NS:g}e-9",
         "meas tran vs_first find v(vs) at=$&vs_from",
         "meas tran vs_last find v(vs) at=$&vs_to",
@@ -234,8 +235,7 @@ def read(log, slope=False, record=False, window_only=False):
     if window_only:
         if not slope:
             raise ConversionError("a window-only run gives slope figures only")
-        found = _figures(log, ("done_ns",) + SLOPE_FIGURES)
-        return found
+        return _figures(log, ("done_ns",) + SLOPE_FIGURES)
     wanted = ("finished",) + FIGURES + (SLOPE_FIGURES if slope else ()) + (("idd_ua",) if record else ())
     found = _figures(log, wanted)
     if found.pop("finished") != 1:

@@ -131,8 +131,8 @@ xsw5     ibm    trim5 nd5   vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15 ad=1.16
 * Every bias unit in the blocks is an 8/2 device at 5 uA; these diodes are four
 * units wide at four times the current, so the voltage is the same. Some
 * 5 pF of unit gates hang on vbn, and a precharge or a rail kick moved it by
-* 14 mV; one 8/2 diode (50 uS) took over 100 ns to recover, so a conversion
-* started 70 ns after its precharge saw its bias currents drift by 1 %.
+* 14 mV; one 8/2 diode (50 uS) took over 100 ns to recover, so vbn was still
+* 8 to 9 mV off at the interval, several per cent of every unit's current.
 * ----------------------------------------------------------------------------
 * 48 u of the 50 u (4.96 uA), each device four units wide (19.8 uA), feed the PMOS diode
 xtop0    ntop   iref  vss   vss  sky130_fd_pr__nfet_01v8  w=16    l=8    ad=4.64   as=4.64   pd=32.58  ps=32.58

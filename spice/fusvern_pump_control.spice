@@ -96,7 +96,7 @@ Xs_nbias     vcns    vcns    vss     vss     sky130_fd_pr__nfet_01v8     w=1    
 * at one step in 5 ns), and only the nfet sinks take it away, so the diodes'
 * current falls by that much and the level rises. On two bias units the rail
 * climbed to 0.8 V and starved the up source within ten steps; on sixteen
-* (80 uA) it moves about 50 mV and settles in a few steps.
+* (80 uA) it moves 35 to 45 mV and settles in about six steps (1 ns deck at tt).
 * 24/2 diodes, eight 3/2 units each, so the level is that of one unit pair
 Xs_pswp0     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=24      l=2       ad=6.96   as=6.96   pd=48.58  ps=48.58
 Xs_pswp1     vswp    vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=24      l=2       ad=6.96   as=6.96   pd=48.58  ps=48.58
@@ -108,12 +108,12 @@ Xs_pdecp0    vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=20   
 Xs_pdecp1    vdd     vswp    vdd     vdd     sky130_fd_pr__pfet_01v8     w=20      l=20      ad=5.8    as=5.8    pd=40.58  ps=40.58
 
 * vswn: on level of the down steering gates. sns1 sits one steering Vgs below
-* it and needs 0.3 V for the down cascode and sink, so vswn is about 1.35 V.
+* it and needs about 0.3 V for the down cascode and sink; vswn is 1.29 V at tt.
 * Every step draws ngvs and ngds up out of this rail, and only the pfet
 * sources feed it. A long diode (0.42/4.5) gave the level with 0.6 V of
 * overdrive, so 8 uA of load moved it 45 mV and starved the down cascode; two
-* wide diodes in series give the same level at 0.1 V of overdrive each, about
-* 1.2 kohm, about 10 mV.
+* wide diodes in series give the level at about 0.1 V of overdrive each, and
+* the rail now moves about 20 mV when stepping starts (1 ns deck at tt).
 * 512/8 sources, eight 64/8 copies of ibs each (80 uA)
 Xs_pswn0     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=512     l=8       ad=148.48 as=148.48 pd=1024.58 ps=1024.58
 Xs_pswn1     vswn    ibs     vdd     vdd     sky130_fd_pr__pfet_01v8     w=512     l=8       ad=148.48 as=148.48 pd=1024.58 ps=1024.58
