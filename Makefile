@@ -47,7 +47,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 convert: rtl
-	$(PYTHON) -m fusvern.convert --interval-ps 2000 --corner tt
+	$(PYTHON) benches/convert_once.py --interval-ps 2000 --corner tt
 
 signoff: rtl layout
 	signoff run signoff/pumps.toml

@@ -3,7 +3,8 @@
 # convert.py  untrimmed gain and zero step at trim 32
 # ============================================================================
 
-from fusvern import bench, conversion, procedure
+from fusvern import procedure
+from simulation import bench, conversion
 
 INTERVALS_PS = (0.0, 25.0, 1000.0, 3000.0)
 

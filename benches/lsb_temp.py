@@ -5,7 +5,8 @@
 
 import os
 
-from fusvern import bench, conversion, procedure
+from fusvern import procedure
+from simulation import bench, conversion
 
 TRIM_TEMP = 27.0
 LONG_PS = 4000.0

@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from fusvern import bench, conversion, gatelevel, spicerun, waveform
+from simulation import bench, conversion, gatelevel, spicerun, waveform
 
 INTERVAL_PS = 2000.0
 LOAD_FF = 5

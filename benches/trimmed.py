@@ -5,7 +5,8 @@
 
 import os
 
-from fusvern import bench, conversion, procedure
+from fusvern import procedure
+from simulation import bench, conversion
 
 CHECKED_PS = (500.0, 2000.0, 3500.0)
 LINE_PS = (250.0, 500.0, 750.0, 1000.0, 1250.0)

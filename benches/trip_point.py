@@ -8,7 +8,7 @@ import os
 
 import numpy as np
 
-from fusvern import bench, conversion, spicerun
+from simulation import bench, conversion, spicerun
 
 LEVELS_V = (0.78, 1.0, 1.26)
 TEMPS_C = (-40.0, 85.0)

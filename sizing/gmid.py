@@ -12,8 +12,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from fusvern import spicerun  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from simulation import spicerun  # noqa: E402
 
 DEVICES = {
     "nfet_01v8":     ("n", [0.15, 0.5, 1, 2, 4, 8]),

@@ -14,8 +14,8 @@ import pathlib
 import re
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from fusvern import spicerun  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from simulation import spicerun  # noqa: E402
 
 CURRENTS_UA = [2.5, 5, 10, 20, 40]
 LOADS_FF = [5, 10, 20, 50]

@@ -6,7 +6,7 @@ import pathlib
 
 import pytest
 
-from fusvern import conversion
+from simulation import conversion
 
 CASES = pathlib.Path(__file__).parent / "cases"
 

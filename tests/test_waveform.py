@@ -4,7 +4,7 @@
 
 import pytest
 
-from fusvern import bench, conversion, waveform
+from simulation import bench, conversion, waveform
 
 
 def test_edges_at_known_crossings():

@@ -8,7 +8,8 @@ import pathlib
 import re
 import sys
 
-from fusvern import conversion, gatelevel, procedure, spicerun, waveform
+from fusvern import procedure
+from simulation import conversion, gatelevel, spicerun, waveform
 
 
 class BenchError(RuntimeError):

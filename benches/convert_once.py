@@ -1,14 +1,14 @@
 # ============================================================================
 # convert.py  one conversion at a corner, from the command line
 # ============================================================================
-"""python3 -m fusvern.convert --interval-ps 2000 --corner tt"""
+"""python3 benches/convert_once.py --interval-ps 2000 --corner tt"""
 
 import argparse
 import pathlib
 import sys
 import tomllib
 
-from fusvern import conversion, spicerun
+from simulation import conversion, spicerun
 
 ROOT = conversion.ROOT
 BLOCKS = ["fusvern_bias", "fusvern_pump_array", "fusvern_pump_control", "fusvern_comparator", "fusvern_pulse_gen",

@@ -9,7 +9,7 @@ import pathlib
 import re
 import subprocess
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIBERTY = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELLS = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
@@ -83,5 +83,5 @@ def write(folder):
     orders = pin_orders(pathlib.Path(CELLS.format(root=os.environ.get("PDK_ROOT", ""))).read_text())
     text, ports = subcircuit(design, orders)
     path = pathlib.Path(folder) / "ctrl_gates.spice"
-    path.write_text("* fusvern_ctrl synthesised by fusvern/gatelevel.py\n" + text)
+    path.write_text("* fusvern_ctrl synthesised by benches/simulation/gatelevel.py\n" + text)
     return path, ports

@@ -14,9 +14,9 @@ import os
 import pathlib
 import re
 
-from fusvern import spicerun
+from simulation import spicerun
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 CLOCK_NS = 10.0
 STEP_NS = CLOCK_NS / 2
 ARM_NS = 20.0

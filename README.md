@@ -223,8 +223,9 @@ The folders of the project are listed below.
 | `spice/` | one subcircuit per block, and the two joining levels |
 | `rtl/` | the controller and its d_cosim shell |
 | `layout/` | the gdstk script of the pump array |
+| `fusvern/` | what a user of the IP imports: the tester procedure and the model |
 | `benches/` | ngspice decks and command benches that sign-off runs |
-| `fusvern/` | tester procedure, conversion decks, waveform and gate-level helpers |
+| `benches/simulation/` | ngspice runs, conversion decks, waveform and gate-level helpers of the benches |
 | `signoff/` | configurations, the project's copy of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, outside CI |
 | `sizing/` | gm/ID and delay table scripts and their plot |
