@@ -8,8 +8,8 @@ import pathlib
 import re
 import sys
 
-from fusvern import procedure
-from simulation import conversion, gatelevel, spicerun, waveform
+from fusvern import model, procedure
+from simulation import blocks, conversion, gatelevel, spicerun, waveform
 
 
 class BenchError(RuntimeError):
@@ -48,7 +48,8 @@ def run(main):
     """Exit with main's status, or with 1 and one line on stderr when a simulation or a step fails."""
     try:
         sys.exit(main())
-    except (BenchError, conversion.ConversionError, procedure.ProcedureError, spicerun.SimulationError,
+    except (BenchError, blocks.BlockError, model.ModelError, conversion.ConversionError, procedure.ProcedureError,
+            spicerun.SimulationError,
             gatelevel.SynthesisError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
