@@ -17,18 +17,22 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = pathlib.Path(__file__).resolve().parent
 RTL = ROOT / "rtl" / "fusvern_ctrl.sv"
+REFERENCE = HERE / "fusvern_ctrl_ref.sv"
 
+# Testbench, the figure that it prints, the sources beside the RTL, defines
 BENCHES = (
-    ("tb_fusvern_ctrl.sv", "failures"),
-    ("tb_fusvern_ctrl_reset.sv", "unknown_outputs"),
+    ("tb_fusvern_ctrl.sv", "failures", (REFERENCE,), ()),
+    ("tb_fusvern_ctrl_reset.sv", "unknown_outputs", (), ()),
 )
 
 
-def run_bench(source, figure, folder):
+def run_bench(source, figure, extra, defines, folder):
     """Compile and run one testbench, return its figure or None."""
     image = folder / (source.replace(".sv", ".vvp"))
+    sources = [HERE / source, *extra, RTL]
     compile_step = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(HERE / source), str(RTL)],
+        ["iverilog", "-g2012", *(f"-D{name}" for name in defines), "-o", str(image),
+         *map(str, sources)],
         capture_output=True, text=True)
     if compile_step.returncode != 0:
         sys.stdout.write(compile_step.stdout + compile_step.stderr)
@@ -54,11 +58,11 @@ def run_bench(source, figure, folder):
 def main():
     results = {}
     with tempfile.TemporaryDirectory(prefix="fusvern_logic_") as folder:
-        for source, figure in BENCHES:
-            results[figure] = run_bench(source, figure, pathlib.Path(folder))
+        for source, figure, extra, defines in BENCHES:
+            results[figure] = run_bench(source, figure, extra, defines, pathlib.Path(folder))
     if any(value is None for value in results.values()):
         return 1
-    for _, figure in BENCHES:
+    for _, figure, _, _ in BENCHES:
         print(f"{figure} = {results[figure]}")
     return 0
 

@@ -15,6 +15,9 @@ module tb_fusvern_ctrl;
     localparam real COMPARE_NS     = 3.0;     // comparator settles after the edge
     localparam real LSB_PS         = 25.0;
     localparam int  WAIT_LIMIT     = 600;     // ticks allowed for any awaited event
+    localparam int  RANDOM_RUNS    = 200;
+    localparam int  RANDOM_TICKS   = 420;     // longest random run, past an overflow
+    localparam int  SHOWN_LIMIT    = 20;      // mismatch lines printed
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -54,7 +57,54 @@ module tb_fusvern_ctrl;
         .timeout  (timeout)
     );
 
+    // ------------------------------------------------------------------------
+    // Reference model
+    // ------------------------------------------------------------------------
+
+    logic       ref_pre;
+    logic       ref_ready;
+    logic       ref_pulse_en;
+    logic [7:0] ref_raw;
+    logic [8:0] ref_code;
+    logic       ref_done;
+    logic       ref_overflow;
+    logic       ref_timeout;
+
+    fusvern_ctrl_ref reference (
+        .tick     (tick),
+        .rst_n    (rst_n),
+        .arm      (arm),
+        .ended    (ended),
+        .cmp      (cmp),
+        .stepping (stepping),
+        .offset   (offset),
+        .pre      (ref_pre),
+        .ready    (ref_ready),
+        .pulse_en (ref_pulse_en),
+        .raw      (ref_raw),
+        .code     (ref_code),
+        .done     (ref_done),
+        .overflow (ref_overflow),
+        .timeout  (ref_timeout)
+    );
+
     always #(TICK_HALF_NS) tick = ~tick;
+
+    // ------------------------------------------------------------------------
+    // Input source: analog side model or random drive
+    // ------------------------------------------------------------------------
+
+    logic random_mode     = 1'b0;
+    logic random_ended    = 1'b0;
+    logic random_cmp      = 1'b0;
+    logic random_stepping = 1'b0;
+    logic model_cmp       = 1'b0;
+    logic model_stepping  = 1'b0;
+    logic closed          = 1'b0;
+
+    assign ended    = random_mode ? random_ended    : closed;
+    assign cmp      = random_mode ? random_cmp      : model_cmp;
+    assign stepping = random_mode ? random_stepping : model_stepping;
 
     // ------------------------------------------------------------------------
     // Interval gate model (normal mode)
@@ -65,14 +115,12 @@ module tb_fusvern_ctrl;
     logic start = 1'b0;
     logic stop = 1'b0;
     logic opened = 1'b0;
-    logic closed = 1'b0;
     logic charge;
     real  charge_rise_ns = 0.0;
     real  charge_ps = 0.0;
     int   charge_pulses = 0;
 
     assign charge = opened & ~closed;
-    assign ended  = closed;
 
     always @(posedge start)
         if (ready && !closed && !pre && rst_n && !timeout)
@@ -105,9 +153,6 @@ module tb_fusvern_ctrl;
     int   steps_done = 0;
     logic glitch = 1'b0;
 
-    initial stepping = 1'b0;
-    initial cmp = 1'b0;
-
     always @(pulse_en)
         enable_seen <= #(enable_delay_ns) pulse_en;
 
@@ -116,15 +161,15 @@ module tb_fusvern_ctrl;
     logic step_now = 1'b0;
 
     always @(posedge tick) begin
-        step_now = stepping;
+        step_now = model_stepping;
         #(UP_END_NS);
         if (pre)
             steps_done = 0;
         else if (step_now)
             steps_done = steps_done + 1;
-        stepping = enable_seen;
+        model_stepping = enable_seen;
         #(COMPARE_NS - UP_END_NS);
-        cmp = (steps_done * LSB_PS >= charge_ps) || glitch;
+        model_cmp = (steps_done * LSB_PS >= charge_ps) || glitch;
     end
 
     // Precharge holds both capacitors at the precharge level.
@@ -156,6 +201,43 @@ module tb_fusvern_ctrl;
     always @(posedge ended)    ended_rise_ns    = $realtime;
     always @(posedge pulse_en) pulse_en_rise_ns = $realtime;
     always @(posedge timeout)  timeout_rise_ns  = $realtime;
+
+    // ------------------------------------------------------------------------
+    // Every output against the reference model
+    // ------------------------------------------------------------------------
+
+    // Compared half a tick after each edge, once reset has first been released,
+    // because both sides are unknown before their first reset edge.
+    logic compared = 1'b0;
+    int   mismatches = 0;
+
+    always @(posedge rst_n) compared = 1'b1;
+
+    task automatic compare_output(input string name, input logic [8:0] seen,
+                                  input logic [8:0] expected);
+        if (seen !== expected) begin
+            failures   = failures + 1;
+            mismatches = mismatches + 1;
+            if (mismatches <= SHOWN_LIMIT)
+                $display("FAIL reference at %0.1f ns: %s %0h, model %0h",
+                         $realtime, name, seen, expected);
+        end
+    endtask
+
+    int ticks_compared = 0;
+
+    always @(negedge tick)
+        if (compared) begin
+            ticks_compared++;
+            compare_output("pre",      pre,      ref_pre);
+            compare_output("ready",    ready,    ref_ready);
+            compare_output("pulse_en", pulse_en, ref_pulse_en);
+            compare_output("raw",      raw,      ref_raw);
+            compare_output("code",     code,     ref_code);
+            compare_output("done",     done,     ref_done);
+            compare_output("overflow", overflow, ref_overflow);
+            compare_output("timeout",  timeout,  ref_timeout);
+        end
 
     task automatic check(input string name, input logic condition, input string detail);
         checks = checks + 1;
@@ -271,6 +353,93 @@ module tb_fusvern_ctrl;
         interval(lead_ns, interval_ns);
         wait_for_finish(name);
         check_result(name, raw_expected, raw_expected >= 240);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Random drive of the controller inputs
+    // ------------------------------------------------------------------------
+
+    int drive_seed = 20261223;
+    int random_done = 0;
+    int random_overflows = 0;
+    int random_timeouts = 0;
+    int random_rearms = 0;
+    int random_resets = 0;
+
+    function automatic int draw(input int low, input int high);
+        return low + $unsigned($random(drive_seed)) % (high - low + 1);
+    endfunction
+
+    // One arming with random stepping, comparator, end of interval and arm
+    // timing, cut short now and then by a new arm or a reset. Inputs change
+    // 1.3 ns after an edge, clear of both tick edges.
+    task automatic random_run();
+        int  arm_ticks;
+        int  ended_tick;
+        int  crossing_tick;
+        int  noise_percent;
+        int  stepping_percent;
+        int  cut_tick;
+        int  tail_ticks;
+        bit  cut_by_reset;
+
+        arm_ticks        = (draw(0, 4) == 0) ? RANDOM_TICKS : draw(1, 6);
+        ended_tick       = draw(0, 160);
+        crossing_tick    = (draw(0, 5) == 0) ? RANDOM_TICKS : ended_tick + draw(0, 260);
+        noise_percent    = (draw(0, 2) == 0) ? 0 : draw(1, 45);
+        stepping_percent = draw(50, 100);
+        cut_tick         = (draw(0, 6) == 0) ? draw(3, 250) : RANDOM_TICKS;
+        cut_by_reset     = draw(0, 2) == 0;
+        tail_ticks       = -1;
+
+        @(posedge tick);
+        #(1.3);
+        arm             = 1'b0;
+        random_ended    = 1'b0;
+        random_cmp      = 1'b0;
+        random_stepping = 1'b0;
+        repeat (draw(1, 3)) @(posedge tick);
+        #(1.3);
+        offset = 8'(draw(0, 255));
+        arm    = 1'b1;
+
+        for (int waited = 1; waited <= RANDOM_TICKS; waited++) begin
+            @(posedge tick);
+            #(1.3);
+            if (waited == arm_ticks)
+                arm = 1'b0;
+            if (waited == ended_tick)
+                random_ended = 1'b1;
+            random_stepping = draw(1, 100) <= stepping_percent;
+            random_cmp      = (waited >= crossing_tick) ? draw(1, 100) <= 95
+                                                        : draw(1, 100) <= noise_percent;
+
+            if (waited == cut_tick) begin
+                if (cut_by_reset) begin
+                    rst_n = 1'b0;
+                    repeat (draw(1, 3)) @(posedge tick);
+                    #(1.3);
+                    rst_n = 1'b1;
+                    random_resets++;
+                end else
+                    random_rearms++;
+                return;
+            end
+
+            if (tail_ticks < 0 && (done === 1'b1 || timeout === 1'b1)) begin
+                if (overflow === 1'b1)
+                    random_overflows++;
+                else if (done === 1'b1)
+                    random_done++;
+                else
+                    random_timeouts++;
+                tail_ticks = draw(0, 12);
+            end
+            if (tail_ticks == 0)
+                return;
+            if (tail_ticks > 0)
+                tail_ticks--;
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -517,14 +686,30 @@ module tb_fusvern_ctrl;
         check("back_to_back", done === 1'b1, "done missing");
         convert("back_to_back_2", 0.2625, 4.0, 8'd0);
 
+        // Random controller inputs, fixed seed
+        random_mode = 1'b1;
+        repeat (RANDOM_RUNS)
+            random_run();
+        random_mode = 1'b0;
+        arm = 1'b0;
+        wait_ticks(4);
+        check("random_outcomes", random_done > 0 && random_overflows > 0 && random_timeouts > 0 &&
+                                 random_rearms > 0 && random_resets > 0,
+              $sformatf("done %0d overflow %0d timeout %0d re-arm %0d reset %0d",
+                        random_done, random_overflows, random_timeouts, random_rearms,
+                        random_resets));
+        $display("random runs: done %0d overflow %0d timeout %0d re-arm %0d reset %0d",
+                 random_done, random_overflows, random_timeouts, random_rearms, random_resets);
+
         $display("checks = %0d", checks);
+        $display("ticks compared = %0d, mismatches = %0d", ticks_compared, mismatches);
         $display("failures = %0d", failures);
         $finish;
     end
 
     // Watchdog
     initial begin
-        #(200000.0);
+        #(2000000.0);
         $display("FAIL watchdog: run did not finish");
         $display("failures = %0d", failures + 1);
         $finish;

@@ -1,0 +1,148 @@
+// ============================================================================
+// fusvern_ctrl_ref.sv  reference model of the controller
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module fusvern_ctrl_ref (
+    input  logic       tick,
+    input  logic       rst_n,
+    input  logic       arm,
+    input  logic       ended,
+    input  logic       cmp,
+    input  logic       stepping,
+    input  logic [7:0] offset,
+    output logic       pre,
+    output logic       ready,
+    output logic       pulse_en,
+    output logic [7:0] raw,
+    output logic [8:0] code,
+    output logic       done,
+    output logic       overflow,
+    output logic       timeout
+);
+
+    // ------------------------------------------------------------------------
+    // Sequence in ticks, two a clk cycle
+    // ------------------------------------------------------------------------
+
+    localparam int PRECHARGE_TICKS = 8;
+    localparam int TIMEOUT_TICKS   = 128;
+    localparam int RAW_LIMIT       = 240;
+
+    typedef enum {RESTING, PRECHARGING, WAITING, COUNTING} phase_t;
+
+    phase_t phase;
+    int     elapsed;
+    int     steps;
+    int     held_steps;
+    bit     held_high;
+
+    // Input samples, bit 0 the newest
+    bit [2:0] arm_samples;
+    bit [1:0] ended_samples;
+
+    function automatic logic [8:0] saturated_code(input int value, input logic [7:0] stored);
+        int difference;
+        difference = value - int'($signed(stored));
+        if (difference > 255)
+            difference = 255;
+        else if (difference < -256)
+            difference = -256;
+        return 9'(difference);
+    endfunction
+
+    task automatic clear_outputs();
+        pre      <= 1'b0;
+        ready    <= 1'b0;
+        pulse_en <= 1'b0;
+        raw      <= '0;
+        code     <= '0;
+        done     <= 1'b0;
+        overflow <= 1'b0;
+        timeout  <= 1'b0;
+    endtask
+
+    task automatic finish_conversion(input int value, input bit limit);
+        phase     = RESTING;
+        ready    <= 1'b0;
+        pulse_en <= 1'b0;
+        done     <= 1'b1;
+        overflow <= limit;
+        raw      <= 8'(value);
+        code     <= saturated_code(value, offset);
+    endtask
+
+    always @(posedge tick or negedge rst_n) begin
+        bit arm_rose;
+        bit ended_seen;
+
+        if (!rst_n) begin
+            phase      = RESTING;
+            elapsed    = 0;
+            steps      = 0;
+            held_steps = 0;
+            held_high  = 0;
+            arm_samples   = '0;
+            ended_samples = '0;
+            clear_outputs();
+        end else begin
+            // Two flip-flops of synchronisation, then the edge of arm
+            arm_rose   = arm_samples[1] && !arm_samples[2];
+            ended_seen = ended_samples[1];
+            arm_samples   = {arm_samples[1:0], arm};
+            ended_samples = {ended_samples[0], ended};
+
+            if (arm_rose) begin
+                phase      = PRECHARGING;
+                elapsed    = 0;
+                steps      = 0;
+                held_steps = 0;
+                held_high  = 0;
+                clear_outputs();
+                pre <= 1'b1;
+            end else begin
+                case (phase)
+                    PRECHARGING: begin
+                        elapsed++;
+                        if (elapsed == PRECHARGE_TICKS) begin
+                            phase   = WAITING;
+                            elapsed = 0;
+                            pre   <= 1'b0;
+                            ready <= 1'b1;
+                        end
+                    end
+
+                    WAITING: begin
+                        elapsed++;
+                        if (ended_seen) begin
+                            phase = COUNTING;
+                            pulse_en <= 1'b1;
+                        end else if (elapsed == TIMEOUT_TICKS) begin
+                            phase = RESTING;
+                            ready   <= 1'b0;
+                            timeout <= 1'b1;
+                        end
+                    end
+
+                    COUNTING: begin
+                        // Glitch filter: two samples high in a row, code of the first
+                        if (cmp && held_high)
+                            finish_conversion(held_steps, 1'b0);
+                        else if (steps == RAW_LIMIT)
+                            finish_conversion(RAW_LIMIT, 1'b1);
+                        else begin
+                            held_high  = cmp;
+                            held_steps = steps;
+                        end
+                        if (stepping)
+                            steps++;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
