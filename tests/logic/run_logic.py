@@ -2,7 +2,8 @@
 # ============================================================================
 # run_logic.py  compile and run the controller testbenches in Icarus
 # ============================================================================
-"""Print `failures = N` and `unknown_outputs = N` as the last two lines.
+"""Print `behavioural_mismatches = N`, then `failures = N` and
+`unknown_outputs = N` as the last two lines.
 
 The exit status is non-zero only when a testbench cannot be compiled or run,
 or does not report its figure.
@@ -18,9 +19,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = pathlib.Path(__file__).resolve().parent
 RTL = ROOT / "rtl" / "fusvern_ctrl.sv"
 REFERENCE = HERE / "fusvern_ctrl_ref.sv"
+BEHAVIOURAL = ROOT / "verilog" / "fusvern.v"
 
 # Testbench, the figure that it prints, the sources beside the RTL, defines
 BENCHES = (
+    ("tb_fusvern_behavioural.sv", "behavioural_mismatches", (BEHAVIOURAL,), ("USE_POWER_PINS",)),
     ("tb_fusvern_ctrl.sv", "failures", (REFERENCE,), ()),
     ("tb_fusvern_ctrl_reset.sv", "unknown_outputs", (), ()),
 )
