@@ -212,6 +212,15 @@ this):
 make check
 ```
 
+The behavioural view `verilog/fusvern.v` models the whole converter at the
+ports of section 3 for top-level digital simulation, with `vdd` and `vss`
+under `USE_POWER_PINS`. It follows the controller's sequence clock edge for
+clock edge. Its raw code counts steps of 25 ps/(1 + (trim − 32)·0.00794)
+until they cover the interval plus the 0.3 ns clear delay, and its code is
+raw − offset, saturated as in the RTL. `make logic` checks it against the
+RTL controller and against the codes of a transistor run, which it reads 3
+to 4 LSB high (listed in `signoff/pending`).
+
 `make crossings` runs the shortest bench of each block at the crossings of
 the specification's ranges (`crossings/fusvern_crossings.toml`), and
 `make results` rewrites section 1 from the last sign-off run.
@@ -228,7 +237,8 @@ The folders of the project are listed below.
 | `signoff/` | configurations, the project's copy of the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, outside CI |
 | `sizing/` | gm/ID and delay table scripts and their plot |
-| `tests/` | unit tests, the controller's Icarus testbench, test cases and planted faults |
+| `verilog/` | behavioural view of the converter for top-level simulation |
+| `tests/` | unit tests, Icarus testbenches of the controller and the behavioural view, test cases and planted faults |
 | `doc/` | design notes, design review record, results script, plots |
 
 Open items are listed in `signoff/pending`. The design review record is
