@@ -811,9 +811,39 @@ ranges: ss at 1.62 V and -40 C, ff at 1.62 V and 85 C, ss at 1.62 V and
 -40 C with resistors and capacitors low, and ff at 1.98 V and 85 C with
 them high. Its rows are the block rows of ``signoff/fusvern.toml`` and the
 trim code estimated from the 1 ns to 3 ns span (``convert.trim_estimate``,
-3 to 60). ``make crossings`` was not run in this build, because the whole
-CI run and the block redesigns took the machine's time, so no crossing
-figure and no trim code at a crossing is recorded yet. The pulse
-generator's scratch runs give an idea of what to expect: its T1 - T2 follows
-vdd and the MIM value (finding W1), so the trim code will fall outside 3 to
-60 at some crossings until that block is redesigned.
+3 to 60). The pump array is simulated as extracted, the other blocks as
+schematics.
+
+``make crossings`` was run once on the netlists of commit e785f0e
+(2026-12-22, 1058 s on 8 cores, ``SIGNOFF FAIL`` on the two rows below).
+The table below gives its figures.
+
+==========================  ===========  ==========  ===============  ================
+Figure                      ss_low_cold  ff_low_hot  ss_passives_low  ff_passives_high
+==========================  ===========  ==========  ===============  ================
+Slave match (%)             -0.04        +0.65       -0.04            +0.64
+Master follower PM (deg)    94.9         93.1        95.1             92.7
+Slave follower PM (deg)     89.1         89.5        88.8             89.6
+T1 - T2 error (%)           +11.47       -13.56      +2.77            +10.36
+T2 + gap + T1 (ns)          1.439        0.844       1.326            0.854
+Gate, 25 ps less 0 ps (ps)  25.36        25.14       25.36            25.34
+Master linearity (LSB)      7.32         3.11        7.34             4.58
+Raw at 0 ps and 25 ps       8, 9         4, 5        8, 8             2, 5
+Raw at 1 ns and 3 ns        48, 122      56, 147     44, 111          43, 115
+Untrimmed error (LSB)       -6           +11         -13              -8
+Trim estimate               42           17          56               46
+==========================  ===========  ==========  ===============  ================
+
+Every block works at every crossing: each conversion ends with ``done``
+and no overflow, both followers keep more than 88 degrees, the slave match
+stays within 0.7 % and ``pulse_span`` holds (1.44 ns at ss and 1.62 V). The
+rows that the crossings miss are the ones that the corners miss already,
+and they stay listed in ``signoff/pending``: T1 - T2 (-13.6 % at ff,
+1.62 V, 85 C, and +11.5 % at ss, 1.62 V, -40 C, because it follows gate
+delays and vdd, finding W1) and the master's linearity (7.3 LSB at ss with
+low passives, note 1.19). The zero step reads 3 codes at ff, 1.98 V, with
+high passives. The trim estimate lies within 3 to 60 at every crossing (17
+to 56), but the 3-sigma step mismatch of 3 x 0.104 (row
+``slave_step_mismatch``) is worth about 39 trim codes, which takes every
+crossing's code outside that range. The widened trim range of finding W2 is
+therefore not met until the step mismatch is.

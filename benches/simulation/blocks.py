@@ -25,7 +25,7 @@ PRE_END_NS = 45.0
 READY_NS = 46.0
 START_NS = 60.37
 SETTLE_NS = 6.0
-FRONT_INTERVALS_PS = (0.0, 500.0, 1000.0, 2000.0, 3000.0, 4000.0)
+FRONT_INTERVALS_PS = (0.0, 25.0, 50.0, 100.0, 200.0, 300.0, 500.0, 1000.0, 2000.0, 3000.0, 4000.0)
 STAIRCASE_PRECHARGE_V = (None, 0.95)
 STAIRCASE_STEPS = 32
 STAIRCASE_SETTLE = 8
@@ -84,7 +84,7 @@ def front_deck(header, netlist, interval_ps, trim=32):
                f"meas tran vm_end avg v(vm) from={stop - 1:.3f}n to={stop:.3f}n",
                f"meas tran vm_before avg v(vm) from={START_NS - 2:.3f}n to={START_NS - 1:.3f}n",
                f"meas tran vpre_level avg v(vpre) from={START_NS - 2:.3f}n to={START_NS - 1:.3f}n",
-               "print vm_end vm_before vpre_level", ".endc", ".end"]
+               ".endc", ".end"]
     return "\n".join([f"* fusvern model block: master front end, {interval_ps:g} ps", *_includes(header, netlist),
                       *lines, _core(static), *control, ""])
 
