@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CTRL_RTL := rtl/fusvern_ctrl_cosim.sv rtl/fusvern_ctrl.sv
 GDS      := build/layout/fusvern_pump_array.gds
 
-.PHONY: all rtl layout sizing sizing-plot logic test convert signoff check results crossings clean
+.PHONY: all rtl layout sizing sizing-plot logic flow test convert signoff check results crossings clean
 
 all: rtl layout
 
@@ -42,6 +42,10 @@ sizing-plot: sizing
 # ----------------------------------------------------------------------------
 logic:
 	$(PYTHON) tests/logic/run_logic.py
+
+# Controller through the stock OpenROAD flow, slack at the slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
