@@ -21,7 +21,7 @@ def main():
         params, _, side = model_bench.measured(folder / "blocks")
         measured = transistors.result()
     predicted = int(model.raw_code(params, INTERVAL_PS * 1e-12, procedure.TRIM_MID))
-    for name in ("t1_ps", "t2_ps", "lead_0ps_ps", "dynamic_trip_mv"):
+    for name in ("t1_ps", "t2_ps", "lead_0ps_ps", "trip_mv"):
         bench.show(name, side[name])
     bench.show("model_raw", predicted)
     bench.show("transistor_raw", measured["raw"])

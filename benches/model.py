@@ -5,10 +5,10 @@
 
 import os
 
+import numpy as np
+
 from fusvern import model
 from simulation import bench, blocks
-
-import trip_point
 
 
 def measured(folder):
@@ -16,8 +16,7 @@ def measured(folder):
     header, netlist, _ = bench.files()
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     workers = max(1, int(os.environ.get("FUSVERN_WORKERS", "3")))
-    return blocks.parameters(header, netlist, folder, supply,
-                             lambda place: trip_point.trip(header, netlist, place, blocks.NOISE_LEVEL_V)[0], workers)
+    return blocks.parameters(header, netlist, folder, supply, workers)
 
 
 def main():
@@ -27,8 +26,18 @@ def main():
         bench.show(name, value)
     print("note: noise_lsb_rms is an estimate from .noise (pump current noise over each charge window, "
           "kT/C of both capacitors, comparator input noise), not from a transient")
-    for name, value in model.figures(params, noise).items():
+    figures = model.figures(params, noise)
+    for name, value in figures.items():
         bench.show(name, value)
+
+    # Curves for the datasheet's plots, at the tester's trim
+    trim = figures["trim"]
+    intervals = np.linspace(0.0, model.FULL_SCALE_S, 801)
+    slope_codes, slope_dnl, slope_inl = model.slope_profile(params, trim)
+    density_dnl, density_inl = model.density_profile(model.density_codes(params, trim))
+    np.savez(folder / "model_curves.npz", trim=trim, offset=figures["offset"], intervals=intervals,
+             codes=model.raw_code(params, intervals, trim), slope_codes=slope_codes, slope_dnl=slope_dnl,
+             slope_inl=slope_inl, density_dnl=density_dnl, density_inl=density_inl)
     return 0
 
 

@@ -538,6 +538,30 @@ but it shows that the net step still depends on the steering gates' edges
 by several per cent. Not yet attributed in detail; the slave's edge-term
 rows (slave_edge_drift) stay open.
 
+1.30 Master charge of the shortest intervals
+-------------------------------------------
+
+The model's front-end runs (gate, bias, pumps and comparator, no
+controller) gave Vm after intervals from 0 to 4 ns at tt with the extracted
+array. With the 0.3 ns clear delay, the first 25 ps of interval added 2.75
+times the charge of a later 25 ps, the next 25 ps 3.0 times, and the charge
+per picosecond settled within 2 % only beyond 0.3 ns of interval. The
+master's steering edges need a charge pulse of about 0.6 ns before each
+further picosecond adds the same charge (note 1.19), so the shortest
+intervals read too many codes. The model put this at 4.2 LSB of INL over
+4 ns, which alone misses the 2 LSB limit, and it is the 3 codes between 0
+and 25 ps of ``convert_zero_step``.
+
+The clear delay is now four delay cells, about 0.6 ns at tt. With it the
+first 25 ps of interval gave 1.08 times the charge of a later 25 ps, and
+0.94 to 1.15 times up to 100 ps (front-end runs at tt, 2026-12-23). Five
+cells gave no further gain. The offset grows by about 12 codes, which the
+stored offset removes, and a 4 ns interval at trim 32 takes Vm to about
+1.16 V at tt. ``convert`` at tt then read 18 and 20 codes for 0 and 25 ps
+and a 3 ns less 1 ns span of 80 (``signoff sim``, 2026-12-23). The master's
+own linearity from 0.3 to 1.0 ns (row ``master_charge_linearity``, a PWL
+pulse into the pump alone) is unchanged and stays open.
+
 2 Simulation cost
 =================
 

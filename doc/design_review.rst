@@ -67,13 +67,13 @@ the test or run that covers it.
        intervals under 0.23 ns give no charge pulse and nine codes go
        missing.
      - medium
-     - Fixed 0.3 ns delay in the clear path. The offset it adds is removed by
-       the stored offset, so ``convert`` judges the gain (c3 - c1).
+     - Fixed delay in the clear path, first 0.3 ns and now 0.6 ns, so that
+       a zero interval's charge pulse is long enough for the master's
+       steering edges to settle (design notes, 1.30). The offset it adds is
+       removed by the stored offset, so ``convert`` judges the gain (c3 - c1).
      - ``gate_tb.sp`` (``width_diff_ps``, row ``gate_zero_interval``),
-       ``convert`` (row ``convert_zero_step``). The gate's pulses are 25 ps
-       apart, but the master pump gives too little charge for the shortest
-       pulses, so 0 ps and 25 ps still read 3 codes apart at tt. This part is
-       open and listed.
+       ``convert`` (row ``convert_zero_step``), the model's front-end runs
+       (``model``)
    * - R5
      - Long-LSB parts trimmed high take Vm to 1.25 V at 4 ns, past the
        headroom of the blocks. Overflow at raw 255 leaves 4 to 6.4 ns

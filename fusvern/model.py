@@ -13,11 +13,12 @@ Each slave step adds
 
 and the raw code is the first step count n for which
 
-    Vs(n) - Vm >= Vtrip(Vm)                            (3)
+    Vs(n) - Vm - k (Vs(n) - Vs(0)) >= Vtrip(Vm)        (3)
 
-The width of the code at level V is the step over the master's slope,
+where k is the part of each step that the comparator's input couples into
+vm. The width of the code at level V is the step over the master's slope,
 
-    w(V) = dVs(V) / (dVm/dt)(V)                        (4)
+    w(V) = (1 - k) dVs(V) / (dVm/dt)(V)                (4)
 
 so DNL(V) = w(V) / mean(w) - 1 and the INL is its running sum over the codes.
 """
@@ -83,10 +84,11 @@ class Parameters:
     lead: Curve = dataclasses.field(default_factory=lambda: Curve([0.0, FULL_SCALE_S], [0.0, 0.0], "lead"))
     kick: float = 0.0    # Vm less vpre before the interval
     start: float = 0.0   # Vs less vpre before the first step
+    coupling: float = 0.0  # Vm rise over Vs rise while stepping
     dac_step: float = procedure.DAC_STEP
 
     def __post_init__(self):
-        for name in ("vpre", "t1", "t2", "kick", "start", "dac_step"):
+        for name in ("vpre", "t1", "t2", "kick", "start", "coupling", "dac_step"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not a number")
         if not self.t1 > self.t2 > 0:
@@ -173,7 +175,7 @@ def thresholds(params):
     than a step over one code.
     """
     stairs = staircase(params)
-    return stairs - params.trip(stairs)
+    return stairs - params.coupling * (stairs - stairs[0]) - params.trip(stairs)
 
 
 def transitions(params, trim=procedure.TRIM_MID):
@@ -185,6 +187,21 @@ def raw_code(params, interval, trim=procedure.TRIM_MID):
     """Raw code of intervals in s, held at RAW_LIMIT where the count overflows."""
     codes = np.searchsorted(transitions(params, trim), np.asarray(interval, float), side="left")
     return np.minimum(codes, RAW_LIMIT)
+
+
+def line(params, trim=procedure.TRIM_MID, first_s=0.5e-9, last_s=3.5e-9):
+    """LSB in s and lead in s of the straight line through the transitions from first_s to last_s.
+
+    Code n is reached at an interval of n LSB - lead, which is what a
+    port-level view of the converter needs.
+    """
+    edges = transitions(params, trim)
+    codes = np.arange(len(edges))
+    inside = (edges >= first_s) & (edges <= last_s)
+    if np.count_nonzero(inside) < 10:
+        raise ModelError("fewer than 10 transitions between the line's ends")
+    slope, intercept = np.polyfit(codes[inside], edges[inside], 1)
+    return float(slope), float(-intercept)
 
 
 def tester(params):
@@ -204,10 +221,11 @@ def slope_profile(params, trim, points=4001):
     """
     intervals = np.linspace(0.0, FULL_SCALE_S, points)
     levels = master_level(params, intervals, trim)
-    width = step(params, levels) / np.gradient(levels, intervals)
+    width = (1 - params.coupling) * step(params, levels) / np.gradient(levels, intervals)
 
     # codes passed between two levels, dV / dVs, and the mean width over them
-    codes = np.concatenate(([0.0], np.cumsum(np.diff(levels) / step(params, (levels[1:] + levels[:-1]) / 2))))
+    codes = np.concatenate(([0.0], np.cumsum(np.diff(levels)
+                                             / ((1 - params.coupling) * step(params, (levels[1:] + levels[:-1]) / 2)))))
     dnl = width / (FULL_SCALE_S / codes[-1]) - 1
     inl = np.concatenate(([0.0], np.cumsum((dnl[1:] + dnl[:-1]) / 2 * np.diff(codes))))
     inl -= codes / codes[-1] * inl[-1]
@@ -314,6 +332,8 @@ def figures(params, noise=None):
         "offset": part.offset,
         "raw_2ns_trim32": int(raw_code(params, 2e-9)),
         "untrimmed_lsb_ps": 2000.0 / (part.mean_long - part.mean_short),
+        "line_lsb_ps": line(params)[0] * 1e12,
+        "line_lead_ps": line(params)[1] * 1e12,
         "dnl_slope_lsb": dnl_slope,
         "inl_slope_lsb": inl_slope,
         "dnl_density_lsb": dnl_density,

@@ -44,12 +44,15 @@ Xclear_merge       clear_normal_n clear_test_n    vss vss vdd vdd clear_early   
 Xstop_load1 stop vss vss vss vdd vdd stop_load1 sky130_fd_sc_hd__xor2_1
 Xstop_load2 stop vss vss vss vdd vdd stop_load2 sky130_fd_sc_hd__xor2_1
 
-* Fixed clear delay of about 0.3 ns (0.15 ns a cell at tt), so a zero
-* interval still gives a charge pulse that the master pump switches follow.
-* It adds a constant to every code, which the stored offset removes. The
-* chain only carries a rising edge at the active transition.
+* Fixed clear delay of about 0.6 ns (0.15 ns a cell at tt). The master's
+* steering edges need about 0.6 ns of charge pulse to settle, and with 0.3 ns
+* the first 0.3 ns of interval gave 1.4 to 3 times the charge of later ones.
+* The delay adds a constant to every code, which the stored offset removes.
+* The chain only carries a rising edge at the active transition.
 Xdelay1 clear_early  vss vss vdd vdd clear_middle sky130_fd_sc_hd__dlygate4sd1_1
-Xdelay2 clear_middle vss vss vdd vdd close_clock  sky130_fd_sc_hd__dlygate4sd1_1
+Xdelay2 clear_middle vss vss vdd vdd clear_late1  sky130_fd_sc_hd__dlygate4sd1_1
+Xdelay3 clear_late1  vss vss vdd vdd clear_late2  sky130_fd_sc_hd__dlygate4sd1_1
+Xdelay4 clear_late2  vss vss vdd vdd close_clock  sky130_fd_sc_hd__dlygate4sd1_1
 
 * ----------------------------------------------------------------------------
 * Clears
@@ -105,6 +108,8 @@ Cclear_normal  clear_normal_n vss 1f
 Cclear_test    clear_test_n   vss 1f
 Cclear_early   clear_early    vss 1f
 Cclear_middle  clear_middle   vss 1f
+Cclear_late1   clear_late1    vss 1f
+Cclear_late2   clear_late2    vss 1f
 Cclose_clock   close_clock    vss 3f
 Carmed         armed          vss 2f
 Copened        opened         vss 1f

@@ -178,9 +178,24 @@ def test_current_table_short():
 
 def test_staircase_without_pulses():
     time = np.linspace(0, 300e-9, 3001)
-    flat_table = np.column_stack([time, np.full_like(time, 0.75)] * 4)
+    flat_table = np.column_stack([time, np.full_like(time, 0.75)] * 6)
     with pytest.raises(blocks.BlockError):
-        blocks.staircase_read(flat_table, 1.8, "staircase")
+        blocks.staircase_read(flat_table, 1.8, 50.0, "staircase")
+
+
+def test_trip_bracket():
+    stairs = [{"bracket_v": (0.4e-3, 2.6e-3)}, {"bracket_v": (1.5e-3, 3.7e-3)}]
+    assert blocks.trip_bracket(stairs, "trip") == pytest.approx((2.05e-3, 1.1e-3))
+    assert blocks.trip_bracket(list(reversed(stairs)), "trip") == pytest.approx((2.05e-3, 1.1e-3))
+    with pytest.raises(blocks.BlockError):
+        blocks.trip_bracket([{"bracket_v": None}], "trip")
+
+
+def test_line_of_transitions():
+    lead = model.Curve([0.0, 4e-9], [50e-12, 50e-12], "lead")
+    lsb, found = model.line(ideal(lead=lead))
+    assert lsb == pytest.approx(25e-12, rel=1e-3)
+    assert found == pytest.approx(50e-12, abs=1e-13)
 
 
 def test_pulse_widths():

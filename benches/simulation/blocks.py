@@ -26,10 +26,14 @@ READY_NS = 46.0
 START_NS = 60.37
 SETTLE_NS = 6.0
 FRONT_INTERVALS_PS = (0.0, 25.0, 50.0, 100.0, 200.0, 300.0, 500.0, 1000.0, 2000.0, 3000.0, 4000.0)
-STAIRCASE_PRECHARGE_V = (None, 0.95)
+STAIRCASE_HIGH_V = 0.95
 STAIRCASE_STEPS = 32
 STAIRCASE_SETTLE = 8
 ENABLE_NS = 50.0
+TRIP_INTERVALS_PS = (450.0, 462.5)
+TRIP_ENABLE_NS = 75.0
+TRIP_STEPS = 60
+NEAR_TRIP_STEPS = 15
 NOISE_LEVEL_V = 1.0
 CAP_FREQUENCY = 100e6
 CAP_SERIES_OHM = 10e6
@@ -102,21 +106,34 @@ def front(header, netlist, folder):
 # Slave staircase: pulse generator and slave pump
 # ----------------------------------------------------------------------------
 
-def staircase_deck(header, netlist, vpre=None, trim=32):
-    stop = ENABLE_NS + (STAIRCASE_STEPS + 1) * conversion.STEP_NS + 2.5
-    static = _trim_lines(trim) | conversion._static("start", 0) | conversion._static("stop", 0) \
-        | conversion._static("test_mode", 0) | conversion._static("test_low", 0) | conversion._static("timeout", 0) \
-        | conversion._static("ready", 0)
+def staircase_deck(header, netlist, vpre=None, interval_ps=None, trim=32):
+    """Slave steps from the precharge level. With an interval, the gate first
+    charges Vm, and the staircase runs through the comparator's trip point."""
+    static = _trim_lines(trim) | conversion._static("test_mode", 0) | conversion._static("test_low", 0) \
+        | conversion._static("timeout", 0)
     lines = _supplies("{vpre}" if vpre is None else f"{vpre:g}")
     lines += [f"vclk clk_src 0 pulse(0 {{vdd}} 2.5n 100p 100p {conversion.CLOCK_NS / 2 - 0.1:g}n {conversion.CLOCK_NS:g}n)",
               "xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2"]
     lines += conversion._driven("rst_n", [(0, 0), *conversion._edge(8.0, 0, "vdd")])
     lines += conversion._driven("pre", [(0, "vdd"), *conversion._edge(PRE_END_NS, "vdd", 0)])
-    lines += conversion._driven("pulse_en", [(0, 0), *conversion._edge(ENABLE_NS, 0, "vdd")])
-    control = [OPTIONS, ".control", "set num_threads=1", "save v(vs) v(xcore.up) v(xcore.dn) v(clk)",
-               f"tran 100p {stop:.3f}n", "wrdata staircase.txt v(vs) v(xcore.up) v(xcore.dn) v(clk)", ".endc", ".end"]
-    return "\n".join([f"* fusvern model block: slave staircase from {'vpre' if vpre is None else vpre}",
-                      *_includes(header, netlist), *lines, _core(static), *control, ""])
+    if interval_ps is None:
+        static |= conversion._static("start", 0) | conversion._static("stop", 0) | conversion._static("ready", 0)
+        enable, steps = ENABLE_NS, STAIRCASE_STEPS
+    else:
+        lines += conversion._driven("ready", [(0, 0), *conversion._edge(READY_NS, 0, "vdd")])
+        lines += conversion._driven("start", [(0, 0), *conversion._edge(START_NS, 0, "vdd")])
+        lines += conversion._driven("stop", [(0, 0), *conversion._edge(START_NS + interval_ps / 1000, 0, "vdd")])
+        enable, steps = TRIP_ENABLE_NS, TRIP_STEPS
+    lines += conversion._driven("pulse_en", [(0, 0), *conversion._edge(enable, 0, "vdd")])
+    stop = enable + (steps + 1) * conversion.STEP_NS + 2.5
+    control = [OPTIONS, ".control", "set num_threads=1", "save v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp)",
+               f"tran 100p {stop:.3f}n", "wrdata staircase.txt v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp)",
+               ".endc", ".end"]
+    what = "from vpre" if vpre is None else f"from {vpre:g} V"
+    if interval_ps is not None:
+        what += f" through the trip point after {interval_ps:g} ps"
+    return "\n".join([f"* fusvern model block: slave staircase {what}", *_includes(header, netlist), *lines,
+                      _core(static), *control, ""]), enable
 
 
 def _crossings(time, signal, level, rising):
@@ -137,27 +154,60 @@ def pulse_widths(time, signal, level):
     return np.array(widths)
 
 
-def staircase_read(table, supply, name):
-    """Mean step in V, the level it was taken at, T1 and T2, from a staircase table."""
-    if table.ndim != 2 or table.shape[1] < 8:
-        raise BlockError(f"{name}: the staircase table has {table.shape[1] if table.ndim == 2 else 0} columns, not 8")
-    time, vs, up, down, clock = table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+def staircase_read(table, supply, enable_ns, name, tripping=True):
+    """Mean step in V before the comparator trips, the level it was taken at, T1, T2, the level before the first
+    step, and the trip bracket in V (overdrive Vs - Vm of the last low and the first of two high samples)."""
+    if table.ndim != 2 or table.shape[1] < 12:
+        raise BlockError(f"{name}: the staircase table has {table.shape[1] if table.ndim == 2 else 0} columns, not 12")
+    time, vs, up, down, clock, vm, cmp = (table[:, column] for column in (0, 1, 3, 5, 7, 9, 11))
     half = supply / 2
     t1, t2 = pulse_widths(time, up, half), pulse_widths(time, down, half)
-    if t1.size < STAIRCASE_STEPS // 2 or t2.size < STAIRCASE_STEPS // 2:
-        raise BlockError(f"{name}: {t1.size} up and {t2.size} down pulses, fewer than {STAIRCASE_STEPS // 2}")
+    if t1.size < STAIRCASE_SETTLE + 8 or t2.size < STAIRCASE_SETTLE + 8:
+        raise BlockError(f"{name}: {t1.size} up and {t2.size} down pulses, fewer than {STAIRCASE_SETTLE + 8}")
 
-    # Vs just before each clock edge, once the rails have settled
+    # Vs just before each clock edge, and the comparator sampled as the controller does
     edges = np.sort(np.concatenate((_crossings(time, clock, half, True), _crossings(time, clock, half, False))))
-    edges = edges[edges > ENABLE_NS * 1e-9]
+    edges = edges[edges > enable_ns * 1e-9]
     settled = np.interp(edges - 0.1e-9, time, vs)
-    levels = settled[STAIRCASE_SETTLE:]
+    overdrive = settled - np.interp(edges - 0.1e-9, time, vm)
+    high = np.interp(edges + 0.2e-9, time, cmp) > half
+    first = None
+    if tripping:
+        first = next((index for index in range(1, len(high) - 1) if high[index] and high[index + 1]), None)
+        if first is None or first < STAIRCASE_SETTLE + NEAR_TRIP_STEPS + 8:
+            raise BlockError(f"{name}: the comparator tripped at step {first}, not after step "
+                             f"{STAIRCASE_SETTLE + NEAR_TRIP_STEPS + 8}")
+
+    # The step is taken away from balance. Within NEAR_TRIP_STEPS of the trip
+    # the comparator's input loads vs, and what the staircase loses there is
+    # added to the trip point.
+    end = len(settled) if first is None else first - NEAR_TRIP_STEPS
+    levels = settled[STAIRCASE_SETTLE:end]
     if levels.size < 8:
         raise BlockError(f"{name}: {levels.size} settled steps, fewer than 8")
-    steps = np.diff(levels)
-    return {"step_v": float(np.mean(steps)), "level_v": float(np.mean(levels)),
-            "t1_s": float(np.median(t1[STAIRCASE_SETTLE:])), "t2_s": float(np.median(t2[STAIRCASE_SETTLE:])),
-            "first_v": float(settled[0])}
+    step_v = float(np.mean(np.diff(levels)))
+    found = {"step_v": step_v, "level_v": float(np.mean(levels)),
+             "t1_s": float(np.median(t1[STAIRCASE_SETTLE:])), "t2_s": float(np.median(t2[STAIRCASE_SETTLE:])),
+             "first_v": float(settled[0]), "bracket_v": None, "loss_v": 0.0, "coupling": 0.0}
+    if first is not None:
+        found["bracket_v"] = (overdrive[first - 1], overdrive[first])
+        found["loss_v"] = step_v * NEAR_TRIP_STEPS - (settled[first] - settled[first - NEAR_TRIP_STEPS])
+        vm_levels = np.interp(edges - 0.1e-9, time, vm)
+        found["coupling"] = float((vm_levels[first] - vm_levels[STAIRCASE_SETTLE])
+                                  / (settled[first] - settled[STAIRCASE_SETTLE]))
+    return found
+
+
+def trip_bracket(stairs, name):
+    """Trip overdrive in V from the brackets of staircases offset by part of a step."""
+    brackets = [one["bracket_v"] for one in stairs]
+    if any(bracket is None for bracket in brackets):
+        raise BlockError(f"{name}: a staircase did not trip inside its window")
+    below, above = max(low for low, _ in brackets), min(high for _, high in brackets)
+    if below >= above:
+        # the runs disagree by less than a step: take the mean of their midpoints
+        return float(np.mean([(low + high) / 2 for low, high in brackets])), 0.0
+    return (below + above) / 2, above - below
 
 
 # ----------------------------------------------------------------------------
@@ -352,11 +402,13 @@ def _table(deck_text, folder, name):
     return spicerun.run_table(deck_text, folder, name)
 
 
-def parameters(header, netlist, folder, supply, dynamic_trip, workers=3):
-    """Run every block deck and return the model's Parameters and Noise, with a dict of side figures.
+def _staircase(header, netlist, folder, supply, vpre=None, interval_ps=None):
+    text, enable = staircase_deck(header, netlist, vpre, interval_ps)
+    return staircase_read(_table(text, folder, "staircase.txt"), supply, enable, folder.name, interval_ps is not None)
 
-    dynamic_trip(folder) runs the staircase trip point at NOISE_LEVEL_V and returns it in mV.
-    """
+
+def parameters(header, netlist, folder, supply, workers=3):
+    """Run every block deck and return the model's Parameters and Noise, with a dict of side figures."""
     folder = pathlib.Path(folder)
     jobs = {
         "currents": lambda: currents_read(_table(currents_deck(header, netlist), folder / "currents", "currents.txt"),
@@ -368,21 +420,23 @@ def parameters(header, netlist, folder, supply, dynamic_trip, workers=3):
         "comparator": lambda: comparator_read(
             spicerun.run(comparator_deck(header, netlist), folder / "comparator"),
             np.loadtxt(folder / "comparator" / "comparator_noise.txt", ndmin=2), "comparator"),
-        "dynamic": lambda: dynamic_trip(folder / "trip"),
+        "staircase_high": lambda: _staircase(header, netlist, folder / "staircase_high", supply, STAIRCASE_HIGH_V),
     }
     for pump in ("master", "up", "down"):
         jobs[f"noise_{pump}"] = (lambda pump=pump: noise_read(
             _table(noise_deck(header, netlist, pump), folder / f"noise_{pump}", "noise.txt"), f"{pump} noise"))
-    for index, vpre in enumerate(STAIRCASE_PRECHARGE_V):
-        jobs[f"staircase_{index}"] = (lambda index=index, vpre=vpre: staircase_read(
-            _table(staircase_deck(header, netlist, vpre), folder / f"staircase_{index}", "staircase.txt"),
-            supply, f"staircase {index}"))
+    for interval in TRIP_INTERVALS_PS:
+        jobs[f"trip_{interval:g}"] = (lambda interval=interval: _staircase(
+            header, netlist, folder / f"staircase_trip_{interval:g}ps", supply, None, interval))
     for interval in FRONT_INTERVALS_PS:
         jobs[f"front_{interval:g}"] = (lambda interval=interval: read_figures(
             spicerun.run(front_deck(header, netlist, interval), folder / f"front_{interval:g}ps"),
             ("vm_end", "vm_before", "vpre_level"), f"front {interval:g} ps"))
+
+    # the long staircases first, so they do not finish last
+    order = sorted(jobs, key=lambda name: not name.startswith(("staircase", "trip")))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        futures = {name: pool.submit(jobs[name]) for name in order}
         got = {name: future.result() for name, future in futures.items()}
 
     currents, caps, comparator = got["currents"], got["capacitance"], got["comparator"]
@@ -394,27 +448,35 @@ def parameters(header, netlist, folder, supply, dynamic_trip, workers=3):
     master_cap = model.Curve(caps["levels"], caps["cm"], "Cm")
     dac_step = float(np.mean(got["dac"]["master"] / currents["master"]) - 1) / (DAC_TRIM - 32)
 
-    # edge term of the step at the two staircase levels, and the pulse widths
-    stairs = [got[f"staircase_{index}"] for index in range(len(STAIRCASE_PRECHARGE_V))]
+    # Edge term of the step at a low and a high level, and the pulse widths
+    low = [got[f"trip_{interval:g}"] for interval in TRIP_INTERVALS_PS]
+    stairs = [{key: float(np.mean([one[key] for one in low]))
+               for key in ("step_v", "level_v", "t1_s", "t2_s", "first_v", "loss_v", "coupling")},
+              got["staircase_high"]]
     t1 = float(np.mean([one["t1_s"] for one in stairs]))
     t2 = float(np.mean([one["t2_s"] for one in stairs]))
     edge_levels = np.array([one["level_v"] for one in stairs])
     edge_charge = np.array([one["step_v"] * slave_cap(one["level_v"]) - (up(one["level_v"]) * t1 - down(one["level_v"]) * t2)
                             for one in stairs])
-    order = np.argsort(edge_levels)
+    if not edge_levels[1] > edge_levels[0]:
+        raise BlockError("the high staircase was not taken above the low one")
 
-    # trip point against Vm: the static curve moved to the staircase trip at 1.0 V
+    # Trip point against Vm: the static curve moved to the staircase trip, taken
+    # where the low staircases reach Vm
     static = model.Curve(comparator["levels"], comparator["trip"], "static trip")
-    dynamic_v = got["dynamic"] * 1e-3
-    trip = model.Curve(comparator["levels"], comparator["trip"] + dynamic_v - static(NOISE_LEVEL_V), "trip point")
+    trip_v, trip_width = trip_bracket(low, "trip point")
+    trip_v += stairs[0]["loss_v"]
+    trip_level = float(np.mean([one["level_v"] for one in low])) + 0.04
+    trip = model.Curve(comparator["levels"], comparator["trip"] + trip_v - static(trip_level), "trip point")
 
-    # the gate's lead time, from each interval's end level through the ramp of equation (1)
+    # The gate's lead time, from each interval's end level through the ramp of equation (1)
     front = [got[f"front_{interval:g}"] for interval in FRONT_INTERVALS_PS]
     vpre = float(np.mean([one["vpre_level"] for one in front]))
     kick = float(np.mean([one["vm_before"] for one in front])) - vpre
     draft = model.Parameters(vpre, master, master_cap, up, down, slave_cap, t1, t2,
-                             model.Curve(edge_levels[order], edge_charge[order], "edge charge"), trip,
-                             kick=kick, start=stairs[0]["first_v"] - vpre, dac_step=dac_step)
+                             model.Curve(edge_levels, edge_charge, "edge charge"), trip,
+                             kick=kick, start=stairs[0]["first_v"] - vpre, coupling=stairs[0]["coupling"],
+                             dac_step=dac_step)
     leads = np.array([model.charge_time(draft, one["vm_end"]) - interval * 1e-12
                       for interval, one in zip(FRONT_INTERVALS_PS, front)])
     params = dataclasses.replace(draft, lead=model.Curve(np.array(FRONT_INTERVALS_PS) * 1e-12, leads, "lead time"))
@@ -422,10 +484,12 @@ def parameters(header, netlist, folder, supply, dynamic_trip, workers=3):
     frequency = got["noise_master"][0]
     noise = model.Noise(frequency, got["noise_master"][1], np.interp(frequency, *got["noise_up"]),
                         np.interp(frequency, *got["noise_down"]), comparator["noise_v"], 273.15 + temperature(header))
-    side = {"t1_ps": t1 * 1e12, "t2_ps": t2 * 1e12, "dac_step": dac_step, "dynamic_trip_mv": got["dynamic"],
-            "static_trip_1v_mv": static(NOISE_LEVEL_V) * 1e3, "lead_0ps_ps": leads[0] * 1e12,
-            "lead_spread_ps": (leads.max() - leads.min()) * 1e12, "comparator_noise_uv": comparator["noise_v"] * 1e6,
-            "edge_low_fc": edge_charge[order][0] * 1e15, "edge_high_fc": edge_charge[order][-1] * 1e15,
+    side = {"t1_ps": t1 * 1e12, "t2_ps": t2 * 1e12, "dac_step": dac_step, "trip_mv": trip_v * 1e3,
+            "trip_bracket_mv": trip_width * 1e3, "static_trip_mv": static(trip_level) * 1e3,
+            "near_trip_loss_mv": stairs[0]["loss_v"] * 1e3, "vm_coupling": stairs[0]["coupling"],
+            "lead_0ps_ps": leads[0] * 1e12, "lead_spread_ps": (leads.max() - leads.min()) * 1e12,
+            "comparator_noise_uv": comparator["noise_v"] * 1e6,
+            "edge_low_fc": edge_charge[0] * 1e15, "edge_high_fc": edge_charge[1] * 1e15,
             "cm_1v_ff": master_cap(1.0) * 1e15, "cs_1v_ff": slave_cap(1.0) * 1e15,
             "master_1v_ua": master(1.0) * 1e6, "up_1v_ua": up(1.0) * 1e6, "down_1v_ua": down(1.0) * 1e6}
     return params, noise, side
