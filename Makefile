@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CTRL_RTL := rtl/fusvern_ctrl_cosim.sv rtl/fusvern_ctrl.sv
 GDS      := build/layout/fusvern_pump_array.gds
 
-.PHONY: all rtl layout sizing sizing-plot logic flow test convert signoff check results crossings clean
+.PHONY: all rtl layout sizing sizing-plot logic flow test convert signoff check results datasheet crossings clean
 
 all: rtl layout
 
@@ -62,6 +62,10 @@ check: test signoff
 # README section 1 from the sign-off tables of the last run
 results:
 	$(PYTHON) doc/results.py
+
+# Datasheet tables and plots from the last run of signoff/fusvern.toml
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges (outside CI)

@@ -35,7 +35,9 @@ says which of the two a row was judged on. A row that is not met stands in
 `signoff/pending` with its reason and best figure, and CI prints that list.
 The tables are written by `doc/results.py` from the `spec/table.md` files
 that sign-off leaves under `build/signoff/` (`make results` after a whole
-`signoff run`), and they are not edited by hand.
+`signoff run`), and they are not edited by hand. The datasheet,
+`doc/datasheet.rst`, describes the converter for its users, and its tables
+and plots are written by `make datasheet` from the same run.
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
@@ -240,7 +242,7 @@ The folders of the project are listed below.
 | `sizing/` | gm/ID and delay table scripts and their plot |
 | `verilog/` | behavioural view of the converter for top-level simulation |
 | `tests/` | unit tests, Icarus testbenches of the controller and the behavioural view, test cases and planted faults |
-| `doc/` | design notes, design review record, results script, plots |
+| `doc/` | datasheet (`doc/datasheet.rst`) and its generator, design notes, design review record, results script, plots |
 
 Open items are listed in `signoff/pending`. The design review record is
 `doc/design_review.rst`, and design failures met while building are in
