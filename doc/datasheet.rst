@@ -140,7 +140,9 @@ from a whole sign-off run of the present sources.
 
 The procedure runs in test mode, where the interval is one phase of the
 tester clock on ``start``. It is the ``procedure`` module of the ``fusvern``
-Python package, and it takes eight conversions.
+Python package, and it takes eight conversions. Each conversion ends
+within about 1.3 us of ``arm`` (section 3.3), so the procedure needs about
+10 us of conversions on the tester.
 
 1. At trim 32, convert high phases of 1 ns and 3 ns, each at two widths
    12.5 ps (half an LSB) apart. m1 and m3 are the mean codes of each pair.
@@ -218,9 +220,10 @@ and ``inl_slope`` of section 5.
 
 ngspice has no periodic noise analysis, and its devices are silent in
 transient, so the single-shot noise (row ``noise_stretch``) is an estimate
-from .noise. The pumps' output noise currents are integrated over each
-charge window, the kT/C of both capacitors and the comparator's input
-noise are added, and the sum is taken over one step. Each slave step is
+from .noise for a 4 ns interval. The pumps' output noise currents are
+integrated over each charge window, the kT/C of both capacitors and the
+comparator's input noise are added, and the total is divided by the slave
+step at the final level to give LSB rms. Each slave step is
 taken as an independent window, so flicker noise common to neighbouring
 steps is underestimated.
 
