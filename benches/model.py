@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import pickle
 
 import numpy as np
 
@@ -16,7 +17,10 @@ def measured(folder):
     header, netlist, _ = bench.files()
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     workers = max(1, int(os.environ.get("FUSVERN_WORKERS", "3")))
-    return blocks.parameters(header, netlist, folder, supply, workers)
+    params, noise, side = blocks.parameters(header, netlist, folder, supply, workers)
+    with open(folder / "model_parameters.pkl", "wb") as file:
+        pickle.dump((params, noise, side), file)
+    return params, noise, side
 
 
 def main():

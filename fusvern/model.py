@@ -13,12 +13,13 @@ Each slave step adds
 
 and the raw code is the first step count n for which
 
-    Vs(n) - Vm - k (Vs(n) - Vs(0)) >= Vtrip(Vm)        (3)
+    Vs(n) - Vm' >= Vtrip(Vm),  Vm' = Vm + creep(Vm - Vs(0))    (3)
 
-where k is the part of each step that the comparator's input couples into
-vm. The width of the code at level V is the step over the master's slope,
+where creep is the rise of Vm that the steps couple into it while the
+staircase closes the distance Vm - Vs(0). The width of the code at level V
+is the step over the slope of Vm',
 
-    w(V) = (1 - k) dVs(V) / (dVm/dt)(V)                (4)
+    w(V) = dVs(V) / (dVm'/dt)(V)                       (4)
 
 so DNL(V) = w(V) / mean(w) - 1 and the INL is its running sum over the codes.
 """
@@ -84,11 +85,11 @@ class Parameters:
     lead: Curve = dataclasses.field(default_factory=lambda: Curve([0.0, FULL_SCALE_S], [0.0, 0.0], "lead"))
     kick: float = 0.0    # Vm less vpre before the interval
     start: float = 0.0   # Vs less vpre before the first step
-    coupling: float = 0.0  # Vm rise over Vs rise while stepping
+    creep: Curve = dataclasses.field(default_factory=lambda: Curve([0.0, 1.0], [0.0, 0.0], "creep"))
     dac_step: float = procedure.DAC_STEP
 
     def __post_init__(self):
-        for name in ("vpre", "t1", "t2", "kick", "start", "coupling", "dac_step"):
+        for name in ("vpre", "t1", "t2", "kick", "start", "dac_step"):
             if not math.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not a number")
         if not self.t1 > self.t2 > 0:
@@ -175,7 +176,14 @@ def thresholds(params):
     than a step over one code.
     """
     stairs = staircase(params)
-    return stairs - params.coupling * (stairs - stairs[0]) - params.trip(stairs)
+    reached = stairs - params.trip(stairs)
+    grid = np.linspace(stairs[0] - 0.2, stairs[-1] + 0.2, 20001)
+    return np.interp(reached, coupled(params, grid, stairs[0]), grid)
+
+
+def coupled(params, level, first):
+    """Vm' of equation (3): Vm and the creep of the steps that reach it from first."""
+    return level + params.creep(np.maximum(level - first, 0.0))
 
 
 def transitions(params, trim=procedure.TRIM_MID):
@@ -221,11 +229,11 @@ def slope_profile(params, trim, points=4001):
     """
     intervals = np.linspace(0.0, FULL_SCALE_S, points)
     levels = master_level(params, intervals, trim)
-    width = (1 - params.coupling) * step(params, levels) / np.gradient(levels, intervals)
+    levels = coupled(params, levels, params.vpre + params.start)
+    width = step(params, levels) / np.gradient(levels, intervals)
 
     # codes passed between two levels, dV / dVs, and the mean width over them
-    codes = np.concatenate(([0.0], np.cumsum(np.diff(levels)
-                                             / ((1 - params.coupling) * step(params, (levels[1:] + levels[:-1]) / 2)))))
+    codes = np.concatenate(([0.0], np.cumsum(np.diff(levels) / step(params, (levels[1:] + levels[:-1]) / 2))))
     dnl = width / (FULL_SCALE_S / codes[-1]) - 1
     inl = np.concatenate(([0.0], np.cumsum((dnl[1:] + dnl[:-1]) / 2 * np.diff(codes))))
     inl -= codes / codes[-1] * inl[-1]

@@ -203,3 +203,19 @@ def test_pulse_widths():
     signal = ((time > 1e-9) & (time < 1.4e-9)) | ((time > 6e-9) & (time < 6.8e-9))
     widths = blocks.pulse_widths(time, signal * 1.8, 0.9)
     assert widths == pytest.approx([0.4e-9, 0.8e-9], abs=3e-12)
+
+
+def test_creep_adds_codes():
+    # 2 % of every step couples into vm: 2 ns leaves Vm 0.2012 V above Vs(0),
+    # so the staircase must climb 0.2012 / 0.98 = 0.2053 V, 82.1 steps
+    creep = model.Curve([0.0, 1.0], [0.0, 0.02 / 0.98], "creep")
+    assert int(model.raw_code(ideal(creep=creep), 2.012e-9)) == 83
+
+
+def test_creep_curve_of_constant_coupling():
+    overdrive = np.linspace(-0.2, -0.001, 200)
+    stairs = [{"coupling_overdrive_v": overdrive, "coupling": np.full_like(overdrive, 0.02)}]
+    curve = blocks.creep_curve(stairs)
+    assert float(curve(0.1)) == pytest.approx(0.1 * 0.02 / 0.98, rel=1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.creep_curve([{"coupling_overdrive_v": overdrive[:3], "coupling": np.full(3, 0.02)}])

@@ -30,9 +30,10 @@ STAIRCASE_HIGH_V = 0.95
 STAIRCASE_STEPS = 32
 STAIRCASE_SETTLE = 8
 ENABLE_NS = 50.0
-TRIP_INTERVALS_PS = (450.0, 462.5)
+TRIP_INTERVALS_PS = (2000.0, 462.5)
 TRIP_ENABLE_NS = 75.0
-TRIP_STEPS = 60
+TRIP_STEPS = 120
+COUPLING_BIN_V = 0.01
 NEAR_TRIP_STEPS = 15
 NOISE_LEVEL_V = 1.0
 CAP_FREQUENCY = 100e6
@@ -188,14 +189,42 @@ def staircase_read(table, supply, enable_ns, name, tripping=True):
     step_v = float(np.mean(np.diff(levels)))
     found = {"step_v": step_v, "level_v": float(np.mean(levels)),
              "t1_s": float(np.median(t1[STAIRCASE_SETTLE:])), "t2_s": float(np.median(t2[STAIRCASE_SETTLE:])),
-             "first_v": float(settled[0]), "bracket_v": None, "loss_v": 0.0, "coupling": 0.0}
+             "first_v": float(settled[0]), "bracket_v": None, "loss_v": 0.0}
     if first is not None:
-        found["bracket_v"] = (overdrive[first - 1], overdrive[first])
-        found["loss_v"] = step_v * NEAR_TRIP_STEPS - (settled[first] - settled[first - NEAR_TRIP_STEPS])
+        # Vm rise over Vs rise at each step, against the overdrive before it,
+        # and what Vs loses near balance against the settled step
         vm_levels = np.interp(edges - 0.1e-9, time, vm)
-        found["coupling"] = float((vm_levels[first] - vm_levels[STAIRCASE_SETTLE])
-                                  / (settled[first] - settled[STAIRCASE_SETTLE]))
+        steps = np.arange(STAIRCASE_SETTLE, first)
+        found["coupling_overdrive_v"] = overdrive[steps]
+        found["coupling"] = np.diff(vm_levels)[steps] / np.diff(settled)[steps]
+        found["bracket_v"] = (overdrive[first - 1], overdrive[first])
+        found["loss_v"] = float(step_v * NEAR_TRIP_STEPS - (settled[first] - settled[first - NEAR_TRIP_STEPS]))
     return found
+
+
+def creep_curve(stairs, span_v=0.6):
+    """Vm rise while the staircase closes a distance D, against D.
+
+    The coupling k (Vm rise over Vs rise) is averaged in bins of overdrive,
+    held at its farthest bin beyond the staircases, and
+    creep(D) = integral of k / (1 - k) over the overdrive from -D to 0.
+    """
+    overdrive = np.concatenate([one["coupling_overdrive_v"] for one in stairs])
+    coupling = np.concatenate([one["coupling"] for one in stairs])
+    edges = np.arange(np.floor(overdrive.min() / COUPLING_BIN_V), 1) * COUPLING_BIN_V
+    centres, means = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (overdrive >= low) & (overdrive < high)
+        if np.count_nonzero(inside) >= 2:
+            centres.append((low + high) / 2)
+            means.append(float(np.mean(coupling[inside])))
+    if len(centres) < 3 or not all(0 <= value < 0.5 for value in means):
+        raise BlockError(f"the Vm coupling is not measured over enough overdrive ({len(centres)} bins)")
+    distance = np.linspace(0.0, span_v, 601)
+    rate = np.interp(-distance, centres, means)
+    rate = rate / (1 - rate)
+    creep = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(distance))))
+    return model.Curve(distance, creep, "Vm creep")
 
 
 def trip_bracket(stairs, name):
@@ -259,14 +288,15 @@ def capacitance_deck(header, netlist):
     lines = [*_supplies(), f"vlm lm 0 {LEVELS_V[0]:g}", f"vls ls 0 {LEVELS_V[0]:g}",
              f"rlm lm vm {CAP_SERIES_OHM:g}", f"rls ls vs {CAP_SERIES_OHM:g}",
              "iacm 0 vm dc 0 ac 1", "iacs 0 vs dc 0 ac 0"]
-    control = [OPTIONS, ".control", "set num_threads=1"]
+    # Every AC plot otherwise keeps every node, some 3 GB over the sweep
+    control = [OPTIONS, ".control", "set num_threads=1", "save v(vm) v(vs)"]
     for index, level in enumerate(LEVELS_V):
         for node, source_on, source_off in (("vm", "iacm", "iacs"), ("vs", "iacs", "iacm")):
             control += [f"alter vlm dc = {level:g}", f"alter vls dc = {level:g}",
                         f"alter {source_on} acmag = 1", f"alter {source_off} acmag = 0",
                         f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                         f"let c{node[1]}_{index} = imag(1/v({node}))/(2*pi*{CAP_FREQUENCY:g})",
-                        f"print c{node[1]}_{index}"]
+                        f"print c{node[1]}_{index}", "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(["* fusvern model block: capacitance of vm and vs", *_includes(header, netlist), *lines,
                       _core(static), *control, ""])
@@ -451,7 +481,7 @@ def parameters(header, netlist, folder, supply, workers=3):
     # Edge term of the step at a low and a high level, and the pulse widths
     low = [got[f"trip_{interval:g}"] for interval in TRIP_INTERVALS_PS]
     stairs = [{key: float(np.mean([one[key] for one in low]))
-               for key in ("step_v", "level_v", "t1_s", "t2_s", "first_v", "loss_v", "coupling")},
+               for key in ("step_v", "level_v", "t1_s", "t2_s", "first_v", "loss_v")},
               got["staircase_high"]]
     t1 = float(np.mean([one["t1_s"] for one in stairs]))
     t2 = float(np.mean([one["t2_s"] for one in stairs]))
@@ -475,8 +505,7 @@ def parameters(header, netlist, folder, supply, workers=3):
     kick = float(np.mean([one["vm_before"] for one in front])) - vpre
     draft = model.Parameters(vpre, master, master_cap, up, down, slave_cap, t1, t2,
                              model.Curve(edge_levels, edge_charge, "edge charge"), trip,
-                             kick=kick, start=stairs[0]["first_v"] - vpre, coupling=stairs[0]["coupling"],
-                             dac_step=dac_step)
+                             kick=kick, start=stairs[0]["first_v"] - vpre, creep=creep_curve(low), dac_step=dac_step)
     leads = np.array([model.charge_time(draft, one["vm_end"]) - interval * 1e-12
                       for interval, one in zip(FRONT_INTERVALS_PS, front)])
     params = dataclasses.replace(draft, lead=model.Curve(np.array(FRONT_INTERVALS_PS) * 1e-12, leads, "lead time"))
@@ -486,7 +515,8 @@ def parameters(header, netlist, folder, supply, workers=3):
                         np.interp(frequency, *got["noise_down"]), comparator["noise_v"], 273.15 + temperature(header))
     side = {"t1_ps": t1 * 1e12, "t2_ps": t2 * 1e12, "dac_step": dac_step, "trip_mv": trip_v * 1e3,
             "trip_bracket_mv": trip_width * 1e3, "static_trip_mv": static(trip_level) * 1e3,
-            "near_trip_loss_mv": stairs[0]["loss_v"] * 1e3, "vm_coupling": stairs[0]["coupling"],
+            "near_trip_loss_mv": stairs[0]["loss_v"] * 1e3,
+            "creep_100mv_mv": float(params.creep(0.1)) * 1e3, "creep_200mv_mv": float(params.creep(0.2)) * 1e3,
             "lead_0ps_ps": leads[0] * 1e12, "lead_spread_ps": (leads.max() - leads.min()) * 1e12,
             "comparator_noise_uv": comparator["noise_v"] * 1e6,
             "edge_low_fc": edge_charge[0] * 1e15, "edge_high_fc": edge_charge[1] * 1e15,
