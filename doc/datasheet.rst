@@ -266,15 +266,16 @@ so the converter has no full layout and no abstract view.
 ``verilog/fusvern.v`` models the whole converter at the ports of section 2
 for top-level digital simulation, with ``vdd`` and ``vss`` under
 ``USE_POWER_PINS``. It follows the controller's sequence tick for tick.
-Its raw code counts steps of 25 ps/(1 + (trim − 32)·0.00794) until they
-cover the interval plus a clear delay, and its code is raw − offset,
-saturated as in the RTL. The LSB, the trim step and the clear delay are
-parameters (``LSB_PS``, ``TRIM_STEP`` and ``CLEAR_DELAY_NS``). Note that its
-clear delay defaults to 0.3 ns, while the gate now gives about 0.6 ns. The
-logic testbench compares it with the RTL controller and with the transistor
-codes of the CI run on a clean clone of 93b2881 (2026-12-22, clear delay
-0.3 ns), which it reads 3 to 4 LSB high. That offset is not yet attributed
-and is listed as an open item.
+Its raw code counts steps of ``LSB_PS``/(1 + (trim − 32)·0.00794) until
+they cover the interval plus ``LEAD_NS``, and its code is raw − offset,
+saturated as in the RTL. ``LSB_PS`` (24.92 ps) and ``LEAD_NS`` (0.429 ns)
+default to the straight line through the model's transitions at tt and trim
+32 (model bench, commit 79bd26b). ``LEAD_NS`` is the charge time that the
+converter adds to the interval: the 0.6 ns clear delay less the master's
+make time, with the offsets of the precharge and the trip point. The logic
+testbench compares the view with the RTL controller and with five transistor
+conversions at tt and trim 32 (0 ps, 25 ps, 1 ns, 2 ns and 3 ns, ``signoff
+sim`` runs of 2026-12-23), which it reads within one code.
 
 The controller (``rtl/fusvern_ctrl.sv``) is taken through the stock
 OpenROAD flow on sky130hd by ``make flow``, with the configuration and

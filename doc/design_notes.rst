@@ -866,8 +866,74 @@ and they stay listed in ``signoff/pending``: T1 - T2 (-13.6 % at ff,
 1.62 V, 85 C, and +11.5 % at ss, 1.62 V, -40 C, because it follows gate
 delays and vdd, finding W1) and the master's linearity (7.3 LSB at ss with
 low passives, note 1.19). The zero step reads 3 codes at ff, 1.98 V, with
-high passives. The trim estimate lies within 3 to 60 at every crossing (17
+high passives. These runs were made with the 0.3 ns clear delay, before
+note 1.30, and the crossings were not run again after it. The trim estimate lies within 3 to 60 at every crossing (17
 to 56), but the 3-sigma step mismatch of 3 x 0.104 (row
 ``slave_step_mismatch``) is worth about 39 trim codes, which takes every
 crossing's code outside that range. The widened trim range of finding W2 is
 therefore not met until the step mismatch is.
+
+7 Behavioural model
+===================
+
+7.1 Equations and block runs
+----------------------------
+
+``fusvern/model.py`` computes the code of an interval from four equations:
+the master's ramp dVm/dt = g(k)·N·I(Vm)/Cm(Vm) for the interval plus a lead
+time, the slave's step dVs = (Iup(Vs)·T1 − Idn(Vs)·T2 + Qe(Vs))/Cs(Vs), the
+trip condition Vs(n) − Vm' ≥ Vtrip with Vm' = Vm + creep(Vm − Vs(0)), and
+the code width w = dVs/(dVm'/dt), from which the DNL and INL follow by the
+slope equations. Code density runs the same transfer over 200,000 intervals
+spread uniformly over 4 ns (one at a random place in each equal slot, seed 1).
+The noise is an estimate from ``.noise``: the pump current noise integrated
+over each charge window, kT/C of both capacitors and the comparator's input
+noise over 1 MHz to 20 GHz.
+
+The ``model`` bench runs these block decks at its corner, on the extracted
+pump array with every other block as its schematic. The table below lists
+them.
+
+==================================  ==============================================
+Block run                           Parameter
+==================================  ==============================================
+DC sweep, bias and pumps            N·I(Vm), Iup(Vs), Idn(Vs) at trim 32 and 48
+AC at 100 MHz, whole core idle      Cm(Vm), Cs(Vs) with every load on vm and vs
+Gate, bias and pumps, 0 to 4 ns     Vm after each interval, hence the lead time
+Staircase from 0.95 V               step and edge charge Qe at the top
+Staircases through the trip point   step, Qe, T1, T2, trip bracket, Vm creep
+Comparator DC, 0.75 to 1.26 V       static trip point against common mode
+``.noise``                          pump current noise, comparator input noise
+==================================  ==============================================
+
+The two staircases through the trip point run the whole core without the
+controller, after intervals of 2 ns and 462.5 ps, and sample the comparator
+0.2 ns after each clock edge. Their brackets of the trip overdrive are
+combined. Within 15 steps of the trip the comparator loads vs and the step
+shrinks by about 2 %, and what Vs loses there (0.45 to 0.85 mV) is added to
+the trip point.
+
+7.2 Vm creep
+------------
+
+While the slave steps, Vm rises too: 0.03 mV a step at 200 mV from balance,
+0.065 mV near it (tt, 2 ns staircase, 2026-12-23). It is charge that each
+step couples into vm through the comparator's input pair and the array's
+wiring, and it costs 4.6 mV (two codes) over a 2 ns conversion at tt. A
+first model without it read 97 codes at 2 ns and tt where the transistors
+read 98, and a model with a constant coupling of 3 % read 99 at tt and 107
+at ff_hot, against 104. The model now integrates the coupling measured
+against the overdrive, held at its value 200 mV from balance beyond that.
+
+7.3 Agreement
+-------------
+
+The ``agreement`` bench runs the model's block decks and one transistor
+conversion of 2 ns at trim 32. With the model of 7.2, the model read 98, 98
+and 106 codes at tt, ss_cold and ff_hot, and the transistors 98, 99 and 104
+(``signoff sim`` runs of the ``model`` and ``agreement`` benches on commit
+79bd26b, 2026-12-23). The difference is 0 and -1 code at tt and ss_cold
+and +2 codes at ff_hot, against a limit of one code. The block staircase of 2 ns alone trips at 105 steps at
+ff_hot, one more than the conversion, so part of the difference lies in the
+sampling instant: the staircase samples the comparator 0.2 ns after each
+clock edge, the controller at the pulse generator's tick.

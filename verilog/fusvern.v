@@ -4,10 +4,15 @@
 
 `timescale 1ns/1ps
 
+// LSB_PS and LEAD_NS are the straight line through the model's transitions
+// from 0.5 to 3.5 ns at tt and trim 32 (model bench, line_lsb_ps and
+// line_lead_ps, commit 79bd26b). LEAD_NS is the charge time that the
+// converter adds to the interval: the 0.6 ns clear delay less the master's
+// make time, with the offsets of the precharge and the trip point.
 module fusvern #(
-    parameter real LSB_PS         = 25.0,
-    parameter real TRIM_STEP      = 0.00794,
-    parameter real CLEAR_DELAY_NS = 0.3
+    parameter real LSB_PS    = 24.92,
+    parameter real TRIM_STEP = 0.00794,
+    parameter real LEAD_NS   = 0.429
 ) (
 `ifdef USE_POWER_PINS
     inout  wire       vdd,
@@ -144,7 +149,7 @@ module fusvern #(
     wire close_edge = test_mode ? ~(start ^ test_low) : stop;
 
     always @(close_edge)
-        close_clock <= #(CLEAR_DELAY_NS) close_edge;
+        close_clock <= #(LEAD_NS) close_edge;
 
     always @(posedge open_edge)
         if (!reset && !pre && !timeout && armed && !opened && !ended) begin

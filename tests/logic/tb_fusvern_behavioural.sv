@@ -11,8 +11,8 @@ module tb_fusvern_behavioural;
     // ------------------------------------------------------------------------
 
     localparam real CLK_HALF_NS    = 5.0;     // 100 MHz
-    localparam real CLEAR_DELAY_NS = 0.3;
-    localparam real LSB_PS         = 25.0;
+    localparam real LEAD_NS        = 0.429;
+    localparam real LSB_PS         = 24.92;
     localparam real TRIM_STEP      = 0.00794;
     localparam real UP_END_NS      = 1.3;
     localparam real COMPARE_NS     = 3.0;
@@ -121,7 +121,7 @@ module tb_fusvern_behavioural;
     real  open_ns = 0.0;
     real  charge_ps = 0.0;
 
-    always @(stop) stop_late <= #(CLEAR_DELAY_NS) stop;
+    always @(stop) stop_late <= #(LEAD_NS) stop;
 
     always @(posedge start)
         if (rtl_ready && !pre && !ended && !opened) begin
@@ -179,7 +179,7 @@ module tb_fusvern_behavioural;
     // Steps until the slave passes the charge of width_ns plus the clear delay
     function automatic int expected_raw(input real width_ns, input int setting);
         int needed;
-        needed = $rtoi($ceil(1000.0 * (width_ns + CLEAR_DELAY_NS) / lsb_ps(setting) - 1.0e-6));
+        needed = $rtoi($ceil(1000.0 * (width_ns + LEAD_NS) / lsb_ps(setting) - 1.0e-6));
         return (needed > 240) ? 240 : needed;
     endfunction
 
@@ -420,24 +420,20 @@ module tb_fusvern_behavioural;
         // --------------------------------------------------------------------
 
         // Extracted pump array, every other block as its schematic, typical
-        // corner, sources at commit 93b2881 (2026-12-22). The span at trim 32
-        // and the short-interval codes at trim 33 (the trim that the tester
-        // procedure found at tt) come from the CI run on a clean clone of that
-        // commit (README, section 1, and design notes, section 1.27), and the
-        // 2 ns code from a scratch run of the same deck (design notes, section
-        // 1.29). The view's codes carry the whole 0.3 ns clear delay.
+        // corner, trim 32: signoff sim of the convert bench (0 ps, 25 ps,
+        // 1 ns, 3 ns) on commit dea11a2 and of the agreement bench (2 ns) on
+        // commit 79bd26b, 2026-12-23.
         convert("transistor_1ns", 1.0, 32, 8'd0, short_code);
         convert("transistor_3ns", 3.0, 32, 8'd0, long_code);
-        check("transistor_span_trim_32", long_code - short_code - 79 <= TRANSISTOR_LSB &&
-                                         long_code - short_code - 79 >= -TRANSISTOR_LSB,
-              $sformatf("3 ns less 1 ns reads %0d, transistors 79", long_code - short_code));
+        check("transistor_span_trim_32", long_code - short_code - 80 <= TRANSISTOR_LSB &&
+                                         long_code - short_code - 80 >= -TRANSISTOR_LSB,
+              $sformatf("3 ns less 1 ns reads %0d, transistors 80", long_code - short_code));
 
-        against_transistor("transistor_2000ps_trim_32", 2.0,  32, 89);
-        against_transistor("transistor_250ps_trim_33",  0.25, 33, 19);
-        against_transistor("transistor_500ps_trim_33",  0.5,  33, 29);
-        against_transistor("transistor_750ps_trim_33",  0.75, 33, 39);
-        against_transistor("transistor_1000ps_trim_33", 1.0,  33, 49);
-        against_transistor("transistor_1250ps_trim_33", 1.25, 33, 59);
+        against_transistor("transistor_0ps_trim_32",    0.0,   32, 18);
+        against_transistor("transistor_25ps_trim_32",   0.025, 32, 20);
+        against_transistor("transistor_1000ps_trim_32", 1.0,   32, 58);
+        against_transistor("transistor_2000ps_trim_32", 2.0,   32, 98);
+        against_transistor("transistor_3000ps_trim_32", 3.0,   32, 138);
 
         $display("checks = %0d, ticks against the RTL = %0d", checks, ticks_compared);
         $display("behavioural_mismatches = %0d", behavioural_mismatches);

@@ -217,11 +217,31 @@ make check
 The behavioural view `verilog/fusvern.v` models the whole converter at the
 ports of section 3 for top-level digital simulation, with `vdd` and `vss`
 under `USE_POWER_PINS`. It follows the controller's sequence clock edge for
-clock edge. Its raw code counts steps of 25 ps/(1 + (trim − 32)·0.00794)
-until they cover the interval plus the 0.3 ns clear delay, and its code is
-raw − offset, saturated as in the RTL. `make logic` checks it against the
-RTL controller and against the codes of a transistor run, which it reads 3
-to 4 LSB high (listed in `signoff/pending`).
+clock edge. Its raw code counts steps of LSB_PS/(1 + (trim − 32)·0.00794)
+until they cover the interval plus LEAD_NS, and its code is raw − offset,
+saturated as in the RTL. LSB_PS (24.92 ps) and LEAD_NS (0.429 ns) default to
+the straight line through the model's transitions at tt and trim 32.
+`make logic` checks the view against the RTL controller and against five
+transistor conversions at tt and trim 32 (0 ps to 3 ns, `signoff sim` runs of
+2026-12-23), which it reads within one code.
+
+The behavioural model (`fusvern/model.py`) takes its parameters from block
+runs that the `model` bench makes at each corner: the pump currents and the
+capacitance of vm and vs against voltage, the master's charge after
+intervals from 0 to 4 ns (gate, bias and pumps), the slave's staircase with
+the pulse generator through the comparator's trip point, the comparator's
+static trip point against common mode, the trim DAC's step, and `.noise`
+of the pumps and the comparator. It gives DNL and INL over 4 ns after the
+tester's trim by the slope equations and by code density, and a single-shot
+noise estimate from `.noise`. The `agreement` bench compares its code at
+2 ns and trim 32 with one transistor conversion at the same corner. Its
+equations and what each block run contributes are in the design notes,
+section 7.
+
+`make flow` takes the controller through the stock OpenROAD flow for
+sky130hd (`flow/run_flow.py`) with the slow and fast corners and a 5 %
+derate, and prints route violations and the setup and hold slack at both
+corners; sign-off runs it as the `flow` bench.
 
 `make crossings` runs the shortest bench of each block at the crossings of
 the specification's ranges (`crossings/fusvern_crossings.toml`), and
