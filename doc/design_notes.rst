@@ -937,3 +937,29 @@ and +2 codes at ff_hot, against a limit of one code. The block staircase of 2 ns
 ff_hot, one more than the conversion, so part of the difference lies in the
 sampling instant: the staircase samples the comparator 0.2 ns after each
 clock edge, the controller at the pulse generator's tick.
+
+7.4 Planted circuit fault for the model
+---------------------------------------
+
+A planted fault that moves a model figure past its row is not in place.
+Two attempts were made, each in a scratch copy with the model bench at tt:
+
+1. Slips in the slave's bias rails in the control leaf (``vcns`` and
+   ``vcps`` diodes from 1/20 to 25/2). The slave's steering devices act as
+   a second cascode with their gates on fixed rails, so these slips moved
+   the DC currents by at most 0.3 % over Vs 0.74 to 1.26 V and left
+   ``inl_slope`` at 0.21 LSB. Raising ``vswp`` (its diodes shorter or lvt)
+   made the up current fall with Vs in DC, by up to 15 % over the range,
+   but in transient the steering kicks starved the up source, the step
+   fell to a quarter or reversed at every level, and the bench stopped
+   with no figure.
+2. The master's steering rail ``vsw`` raised by one of its two diodes
+   drawn as lvt (0.51 to 0.88 V). In DC the master current then fell by
+   11 % from Vm 0.75 to 1.15 V, but the nfet drivers whose sources sit on
+   ``vsw`` lost their overdrive, the steering gate took about 1 ns to turn
+   on, a 462.5 ps interval left Vm almost at its start level, and the
+   bench stopped before any figure. Changes to ``vcpm`` moved the slope by
+   0.24 % or less, for the reason of attempt 1.
+
+A fault on the comparator's common-mode behaviour, which the model takes
+from the static trip point against common mode, is the next candidate.

@@ -179,12 +179,14 @@ plan. A finding whose fix is not in place yet keeps its row open in
        fast, so charge parks on the cascode node and short charge pulses
        give too little charge (0 ps and 25 ps read 3 to 4 codes apart).
      - high
-     - Not in place. lvt pull-downs, a decoupled ``vsw`` rail and five
-       interlocked drivers did not beat the first build's drivers; the latch
-       in front of them and the 347 fF on ``mps1`` remain (design notes
-       1.19).
-     - ``pump_charge.sp`` (row ``master_charge_linearity``),
-       ``convert_zero_step``
+     - In part. lvt pull-downs, a decoupled ``vsw`` rail and five
+       interlocked drivers did not beat the first build's drivers, and the
+       master's own linearity from 0.3 to 1.0 ns stays open (design notes
+       1.19). The clear delay is now 0.6 ns, so even a zero interval's
+       charge pulse is past the region where the edges settle, and 0 ps and
+       25 ps read 1 to 2 codes apart at every corner (design notes 1.30).
+     - ``pump_charge.sp`` (row ``master_charge_linearity``, open),
+       ``convert`` (row ``convert_zero_step``), the model's front-end runs
    * - V3
      - The slave pump's slow make and the gate charge returned into
        ``vswp`` follow mobility and threshold, so the step's edge terms
