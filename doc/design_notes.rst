@@ -942,7 +942,7 @@ clock edge, the controller at the pulse generator's tick.
 ---------------------------------------
 
 A planted fault that moves a model figure past its row is not in place.
-Two attempts were made, each in a scratch copy with the model bench at tt:
+Three attempts were made, each in a scratch copy with the model bench at tt:
 
 1. Slips in the slave's bias rails in the control leaf (``vcns`` and
    ``vcps`` diodes from 1/20 to 25/2). The slave's steering devices act as
@@ -960,6 +960,17 @@ Two attempts were made, each in a scratch copy with the model bench at tt:
    on, a 462.5 ps interval left Vm almost at its start level, and the
    bench stopped before any figure. Changes to ``vcpm`` moved the slope by
    0.24 % or less, for the reason of attempt 1.
+3. The clear delay chain ending after its second cell, as in the gate
+   before note 1.30, which put ``inl_slope`` at 4.3 LSB at tt with the
+   model of 2026-12-22. With the present bench the shorter staircase
+   through the trip point (462.5 ps) then trips at step 28, before the 31
+   steps that its step and near-trip windows need, and the bench stops
+   with no figure (``signoff sim``, 2026-12-23). Running that staircase
+   after a longer interval would let the bench print the missed row; that
+   change moves every model figure a little and was not made in this
+   build.
 
-A fault on the comparator's common-mode behaviour, which the model takes
-from the static trip point against common mode, is the next candidate.
+A wider load on one side of the comparator's first stage (2/0.5 in place of
+1.5/0.5, DC trip point at tt, 2026-12-23) gave an
+offset of 3.5 mV that moved by only 0.06 mV from 0.75 to 1.26 V, so the
+comparator does not give a model fault either.
