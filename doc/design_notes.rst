@@ -562,6 +562,20 @@ and a 3 ns less 1 ns span of 80 (``signoff sim``, 2026-12-23). The master's
 own linearity from 0.3 to 1.0 ns (row ``master_charge_linearity``, a PWL
 pulse into the pump alone) is unchanged and stays open.
 
+1.31 Conversion that cannot take its first step
+------------------------------------------------
+
+In the CI run on a clean clone of b2375d9 (2026-12-23) the trimmed bench
+stopped at ff_hot: the test-mode conversion of a 1 ns high phase at trim 20
+failed with "Timestep too small" at 1 ps, at a node of the gate's arming
+multiplexer. Every conversion's operating point needs gmin stepping, and
+in 50 of them dynamic gmin stepping fails and true gmin stepping finds the
+point. In this one it found a point from which the transient could not take
+its first step. The same deck with spice3 gmin stepping and source stepping
+(``gminsteps=50``) starts and converts. A conversion that fails in this way
+is now run once more with that option. Every other conversion's deck is
+unchanged, so its figures are too.
+
 2 Simulation cost
 =================
 
@@ -658,6 +672,16 @@ OPEN in 67 min 55 s of wall time (4074 s as ``.ci/run`` prints it) and
 499 min of user CPU time (2026-12-22): under the 120-minute stop and over
 the 30-minute aim, so the CI time stays listed. The trimmed
 bench's two groups of conversions at each corner are the longest chain.
+
+The model, agreement and flow benches add about 150 min of user CPU time.
+A whole ``.ci/run`` on a clean clone of b2375d9 with an empty HOME took
+87 min 47 s of wall time and 649 min of user CPU time on 8 cores
+(2026-12-23), with one niced model run of a scratch copy sharing the
+machine for about 30 minutes. ``signoff/pumps.toml`` ended SIGNOFF PASS and
+``signoff/fusvern.toml`` SIGNOFF FAIL, on the conversion of note 1.31 alone:
+every other row that failed is in ``signoff/pending``. The model and
+agreement benches start only after the first wave of conversion benches,
+and they ran for about 20 and 35 minutes each with the machine full.
 
 3 Start-up
 ==========

@@ -83,6 +83,7 @@ SETTLE_STEPS = 10
 WINDOW_STEPS = 40
 FIRST_UP_NS = 30.0
 UP_TO_SAMPLE_NS = 3.5   # from an up pulse's rise to a settled Vs
+OPTIONS = ".option xtrtol=7 reltol=1e-4 klu rshunt=1e11"
 
 
 def stop_time_ns(conversion):
@@ -167,7 +168,7 @@ def deck(conversion, header, netlist):
         # long, and at 1e12 ohm the operating point of the extracted array failed gmin
         # and source stepping and fell back to a transient operating point of more
         # than 14 minutes.
-        ".option xtrtol=7 reltol=1e-4 klu rshunt=1e11",
+        OPTIONS,
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
@@ -265,7 +266,17 @@ def run(conversion, folder, header, netlist, minutes=60):
     link = folder / pathlib.Path(VVP).name
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/fusvern_ctrl.vvp")
-    log = spicerun.run(deck(conversion, header, netlist), folder, minutes)
+    text = deck(conversion, header, netlist)
+    try:
+        log = spicerun.run(text, folder, minutes)
+    except spicerun.SimulationError as error:
+        # The whole converter has more than one operating point. Where true
+        # gmin stepping lands on one from which the transient cannot take its
+        # first step, the run is repeated once with spice3 gmin stepping and
+        # source stepping (seen at ff_hot in a test-mode conversion).
+        if "Timestep too small" not in str(error):
+            raise
+        log = spicerun.run(text.replace(OPTIONS, OPTIONS + " gminsteps=50"), folder, minutes)
     try:
         return read(log, conversion.slope, conversion.record, conversion.window_only)
     except ConversionError as error:

@@ -41,46 +41,46 @@ and plots are written by `make datasheet` from the same run.
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 93b2881):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit b2375d9):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | -1 | LSB | tt | -1 | -1 | met on the schematic |
-| Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | -8 | LSB | ss_cold | -8 | 8 | met on the schematic |
-| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | tt | -1 | 1 | met on the schematic |
-| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | tt | -1 | 1 | met on the schematic |
-| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 | -2 | LSB | ss_cold | -2 | -1 | met on the schematic |
-| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 |  | % |  |  |  | not measured |
-| LSB error from 25 ps at mid trim, printed only | no limit |  | % |  |  |  | not measured (stretch) |
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | -9 | LSB | ss_cold | -9 | 9 | met on the schematic |
+| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 | -3.7163 | % | tt temp=85 | -3.7163 | 0.21496 | met on the schematic |
+| LSB error from 25 ps at mid trim, printed only | no limit | 3.2584 | % | tt temp=-40 | -0.96816 | 3.2584 | measured on the schematic (stretch) |
 | Slave up against down current, worst from 0.75 to 1.15 V | at least -2, at most 2 | 0.64207 | % | ff_hot | -0.037906 | 0.64207 | met on the schematic |
 | Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.338 | % | tt, 3sigma of 30 samples | -0.95802 | 1.338 | met on the schematic |
 | Phase margin of the master pump's follower | at least 60 | 92.782 | deg | ff_hot | 92.782 | 94.772 | met on the schematic |
 | Phase margin of the slave pump's follower | at least 60 | 89.112 | deg | ff_hot | 89.112 | 89.327 | met on the schematic |
-| Average supply current while converting | at most 0.9 | 0.83904 | mA | tt | 0.83904 | 0.83904 | met on the schematic |
-| Largest DNL over 4 ns after trim, by code density | at most 0.5 |  | LSB |  |  |  | not measured |
-| Largest INL over 4 ns after trim, by code density | at most 2 |  | LSB |  |  |  | not measured |
-| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 |  | LSB |  |  |  | not measured |
-| Largest INL over 4 ns after trim, by the slope equations | at most 2 |  | LSB |  |  |  | not measured |
-| Largest INL by code density, stretch goal | at most 1 |  | LSB |  |  |  | not measured (stretch) |
-| Single-shot noise, estimated from .noise | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
-| Model code less transistor code at 2 ns | at least -1, at most 1 |  | LSB |  |  |  | not measured |
+| Average supply current while converting | at most 0.9 | 0.84053 | mA | tt | 0.84053 | 0.84053 | met on the schematic |
+| Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.47165 | LSB | ss_cold | 0.13012 | 0.47165 | met on the schematic |
+| Largest INL over 4 ns after trim, by code density | at most 2 | 0.89616 | LSB | ss_cold | 0.32259 | 0.89616 | met on the schematic |
+| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.47255 | LSB | ss_cold | 0.13058 | 0.47255 | met on the schematic |
+| Largest INL over 4 ns after trim, by the slope equations | at most 2 | 1.0154 | LSB | ss_cold | 0.32447 | 1.0154 | met on the schematic |
+| Largest INL by code density, stretch goal | at most 1 | 0.89616 | LSB | ss_cold | 0.32259 | 0.89616 | met on the schematic (stretch) |
+| Single-shot noise, estimated from .noise | at most 0.3 | 0.23217 | LSB | ff_hot | 0.21228 | 0.23217 | met on the schematic (stretch) |
+| Model code less transistor code at 2 ns | at least -1, at most 1 | 2 | LSB | ff_hot | -1 | 2 | missed on the schematic |
 | Failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 4 | LSB | ff_hot | 1 | 4 | missed on the schematic |
+| Routing violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack at the slow corner, 5% derate | at least 0 | 0.2857 | ns | tt | 0.2857 | 0.2857 | met |
+| Hold slack at the slow corner, 5% derate | at least 0 | 0.5716 | ns | tt | 0.5716 | 0.5716 | met |
+| Setup slack at the fast corner, 5% derate | at least 0 | 1.6971 | ns | tt | 1.6971 | 1.6971 | met |
+| Hold slack at the fast corner, 5% derate | at least 0 | 0.1018 | ns | tt | 0.1018 | 0.1018 | met |
+| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | tt | 1 | 2 | met on the schematic |
 | T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.548 | ps | ff_hot | -0.548 | -0.526 | met on the schematic |
 | T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5711 | ns | ss_cold | 0.69553 | 1.5711 | missed on the schematic |
 | Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 3.078 | mV | ff_hot | 0 | 3.078 | missed on the schematic |
-| Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 25.356 | ps | ss_cold | 25.137 | 25.356 | met on the schematic |
-| Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 9.572 | ps | ss_cold | 4.595 | 9.572 | met on the schematic |
+| Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 25.245 | ps | ss_cold | 25.07 | 25.245 | met on the schematic |
+| Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 9.603 | ps | ss_cold | 4.671 | 9.603 | met on the schematic |
 | Charge pulses after one arming with a free-running tester clock | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 5 |  | ss_cold | 0 | 5 | missed on the schematic |
 | Codes of 0.25 to 1.25 ns after trim, largest distance from their line | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Trim code that the tester procedure finds | at least 3, at most 60 | 45 |  | ss_cold | 19 | 45 | met on the schematic |
+| Trim code that the tester procedure finds | at least 3, at most 60 |  |  |  |  |  | not measured |
 | T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.242 | % | ss_cold | -12.518 | 22.242 | missed on the schematic |
 | T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 4.7701 | % | tt temp=-40 | -3.8389 | 4.7701 | missed on the schematic |
 | Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.3053 | LSB | ss_cold | 4.5696 | 7.3053 | missed on the schematic |
@@ -91,9 +91,9 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Steps made less steps counted, enable swept across the retiming edge | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
 | First-step moves in the enable sweep, which show that it crosses the retiming edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Comparator static offset over mismatch, 3 sigma about the mean | at least -15, at most 15 | -10.774 | mV | tt, 3sigma of 30 samples | -10.774 | 8.8347 | met on the schematic |
-| Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 |  | steps |  |  |  | not measured |
+| Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 | 58 | steps | tt temp=-40 | 58 | 58 | met on the schematic |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 93b2881):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit b2375d9):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -101,18 +101,26 @@ The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as t
 
 <!-- results end -->
 
-The temperature rows above (LSB over temperature, the untrimmed LSB and the
-overflow margin at -40 C) gave no value in that run: the slope window of
-the temperature bench started at a power-up glitch of `up` and read the
-LSB at 27 C as 18.5 ps, so the trim fell outside the DAC. The window now
-starts at the first up pulse after the interval. Run alone after that fix
-(`signoff sim signoff/fusvern.toml lsb_temp --corner tt`, commit 6a7cac5,
-2026-12-22), the bench read an LSB of 25.69 ps at 27 C and mid trim, trim
-35, and after that trim an LSB of 25.19 ps (+0.74 %) at -40 C and 24.25 ps
-(-3.00 %) at 85 C; untrimmed +3.09 % and -0.96 %; the 4 ns conversion at
--40 C read raw 171 with no overflow (69 steps of margin). Those figures
-come from the extracted pump array with every other block as its
-schematic.
+In that run the trimmed bench stopped at ff_hot on one conversion that
+could not take its first time step (design notes, 1.31), so the three code
+rows and the trim code are shown as not measured, although tt and ss_cold
+gave figures: trim 33 and code errors +1, +1 and +1 LSB at 0.5, 2 and
+3.5 ns at tt, trim 47 and 0, 0 and -1 LSB at ss_cold (the bench's log in
+that run). Such a conversion is now run once more with another operating
+point method. The trimmed bench at ff_hot was then run alone
+(`signoff sim signoff/fusvern.toml trimmed --corner ff_hot`, 2026-12-23),
+with the figures given below this paragraph. No whole CI run was made after
+that change.
+
+At ff_hot the tester procedure found trim 20 and offset 15, and the code
+errors at 0.5, 2 and 3.5 ns were 0, 0 and -1 LSB (two of its test-mode
+conversions took the second operating point method).
+
+The temperature bench of that run read an LSB of 25.73 ps at 27 C and mid
+trim, trim 36, and after that trim +0.21 % at -40 C and -3.72 % at 85 C
+(untrimmed +3.26 % and -0.97 %); the 4 ns conversion at -40 C read raw 190,
+50 steps under the overflow limit. The table of electrical characteristics
+in the datasheet (`doc/datasheet.rst`) is generated from the same run.
 
 The CI time, the simulation cost of one conversion and the attempts on the
 rows that are still open are recorded in `doc/design_notes.rst`.
@@ -193,9 +201,9 @@ make convert
 `make convert` simulates every block as its schematic, the pump array
 included, because it needs no extraction. The drawn array's wiring slows
 the slave's steering gates and changes the LSB: at trim 32 the 2 ns
-conversion reads raw 110 on the schematic and raw 89 on the extracted
-array, which is the netlist that sign-off judges (scratch runs of the same
-deck on 93b2881, 2026-12-22). Run `signoff sim` (below) for the extracted
+conversion reads raw 121 on the schematic and raw 98 on the extracted
+array, which is the netlist that sign-off judges (`make convert` and the
+agreement bench in the CI run on a clean clone of b2375d9, 2026-12-23). Run `signoff sim` (below) for the extracted
 array.
 
 Any bench at one corner, printing every figure and the rows that it feeds
