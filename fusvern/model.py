@@ -335,13 +335,14 @@ def figures(params, noise=None):
     part = tester(params)
     dnl_slope, inl_slope = slope_linearity(params, part.trim)
     dnl_density, inl_density = density_linearity(density_codes(params, part.trim))
+    line_lsb, line_lead = line(params)
     result = {
         "trim": part.trim,
         "offset": part.offset,
         "raw_2ns_trim32": int(raw_code(params, 2e-9)),
         "untrimmed_lsb_ps": 2000.0 / (part.mean_long - part.mean_short),
-        "line_lsb_ps": line(params)[0] * 1e12,
-        "line_lead_ps": line(params)[1] * 1e12,
+        "line_lsb_ps": line_lsb * 1e12,
+        "line_lead_ps": line_lead * 1e12,
         "dnl_slope_lsb": dnl_slope,
         "inl_slope_lsb": inl_slope,
         "dnl_density_lsb": dnl_density,

@@ -65,6 +65,11 @@ def _core(static, vpre_node="vpre"):
     return "xcore " + " ".join(static.get(node, node) for node in pins.split()) + " fusvern_core"
 
 
+def _bias(static):
+    """The bias block with its trim pins held by the shared kit buffers."""
+    return "xbias vdd 0 iref " + " ".join(static[f"trim{bit}"] for bit in range(6)) + " ibm ibs vbn vbp fusvern_bias"
+
+
 def _supplies(vpre="{vpre}"):
     return ["vvdd vdd 0 {vdd}", "iiref vdd iref {iref}", f"vvpre vpre_src 0 {vpre}", "rvpre vpre_src vpre 1k",
             *conversion.STATIC]
@@ -245,7 +250,7 @@ def trip_bracket(stairs, name):
 
 def currents_deck(header, netlist, trim=32):
     static = _trim_lines(trim)
-    bias = "xbias vdd 0 iref " + " ".join(static.get(f"trim{bit}", "") for bit in range(6)) + " ibm ibs vbn vbp fusvern_bias"
+    bias = _bias(static)
     sweep = f"{LEVELS_V[0]:g} {LEVELS_V[-1]:g} {LEVELS_V[1] - LEVELS_V[0]:g}"
     lines = [*_supplies(), bias,
              "vcharge charge_src 0 0", "vup up_src 0 0", "vdn dn_src 0 0", "vpre pre_src 0 0",
@@ -323,7 +328,7 @@ def comparator_deck(header, netlist):
     lines = ["vvdd vdd 0 {vdd}", "iiref vdd iref {iref}", *conversion.STATIC,
              "xbias vdd 0 iref static_low static_low static_low static_low static_low static_high ibm ibs vbn vbp fusvern_bias",
              "rbm ibm 0 1k", "rbs ibs 0 1k",
-             f"vcm cm 0 {COMPARATOR_LEVELS_V[0]:g}", "rinn cm inn 1k", "vdiff inp_src cm 0", "rinp inp_src inp 1k",
+             f"vcm cm 0 {COMPARATOR_LEVELS_V[0]:g}", "rinn cm inn 1k", "vdiff inp_src cm dc 0 ac 1", "rinp inp_src inp 1k",
              "xdut vdd 0 vbn vbp inp inn out fusvern_comparator",
              "xload out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2"]
     # KLU does not serve .noise
@@ -343,8 +348,6 @@ def comparator_deck(header, netlist):
                 "print gain_dc",
                 "noise v(xdut.first_out, xdut.first_ref) vdiff dec 20 1meg 20g",
                 "setplot previous", "wrdata comparator_noise.txt onoise_spectrum", ".endc", ".end"]
-    # vdiff carries the ac stimulus for the gain
-    lines[lines.index("vdiff inp_src cm 0")] = "vdiff inp_src cm dc 0 ac 1"
     return "\n".join(["* fusvern model block: comparator trip point and noise", *_includes(header, netlist, core=False),
                       *lines, *control, ""])
 
@@ -372,7 +375,7 @@ NOISE_SENSE_OHM = 1.0
 def noise_deck(header, netlist, pump):
     """Noise current of one pump into its node, read across a noiseless 1 ohm resistor."""
     static = _trim_lines(32)
-    bias = "xbias vdd 0 iref " + " ".join(static.get(f"trim{bit}", "") for bit in range(6)) + " ibm ibs vbn vbp fusvern_bias"
+    bias = _bias(static)
     levels = {"master": ("vdd", "static_low", "static_low"), "up": ("static_low", "vdd", "static_low"),
               "down": ("static_low", "static_low", "vdd")}[pump]
     node = "vm" if pump == "master" else "vs"
