@@ -178,7 +178,7 @@ def test_current_table_short():
 
 def test_staircase_without_pulses():
     time = np.linspace(0, 300e-9, 3001)
-    flat_table = np.column_stack([time, np.full_like(time, 0.75)] * 6)
+    flat_table = np.column_stack([time, np.full_like(time, 0.75)] * 7)
     with pytest.raises(blocks.BlockError):
         blocks.staircase_read(flat_table, 1.8, 50.0, "staircase")
 

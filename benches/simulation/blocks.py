@@ -30,11 +30,12 @@ STAIRCASE_HIGH_V = 0.95
 STAIRCASE_STEPS = 32
 STAIRCASE_SETTLE = 8
 ENABLE_NS = 50.0
-TRIP_INTERVALS_PS = (2000.0, 462.5)
+TRIP_INTERVALS_PS = (2000.0, 1012.5)
 TRIP_ENABLE_NS = 75.0
 TRIP_STEPS = 120
 COUPLING_BIN_V = 0.01
 NEAR_TRIP_STEPS = 15
+TICK_LIMIT_NS = 2.0
 NOISE_LEVEL_V = 1.0
 CAP_FREQUENCY = 100e6
 CAP_SERIES_OHM = 10e6
@@ -132,8 +133,8 @@ def staircase_deck(header, netlist, vpre=None, interval_ps=None, trim=32):
         enable, steps = TRIP_ENABLE_NS, TRIP_STEPS
     lines += conversion._driven("pulse_en", [(0, 0), *conversion._edge(enable, 0, "vdd")])
     stop = enable + (steps + 1) * conversion.STEP_NS + 2.5
-    control = [OPTIONS, ".control", "set num_threads=1", "save v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp)",
-               f"tran 100p {stop:.3f}n", "wrdata staircase.txt v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp)",
+    control = [OPTIONS, ".control", "set num_threads=1", "save v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp) v(tick)",
+               f"tran 100p {stop:.3f}n", "wrdata staircase.txt v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp) v(tick)",
                ".endc", ".end"]
     what = "from vpre" if vpre is None else f"from {vpre:g} V"
     if interval_ps is not None:
@@ -163,20 +164,28 @@ def pulse_widths(time, signal, level):
 def staircase_read(table, supply, enable_ns, name, tripping=True):
     """Mean step in V before the comparator trips, the level it was taken at, T1, T2, the level before the first
     step, and the trip bracket in V (overdrive Vs - Vm of the last low and the first of two high samples)."""
-    if table.ndim != 2 or table.shape[1] < 12:
-        raise BlockError(f"{name}: the staircase table has {table.shape[1] if table.ndim == 2 else 0} columns, not 12")
-    time, vs, up, down, clock, vm, cmp = (table[:, column] for column in (0, 1, 3, 5, 7, 9, 11))
+    if table.ndim != 2 or table.shape[1] < 14:
+        raise BlockError(f"{name}: the staircase table has {table.shape[1] if table.ndim == 2 else 0} columns, not 14")
+    time, vs, up, down, clock, vm, cmp, tick = (table[:, column] for column in (0, 1, 3, 5, 7, 9, 11, 13))
     half = supply / 2
     t1, t2 = pulse_widths(time, up, half), pulse_widths(time, down, half)
     if t1.size < STAIRCASE_SETTLE + 8 or t2.size < STAIRCASE_SETTLE + 8:
         raise BlockError(f"{name}: {t1.size} up and {t2.size} down pulses, fewer than {STAIRCASE_SETTLE + 8}")
 
     # Vs just before each clock edge, and the comparator sampled as the controller does
+    # The controller samples cmp on the rise of tick, which follows each clock
+    # edge by the edge detector's delay, and the comparator is still settling
+    # then near balance.
     edges = np.sort(np.concatenate((_crossings(time, clock, half, True), _crossings(time, clock, half, False))))
     edges = edges[edges > enable_ns * 1e-9]
+    ticks = _crossings(time, tick, half, True)
+    following = np.searchsorted(ticks, edges)
+    edges, following = edges[following < ticks.size], following[following < ticks.size]
+    if edges.size < STAIRCASE_SETTLE + 8 or np.any(ticks[following] - edges > TICK_LIMIT_NS * 1e-9):
+        raise BlockError(f"{name}: tick does not follow every clock edge within {TICK_LIMIT_NS:g} ns")
     settled = np.interp(edges - 0.1e-9, time, vs)
     overdrive = settled - np.interp(edges - 0.1e-9, time, vm)
-    high = np.interp(edges + 0.2e-9, time, cmp) > half
+    high = np.interp(ticks[following], time, cmp) > half
     first = None
     if tripping:
         first = next((index for index in range(1, len(high) - 1) if high[index] and high[index + 1]), None)
