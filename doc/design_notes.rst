@@ -931,9 +931,10 @@ Comparator DC, 0.75 to 1.26 V       static trip point against common mode
 ==================================  ==============================================
 
 The two staircases through the trip point run the whole core without the
-controller, after intervals of 2 ns and 462.5 ps, and sample the comparator
-0.2 ns after each clock edge. Their brackets of the trip overdrive are
-combined. Within 15 steps of the trip the comparator loads vs and the step
+controller, after intervals of 2 ns and 1012.5 ps, and sample the comparator
+at each rise of tick, as the controller does (tick follows the clock edge by
+about 225 ps at ff_hot). Their brackets of the trip overdrive are
+combined, and the half step between their intervals halves the bracket. Within 15 steps of the trip the comparator loads vs and the step
 shrinks by about 2 %, and what Vs loses there (0.45 to 0.85 mV) is added to
 the trip point.
 
