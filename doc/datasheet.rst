@@ -93,13 +93,20 @@ are ignored until the next ``arm``.
 The end of the charge pulse is synchronised over two ticks, and the
 controller enables the pulse generator, which retimes the enable to a
 whole step (``stepping``). The slave then takes one step each tick. The
-comparator output must be seen high on two ticks in a row, which filters a
-glitch on a single sample, and ``raw`` is the count before the first of
-them. ``code`` is raw − offset, saturated to the 9-bit signed range, and
-``done`` is asserted. If the count reaches 240, the conversion ends with
-``raw`` at 240 and ``overflow`` asserted. If no interval ends within 128
-ticks (64 clk cycles) of ``ready``, the controller returns to idle with
-``timeout`` asserted. A new ``arm`` restarts the sequence from any state.
+comparator is sampled on every tick and passes one synchronising
+flip-flop, so each sample is judged one tick after it is taken. It must be
+seen high on two ticks in a row, which filters a glitch on a single
+sample, and ``raw`` is the count before the first of them. When the count
+stops, ``ready`` falls, the pulse generator is disabled and ``raw`` is
+loaded. On the next tick ``code`` is loaded with raw − offset, saturated
+to the 9-bit signed range, and ``done`` is asserted. The code takes the
+``offset`` of the tick that enables the pulse generator, and a later
+change of ``offset`` applies to the next conversion. If the count reaches
+240, the conversion ends in the same way with ``raw`` at 240 and
+``overflow`` asserted. If no interval ends within 128 ticks (64 clk
+cycles) of ``ready``, the controller returns to idle with ``timeout``
+asserted. A new ``arm`` restarts the sequence from any state, including
+the tick between the end of the count and ``done``.
 
 3.2 Test mode
 -------------
@@ -117,16 +124,20 @@ with opposite signs, and their mean gives the normal-mode offset.
 
 The following is computed from the controller's sequence. From the rising
 edge of ``arm`` to ``ready`` takes 50 to 55 ns. From the end of the
-interval to ``done`` takes four to five ticks of clear delay,
-synchronisation, enable and filtering plus one tick for each raw code,
-about 20 to 27 ns + raw × 5 ns depending on where the interval ends within
-a tick. A conversion of an interval T that starts as ``ready`` rises
-therefore takes about 80 ns + T + raw × 5 ns from ``arm``. Because the count stops at raw 240,
-no conversion takes longer than about 1.3 us from ``arm``.
+interval to ``done`` takes six to seven ticks of clear delay,
+synchronisation, enable, filtering and offset subtraction plus one tick
+for each raw code, about 30 to 37 ns + raw × 5 ns depending on where the
+interval ends within a tick. A conversion of an interval T that starts as
+``ready`` rises therefore takes about 90 ns + T + raw × 5 ns from ``arm``.
+Because the count stops at raw 240, no conversion takes longer than about
+1.3 us from ``arm``.
 
 The next table gives the ``done`` times of the ``convert`` bench (four
 conversions at trim 32 at each corner, extracted pump array) less the end
-of each interval, and the same less raw × 5 ns.
+of each interval, and the same less raw × 5 ns. The run predates the
+comparator's synchroniser and the registered offset subtraction. The
+present controller gives the same raw codes and raises ``done`` exactly two
+ticks (10 ns) later than the table shows.
 
 .. timing begin: written by doc/datasheet.py, not edited by hand
 
@@ -387,4 +398,7 @@ OpenROAD flow on sky130hd by ``make flow``, with the configuration and
 constraints in ``flow/``. Its 5 ns tick is timed at the slow (ss, 100 C,
 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate.
 The routing violations and the slacks are rows ``flow_routed`` to
-``flow_hold_fast`` of section 5.
+``flow_hold_fast`` of section 5. At 1.60 V the ss cells are slower at
+-40 C than at 100 C, so the routed design is also timed at ss, -40 C,
+1.60 V (``slow_cold``, with the slow corner's constraints). Its slacks are
+printed by ``make flow`` and are not rows of section 5.

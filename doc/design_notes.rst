@@ -576,6 +576,63 @@ its first step. The same deck with spice3 gmin stepping and source stepping
 is now run once more with that option. Every other conversion's deck is
 unchanged, so its figures are too.
 
+1.32 Controller sampling and setup at ss -40 C
+----------------------------------------------
+
+The controller sampled ``cmp`` straight into the state, ``done``, ``raw``,
+``code``, ``cmp_seen`` and ``first_count`` registers. The comparator is
+continuous-time, so near balance its output can move at any point of a
+tick, and a metastable sample could settle differently in each of those
+registers. ``cmp`` now passes one flip-flop (``cmp_sync``), which loads it
+only in COUNT, so no sample taken before counting reaches a decision. The
+glitch filter judges that sample together with the count of the same edge
+(``count_delayed``), so the decision is the earlier one delayed by exactly
+one tick. ``ready`` and ``pulse_en`` fall one tick later, and the slave
+takes one more step, which no code sees.
+
+Worked by hand, a trip on the first counting tick, a trip at count 239, a
+lone high sample and an overflow give the same ``raw`` as before. A scratch
+Icarus bench then drove the earlier and the present RTL with the same
+inputs over 20,000 conversions (2,589 of raw 0, 329 stopped by the
+comparator at raw 236 or more, 882 overflows and 2,527 timeouts). ``raw``,
+``code`` and ``overflow`` agreed in every one, ``ready`` and ``pulse_en``
+fell one tick later, and ``done`` rose two ticks later.
+
+At ``ss_n40C_1v60`` setup missed by about 0.3 ns on the path from
+``count`` through the select of the stop value and the offset subtraction
+into ``code[7]``. The flow repairs only against its slow (100 C) and fast
+corners, and at 1.60 V the ss cells are slower at -40 C. The decision now
+loads ``raw``, ``overflow`` and a ``finishing`` flag, and ``code`` and
+``done`` follow one tick later, so ``done`` rises two ticks later than
+before in all. With that stage alone the routed design still missed at
+ss -40 C by 3.5 ps, on a path from the ``offset`` port through a hold
+buffer of 1.14 ns into the subtraction. With ``offset`` registered it
+missed by 83 ps on the subtraction from ``raw`` to ``code[5]``, and with
+the saturation test moved to the decision tick it missed by 0.30 ns.
+
+``offset`` is now held from the tick that enables the pulse generator, in
+place of the tick that raised ``done``, and the subtraction is split over
+two ticks. The low nibble and its borrow are loaded with ``raw``, and the
+high part and the saturation follow with ``code``. A scratch check over
+every raw and offset gave the same code as the single subtraction.
+``make logic`` then gave 0 failures, 0 behavioural mismatches and 0
+unknown outputs, and the planted fault
+(``tests/faults/logic_single_sample_filter.patch``, regenerated for the
+present RTL) still fails the logic bench. The figures of the routed
+design are given below (``nice make flow``, 2026-12-23). There were no
+route violations.
+
+=========  ==============  ================  ===============
+Corner     Liberty         Setup slack (ns)  Hold slack (ns)
+=========  ==============  ================  ===============
+slow       ss_100C_1v60    0.3135            0.2573
+fast       ff_n40C_1v95    1.8435            0.1572
+slow_cold  ss_n40C_1v60    0.2305            0.1636
+=========  ==============  ================  ===============
+
+The worst setup path at ss -40 C is now the ``pulse_en`` output through
+two hold buffers, and the ``code`` paths keep 0.24 ns or more.
+
 2 Simulation cost
 =================
 

@@ -26,14 +26,15 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 # Corners
 # ----------------------------------------------------------------------------
 
-# Sign-off's own slow and fast Liberty for the kit. At 1.60 V the ss corner
-# is slower at -40 C than at 100 C, and there the offset subtraction and the
-# stop decision miss 5 ns by about 0.3 ns.
+# Sign-off's own slow and fast Liberty for the kit, which the flow repairs
+# against. At 1.60 V the ss corner is slower at -40 C than at 100 C, so
+# run_flow.py also times the routed design at SLOW_COLD_LIB_FILES.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+SLOW_COLD_LIB_FILES      = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 

@@ -25,7 +25,12 @@ PLATFORM = "sky130hd"
 FLOW_MINUTES = 20
 STA_MINUTES = 5
 
-CORNERS = ("slow", "fast")
+# Corner and the SDC's FUSVERN_CORNER. slow_cold is timed after routing only.
+CORNERS = {
+    "slow":      "slow",
+    "fast":      "fast",
+    "slow_cold": "slow",
+}
 
 # Each corner is loaded alone on the routed database, with the SPEF that the
 # flow's final step extracts and the committed SDC (derates included).
@@ -131,7 +136,7 @@ def worst_slack(corner, liberty, results):
     log = WORK / f"sta_{corner}.log"
     script.write_text(STA_SCRIPT.format(liberty=liberty, results=results,
                                         sdc=HERE / "fusvern_ctrl.sdc"))
-    env = dict(os.environ, FUSVERN_CORNER=corner)
+    env = dict(os.environ, FUSVERN_CORNER=CORNERS[corner])
     run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log,
         STA_MINUTES, env)
 
@@ -168,7 +173,8 @@ def main():
         return 1
 
     order = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
-             "setup_slack_fast_ns", "hold_slack_fast_ns")
+             "setup_slack_fast_ns", "hold_slack_fast_ns", "setup_slack_slow_cold_ns",
+             "hold_slack_slow_cold_ns")
     for name in order:
         print(f"{name} = {figures[name]}")
     return 0

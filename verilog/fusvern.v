@@ -81,9 +81,15 @@ module fusvern #(
     reg  [2:0] arm_history;
     reg  [1:0] ended_history;
     reg        held_high;
+    reg        sampled;
+    reg        sample_high;
+    reg        code_due;
+    reg  [7:0] counted_offset;
     integer    elapsed;
     integer    count;
     integer    held_count;
+    integer    sample_count;
+    integer    final_count;
     integer    steps;
 
     reg        opened;
@@ -119,22 +125,26 @@ module fusvern #(
         end
     endfunction
 
+    // raw at the decision, code and done one tick later
     task conclude;
         input integer value;
         input         limit;
         begin
-            phase    = IDLE;
-            pulse_en = 1'b0;
+            phase       = IDLE;
+            pulse_en    = 1'b0;
+            code_due    = 1'b1;
+            final_count = value;
             ready    <= 1'b0;
-            done     <= 1'b1;
             overflow <= limit;
-            if (^trim === 1'bx) begin
-                raw  <= 8'bx;
-                code <= 9'bx;
-            end else begin
-                raw  <= value[7:0];
-                code <= offset_code(value, offset);
-            end
+            raw      <= (^trim === 1'bx) ? 8'bx : value[7:0];
+        end
+    endtask
+
+    task publish;
+        begin
+            code_due = 1'b0;
+            done    <= 1'b1;
+            code    <= (^trim === 1'bx) ? 9'bx : offset_code(final_count, counted_offset);
         end
     endtask
 
@@ -201,6 +211,8 @@ module fusvern #(
             count         = 0;
             held_count    = 0;
             held_high     = 1'b0;
+            sampled       = 1'b0;
+            code_due      = 1'b0;
             steps         = 0;
             pre           = 1'b0;
             pulse_en      = 1'b0;
@@ -225,6 +237,8 @@ module fusvern #(
                 count      = 0;
                 held_count = 0;
                 held_high  = 1'b0;
+                sampled    = 1'b0;
+                code_due   = 1'b0;
                 pre        = 1'b1;
                 pulse_en   = 1'b0;
                 raw      <= 8'd0;
@@ -234,6 +248,9 @@ module fusvern #(
                 overflow <= 1'b0;
                 timeout  <= 1'b0;
             end else begin
+                if (code_due)
+                    publish;
+
                 case (phase)
                     PRECHARGE: begin
                         elapsed = elapsed + 1;
@@ -248,8 +265,9 @@ module fusvern #(
                     WAIT: begin
                         elapsed = elapsed + 1;
                         if (ended_seen) begin
-                            phase    = COUNT;
-                            pulse_en = 1'b1;
+                            phase          = COUNT;
+                            pulse_en       = 1'b1;
+                            counted_offset = offset;
                         end else if (elapsed == TIMEOUT_TICKS) begin
                             phase    = IDLE;
                             ready   <= 1'b0;
@@ -258,15 +276,22 @@ module fusvern #(
                     end
 
                     COUNT: begin
-                        // Two successive high samples stop the count, at the first
-                        if (cmp && held_high)
-                            conclude(held_count, 1'b0);
-                        else if (count == RAW_LIMIT)
-                            conclude(RAW_LIMIT, 1'b1);
-                        else begin
-                            held_high  = cmp;
-                            held_count = count;
+                        // Two successive high samples stop the count, at the
+                        // first. Each sample is judged one tick late, after
+                        // the comparator's synchroniser.
+                        if (sampled) begin
+                            if (sample_high && held_high)
+                                conclude(held_count, 1'b0);
+                            else if (sample_count == RAW_LIMIT)
+                                conclude(RAW_LIMIT, 1'b1);
+                            else begin
+                                held_high  = sample_high;
+                                held_count = sample_count;
+                            end
                         end
+                        sampled      = 1'b1;
+                        sample_high  = cmp;
+                        sample_count = count;
                         if (stepping)
                             count = count + 1;
                     end

@@ -32,11 +32,17 @@ module fusvern_ctrl_ref (
 
     typedef enum {RESTING, PRECHARGING, WAITING, COUNTING} phase_t;
 
-    phase_t phase;
-    int     elapsed;
-    int     steps;
-    int     held_steps;
-    bit     held_high;
+    phase_t     phase;
+    int         elapsed;
+    int         steps;
+    int         held_steps;
+    bit         held_high;
+    bit         sampled;
+    bit         sample_high;
+    int         sample_steps;
+    int         final_steps;
+    logic [7:0] counted_offset;
+    bit         code_due;
 
     // Input samples, bit 0 the newest
     bit [2:0] arm_samples;
@@ -63,14 +69,23 @@ module fusvern_ctrl_ref (
         timeout  <= 1'b0;
     endtask
 
+    // raw at the decision, code and done on the next tick
     task automatic finish_conversion(input int value, input bit limit);
-        phase     = RESTING;
+        phase       = RESTING;
+        final_steps = value;
+        code_due    = 1;
         ready    <= 1'b0;
         pulse_en <= 1'b0;
-        done     <= 1'b1;
         overflow <= limit;
         raw      <= 8'(value);
-        code     <= saturated_code(value, offset);
+    endtask
+
+    task automatic forget_count();
+        steps      = 0;
+        held_steps = 0;
+        held_high  = 0;
+        sampled    = 0;
+        code_due   = 0;
     endtask
 
     always @(posedge tick or negedge rst_n) begin
@@ -78,11 +93,9 @@ module fusvern_ctrl_ref (
         bit ended_seen;
 
         if (!rst_n) begin
-            phase      = RESTING;
-            elapsed    = 0;
-            steps      = 0;
-            held_steps = 0;
-            held_high  = 0;
+            phase   = RESTING;
+            elapsed = 0;
+            forget_count();
             arm_samples   = '0;
             ended_samples = '0;
             clear_outputs();
@@ -94,14 +107,18 @@ module fusvern_ctrl_ref (
             ended_samples = {ended_samples[0], ended};
 
             if (arm_rose) begin
-                phase      = PRECHARGING;
-                elapsed    = 0;
-                steps      = 0;
-                held_steps = 0;
-                held_high  = 0;
+                phase   = PRECHARGING;
+                elapsed = 0;
+                forget_count();
                 clear_outputs();
                 pre <= 1'b1;
             end else begin
+                if (code_due) begin
+                    code_due = 0;
+                    done <= 1'b1;
+                    code <= saturated_code(final_steps, counted_offset);
+                end
+
                 case (phase)
                     PRECHARGING: begin
                         elapsed++;
@@ -116,7 +133,9 @@ module fusvern_ctrl_ref (
                     WAITING: begin
                         elapsed++;
                         if (ended_seen) begin
-                            phase = COUNTING;
+                            // The code takes the offset of this tick.
+                            phase          = COUNTING;
+                            counted_offset = offset;
                             pulse_en <= 1'b1;
                         end else if (elapsed == TIMEOUT_TICKS) begin
                             phase = RESTING;
@@ -126,15 +145,21 @@ module fusvern_ctrl_ref (
                     end
 
                     COUNTING: begin
-                        // Glitch filter: two samples high in a row, code of the first
-                        if (cmp && held_high)
-                            finish_conversion(held_steps, 1'b0);
-                        else if (steps == RAW_LIMIT)
-                            finish_conversion(RAW_LIMIT, 1'b1);
-                        else begin
-                            held_high  = cmp;
-                            held_steps = steps;
+                        // Each sample reaches the glitch filter one tick late,
+                        // through the comparator's synchroniser.
+                        if (sampled) begin
+                            if (sample_high && held_high)
+                                finish_conversion(held_steps, 1'b0);
+                            else if (sample_steps == RAW_LIMIT)
+                                finish_conversion(RAW_LIMIT, 1'b1);
+                            else begin
+                                held_high  = sample_high;
+                                held_steps = sample_steps;
+                            end
                         end
+                        sampled      = 1;
+                        sample_high  = cmp;
+                        sample_steps = steps;
                         if (stepping)
                             steps++;
                     end

@@ -370,8 +370,8 @@ module tb_fusvern_ctrl;
         return low + $unsigned($random(drive_seed)) % (high - low + 1);
     endfunction
 
-    // One arming with random stepping, comparator, end of interval and arm
-    // timing, cut short now and then by a new arm or a reset. Inputs change
+    // One arming with random stepping, comparator, offset, end of interval
+    // and arm timing, cut short now and then by a new arm or a reset. Inputs change
     // 1.3 ns after an edge, clear of both tick edges.
     task automatic random_run();
         int  arm_ticks;
@@ -379,6 +379,7 @@ module tb_fusvern_ctrl;
         int  crossing_tick;
         int  noise_percent;
         int  stepping_percent;
+        int  offset_percent;
         int  cut_tick;
         int  tail_ticks;
         bit  cut_by_reset;
@@ -388,6 +389,7 @@ module tb_fusvern_ctrl;
         crossing_tick    = (draw(0, 5) == 0) ? RANDOM_TICKS : ended_tick + draw(0, 260);
         noise_percent    = (draw(0, 2) == 0) ? 0 : draw(1, 45);
         stepping_percent = draw(50, 100);
+        offset_percent   = (draw(0, 3) == 0) ? draw(1, 20) : 0;
         cut_tick         = (draw(0, 6) == 0) ? draw(3, 250) : RANDOM_TICKS;
         cut_by_reset     = draw(0, 2) == 0;
         tail_ticks       = -1;
@@ -413,6 +415,8 @@ module tb_fusvern_ctrl;
             random_stepping = draw(1, 100) <= stepping_percent;
             random_cmp      = (waited >= crossing_tick) ? draw(1, 100) <= 95
                                                         : draw(1, 100) <= noise_percent;
+            if (draw(1, 100) <= offset_percent)
+                offset = 8'(draw(0, 255));
 
             if (waited == cut_tick) begin
                 if (cut_by_reset) begin
@@ -453,6 +457,8 @@ module tb_fusvern_ctrl;
         logic [8:0] held_code;
         logic [7:0] held_raw;
         logic       steady;
+        logic       raw_loaded;
+        logic       done_seen;
 
         seed = 20261221;
         #(12.3);
@@ -665,6 +671,54 @@ module tb_fusvern_ctrl;
         wait (pulse_en === 1'b1);
         wait_ticks(20);
         convert("rearm", 1.2625, 4.0, 8'd2);
+
+        // Re-arm on the tick that would raise done
+        // Stepping from the second counting edge and cmp high from the
+        // seventh end the count at raw 5. The arm that rises with the second
+        // high sample is seen as an edge on the tick after the decision, when
+        // code would be loaded.
+        random_mode     = 1'b1;
+        random_ended    = 1'b0;
+        random_cmp      = 1'b0;
+        random_stepping = 1'b0;
+        offset          = 8'd3;
+        pulse_arm();
+        wait_for_ready("rearm_finishing");
+        @(posedge tick);
+        #(1.3);
+        random_ended = 1'b1;
+        wait (pulse_en === 1'b1);
+        repeat (5) begin
+            @(posedge tick);
+            #(1.3);
+            random_stepping = 1'b1;
+        end
+        @(posedge tick);
+        #(1.3);
+        random_cmp = 1'b1;
+        @(posedge tick);
+        #(1.3);
+        arm        = 1'b1;
+        raw_loaded = 1'b0;
+        done_seen  = 1'b0;
+        repeat (6) begin
+            @(negedge tick);
+            if (raw === 8'd5 && ready === 1'b0 && pre === 1'b0)
+                raw_loaded = 1'b1;
+            if (done === 1'b1)
+                done_seen = 1'b1;
+        end
+        check("rearm_finishing", raw_loaded, "the count did not end at raw 5 before the new arm");
+        check("rearm_finishing", !done_seen && pre === 1'b1 && raw === 8'd0 && code === 9'd0,
+              $sformatf("done seen %b pre %b raw %0d code %0d after a re-arm in the code tick",
+                        done_seen, pre, raw, code));
+        arm             = 1'b0;
+        random_cmp      = 1'b0;
+        random_stepping = 1'b0;
+        random_ended    = 1'b0;
+        random_mode     = 1'b0;
+        wait_ticks(4);
+        convert("after_rearm_finishing", 0.7625, 4.0, 8'd0);
 
         // A level arm starts one conversion only
         pulses_before = pre_count;

@@ -139,7 +139,7 @@ gm/ID and delay tables that `make sizing` writes. `make sizing-plot` draws
 | `fusvern_comparator` | `spice/fusvern_comparator.spice` | four-stage continuous-time comparator (the specification names two stages; see the design notes, 1.25): nfet_01v8_lvt input pair with level-shifted PMOS loads, two split-load gain stages, a tailed PMOS output pair clamped under an lvt detector |
 | `fusvern_pulse_gen` | `spice/fusvern_pulse_gen.spice` | one trigger per clock edge, T2 and T1 windows from current-starved ramp cells, retimed enable (`stepping`) |
 | `fusvern_gate` | `spice/fusvern_gate.spice` | one-shot charge latch of kit cells, normal and test mode |
-| `fusvern_ctrl` | `rtl/fusvern_ctrl.sv` | precharge, arming, synchronised end of interval, glitch-filtered count, overflow, timeout, raw − offset |
+| `fusvern_ctrl` | `rtl/fusvern_ctrl.sv` | precharge, arming, synchronised end of interval and comparator, glitch-filtered count, overflow, timeout, raw − offset one tick after the count stops |
 
 `spice/fusvern_pumps.spice` joins the array to its control leaf, and
 `spice/fusvern_core.spice` connects the analog blocks and the gate with kit
@@ -248,8 +248,10 @@ section 7.
 
 `make flow` takes the controller through the stock OpenROAD flow for
 sky130hd (`flow/run_flow.py`) with the slow and fast corners and a 5 %
-derate, and prints route violations and the setup and hold slack at both
-corners; sign-off runs it as the `flow` bench.
+derate. The routed design is then timed at the slow, fast and cold slow
+(ss, -40 C, 1.60 V) Liberty, and the script prints the route violations and
+the setup and hold slack at all three. Sign-off runs it as the `flow`
+bench. The figures of the last run are in the design notes (note 1.32).
 
 `make crossings` runs the shortest bench of each block at the crossings of
 the specification's ranges (`crossings/fusvern_crossings.toml`), and
