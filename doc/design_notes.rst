@@ -419,7 +419,7 @@ second array and chokes, moved to its own deck (``tail_cap.sp``), so the 30
 samples of the match run only the DC sweeps.
 
 1.27 Slave steps collapse on the extracted array
------------------------------------------------
+------------------------------------------------
 
 On the drawn array every conversion of 1 ns or more ran to its stop time
 without ``done``. A 1 ns conversion at tt, run by hand with the slave's inner
@@ -539,7 +539,7 @@ by several per cent. Not yet attributed in detail; the slave's edge-term
 rows (slave_edge_drift) stay open.
 
 1.30 Master charge of the shortest intervals
--------------------------------------------
+--------------------------------------------
 
 The model's front-end runs (gate, bias, pumps and comparator, no
 controller) gave Vm after intervals from 0 to 4 ns at tt with the extracted
@@ -646,18 +646,18 @@ ngspice runs on the machine at the same time). The table below gives the
 figures of each setting. The step is the mean Vs step over the last 12
 steps, against a run at reltol 1e-5 with a 10 ps maximum step.
 
-=====================================  ========  ========  ==========  ========  ==========
-Setting                                Accepted  Rejected  Iterations  CPU s     Vs step
-=====================================  ========  ========  ==========  ========  ==========
-reltol 1e-5, 10 ps maximum step        32302     6546      131974      938       2.1662 mV
-reltol 1e-4 (conversion decks)         6341      2285      35672       253       +0.42 %
-reltol 1e-4, KLU                       6340      2299      35732       181       +0.42 %
-reltol 2e-4                            4887      1564      28140       218       +1.27 %
-reltol 1e-4, gear order 2              8809      3521      47296       331       -0.54 %
-reltol 1e-4, trtol 10, chgtol 2e-14    4305      1195      24927       157       +1.81 %
-reltol 1e-4, chgtol 1e-13              2772      423       15845       128       +15.8 %
-reltol 1e-4, raw and code kept digital 6329      2246      35543       299       not read
-=====================================  ========  ========  ==========  ========  ==========
+========================================  ========  ========  ==========  ========  ==========
+Setting                                   Accepted  Rejected  Iterations  CPU s     Vs step
+========================================  ========  ========  ==========  ========  ==========
+reltol 1e-5, 10 ps maximum step           32302     6546      131974      938       2.1662 mV
+reltol 1e-4 (conversion decks)            6341      2285      35672       253       +0.42 %
+reltol 1e-4, KLU                          6340      2299      35732       181       +0.42 %
+reltol 2e-4                               4887      1564      28140       218       +1.27 %
+reltol 1e-4, gear order 2                 8809      3521      47296       331       -0.54 %
+reltol 1e-4, trtol 10, chgtol 2e-14       4305      1195      24927       157       +1.81 %
+reltol 1e-4, chgtol 1e-13                 2772      423       15845       128       +15.8 %
+reltol 1e-4, raw and code kept digital    6329      2246      35543       299       not read
+========================================  ========  ========  ==========  ========  ==========
 
 The time points are spread evenly over the run, about 280 a 10 ns window
 while idle and 355 while stepping, because the pulse generator's ramps and
@@ -868,16 +868,16 @@ The checks of ``signoff run signoff/pumps.toml`` on the drawn array (a run
 of the configuration with the slave match deck as committed) gave the
 results below.
 
-=======================================  ==========================================
-Check                                    Result
-=======================================  ==========================================
-DRC, Magic and KLayout                   0 and 0 errors
-LVS                                      86 devices and 20 ports match
-Wiring capacitance, vm, vs, dm, ds       97.1, 163.7, 93.4, 126.4 fF
-Wiring capacitance, sps1, sns1           5.3, 2.0 fF
-Wiring capacitance, mps1, mns1           61.5, 27.7 fF
-Planted fault (a Cs top plate left open) caught by LVS
-=======================================  ==========================================
+=========================================  ==========================================
+Check                                      Result
+=========================================  ==========================================
+DRC, Magic and KLayout                     0 and 0 errors
+LVS                                        86 devices and 20 ports match
+Wiring capacitance, vm, vs, dm, ds         97.1, 163.7, 93.4, 126.4 fF
+Wiring capacitance, sps1, sns1             5.3, 2.0 fF
+Wiring capacitance, mps1, mns1             61.5, 27.7 fF
+Planted fault (a Cs top plate left open)   caught by LVS
+=========================================  ==========================================
 
 5 Attribution of the drift and the zero step
 ============================================
@@ -889,16 +889,15 @@ through kit buffers into each pump of the first build: a down pulse of
 table below (runs at tt with the -40, 27 and 85 C transients inside the
 deck, and at ss_cold; ff_hot was not run on the first build).
 
-=======================================  ==============  ==============
-Figure                                   tt              ss_cold
-=======================================  ==============  ==============
-Slave step over I·(T1 - T2)              0.971           0.990
-Slave edge term at -40, 27, 85 C         +0.065, -0.136,  -0.048, -0.205,
-                                         -0.165 fC       -0.228 fC
-Slave edge drift, -40 to 85 C            4.9 % of step   3.8 % of step
-Master charge off its line               1.04 LSB        3.60 LSB
-Master dead time                         26 ps           44 ps
-=======================================  ==============  ==============
+=======================================  =========================  =========================
+Figure                                   tt                         ss_cold
+=======================================  =========================  =========================
+Slave step over I·(T1 - T2)              0.971                      0.990
+Slave edge term at -40, 27, 85 C         +0.065, -0.136, -0.165 fC  -0.048, -0.205, -0.228 fC
+Slave edge drift, -40 to 85 C            4.9 % of step              3.8 % of step
+Master charge off its line               1.04 LSB                   3.60 LSB
+Master dead time                         26 ps                      44 ps
+=======================================  =========================  =========================
 
 The slave's edge terms move by about 5 % of the step over temperature,
 which accounts for a large part of the LSB drift that ``lsb_temp`` printed,
