@@ -400,5 +400,5 @@ constraints in ``flow/``. Its 5 ns tick is timed at the slow (ss, 100 C,
 The routing violations and the slacks are rows ``flow_routed`` to
 ``flow_hold_fast`` of section 5. At 1.60 V the ss cells are slower at
 -40 C than at 100 C, so the routed design is also timed at ss, -40 C,
-1.60 V (``slow_cold``, with the slow corner's constraints). Its slacks are
-printed by ``make flow`` and are not rows of section 5.
+1.60 V (``slow_cold``, with the slow corner's constraints), and its slacks
+are rows ``flow_setup_slow_cold`` and ``flow_hold_slow_cold``.
