@@ -633,6 +633,28 @@ slow_cold  ss_n40C_1v60    0.2305            0.1636
 The worst setup path at ss -40 C is now the ``pulse_en`` output through
 two hold buffers, and the ``code`` paths keep 0.24 ns or more.
 
+1.33 Conversions stopped for want of memory
+-------------------------------------------
+
+A CI run on a clean clone of 6349582 (2026-12-23) ended SIGNOFF FAIL in
+117 minutes. Eight conversions of the ``trimmed`` and ``lsb_temp`` benches
+ended with "exit -9", and the kernel log shows the out-of-memory killer
+stopping ngspice runs of about 0.73 GB each. Every ngspice run holds about
+0.75 GB once the kit's models are read, whatever its length (a 40 ns run of
+a conversion deck peaked at 735 MB), and the machine has 23 GB. The
+sign-off run starts about 30 runs at once, and five more model and flow
+runs of a working copy shared the machine at the time, which also pushed a
+model staircase at ss_cold past its 30-minute time-out and the ``flow``
+bench past its 45 minutes. The CI of b2375d9 had passed the same peak with
+one extra run.
+
+Every ngspice run that the project's scripts start now takes one of a fixed
+number of slots shared by the whole machine (lock files under
+``/tmp/fusvern-ngspice-slots``), 14 on this machine, which keeps these runs
+within half of the memory and leaves the rest to the decks that sign-off
+runs itself and to the flow. The machine stays fully loaded with 14 runs,
+so the wall time is set by the CPU time as before.
+
 2 Simulation cost
 =================
 

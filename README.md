@@ -222,6 +222,10 @@ this):
 make check
 ```
 
+Every ngspice run that the benches start holds about 0.75 GB, so the runs
+share a fixed number of slots across the machine, enough for half of its
+memory. `FUSVERN_SPICE_SLOTS` sets another number.
+
 The behavioural view `verilog/fusvern.v` models the whole converter at the
 ports of section 3 for top-level digital simulation, with `vdd` and `vss`
 under `USE_POWER_PINS`. It follows the controller's sequence clock edge for
