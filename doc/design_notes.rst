@@ -650,10 +650,13 @@ one extra run.
 
 Every ngspice run that the project's scripts start now takes one of a fixed
 number of slots shared by the whole machine (lock files under
-``/tmp/fusvern-ngspice-slots``), 14 on this machine, which keeps these runs
-within half of the memory and leaves the rest to the decks that sign-off
-runs itself and to the flow. The machine stays fully loaded with 14 runs,
-so the wall time is set by the CPU time as before.
+``/tmp/fusvern-ngspice-slots``), 21 on this machine, which keeps these runs
+within three quarters of the memory and leaves the rest to the decks that
+sign-off runs itself and to the flow. A run waits for a slot only at the
+peak of the first wave of conversions, and the machine stays fully loaded
+then, so the wall time is still set by the CPU time. Fewer slots would
+hold the model benches, whose many short runs would queue behind
+conversions of half an hour, past their time-outs.
 
 2 Simulation cost
 =================

@@ -19,7 +19,7 @@ CELLS = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
 SLOT_FOLDER = "/tmp/fusvern-ngspice-slots"
 RUN_GB = 0.8
-MEMORY_SHARE = 0.5
+MEMORY_SHARE = 0.75
 
 
 class SimulationError(RuntimeError):
@@ -49,8 +49,8 @@ def kit_cells():
 # whatever its length, and the benches of one sign-off run together start
 # more runs than the machine has memory for. Runs therefore take one of a
 # fixed number of slots shared by every process on the machine, which keeps
-# them within half of the memory, leaving the rest to the decks that
-# sign-off runs itself and to the flow.
+# them within three quarters of the memory, leaving the rest to the decks
+# that sign-off runs itself and to the flow.
 
 def slot_count():
     configured = os.environ.get("FUSVERN_SPICE_SLOTS")

@@ -223,8 +223,8 @@ make check
 ```
 
 Every ngspice run that the benches start holds about 0.75 GB, so the runs
-share a fixed number of slots across the machine, enough for half of its
-memory. `FUSVERN_SPICE_SLOTS` sets another number.
+share a fixed number of slots across the machine, enough for three
+quarters of its memory. `FUSVERN_SPICE_SLOTS` sets another number.
 
 The behavioural view `verilog/fusvern.v` models the whole converter at the
 ports of section 3 for top-level digital simulation, with `vdd` and `vss`
