@@ -650,7 +650,7 @@ one extra run.
 
 Every ngspice run that the project's scripts start now takes one of a fixed
 number of slots shared by the whole machine (lock files under
-``/tmp/fusvern-ngspice-slots``), 21 on this machine, which keeps these runs
+``/tmp/fusvern-ngspice-slots``), 23 on this machine, which keeps these runs
 within three quarters of the memory and leaves the rest to the decks that
 sign-off runs itself and to the flow. A run waits for a slot only at the
 peak of the first wave of conversions, and the machine stays fully loaded
