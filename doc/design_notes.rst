@@ -1035,20 +1035,35 @@ against the overdrive, held at its value 200 mV from balance beyond that.
 -------------
 
 The ``agreement`` bench runs the model's block decks and one transistor
-conversion of 2 ns at trim 32. With the model of 7.2, the model read 98, 98
-and 106 codes at tt, ss_cold and ff_hot, and the transistors 98, 99 and 104
-(``signoff sim`` runs of the ``model`` and ``agreement`` benches on commit
-79bd26b, 2026-12-23). The difference is 0 and -1 code at tt and ss_cold
-and +2 codes at ff_hot, against a limit of one code. The block staircase of 2 ns alone trips at 105 steps at
-ff_hot, one more than the conversion, so part of the difference lies in the
-sampling instant: the staircase samples the comparator 0.2 ns after each
-clock edge, the controller at the pulse generator's tick.
+conversion of 2 ns at trim 32. With the model of 7.2 and the staircases of
+the first build of the model (after 2 ns and 462.5 ps, the comparator
+sampled 0.2 ns after each clock edge), the model read 98, 98 and 106 codes
+at tt, ss_cold and ff_hot, and the transistors 98, 99 and 104 (``signoff
+sim`` runs on commit 79bd26b, 2026-12-23), so ff_hot missed the limit of
+one code by one. The block staircase of 2 ns alone tripped at 105 steps at
+ff_hot, one more than the conversion.
+
+The second staircase now runs after 1012.5 ps and the comparator is
+sampled at the rise of tick (section 7.1). Tick follows the clock edge by
+219 to 227 ps at ff_hot, so the later sample alone changes no trip step
+there. What moved the model's code is the trip overdrive that the two
+brackets give, 0.43 mV at ff_hot in place of 1.22 mV (the CI run of
+b2375d9). The model now reads 98,
+98 and 105 codes against 98, 99 and 104, a difference of 0, -1 and +1
+(``signoff sim`` runs of the ``agreement`` bench, 2026-12-23, with the
+controller of note 1.32, which left the transistor codes unchanged).
 
 7.4 Planted circuit fault for the model
 ---------------------------------------
 
-A planted fault that moves a model figure past its row is not in place.
-Three attempts were made, each in a scratch copy with the model bench at tt:
+The planted fault ``gate_short_clear_delay`` ends the gate's clear delay
+chain after its second cell, as the gate was before note 1.30, so the
+shortest intervals give the master more charge a picosecond than the
+longer ones. It is caught by ``inl_slope``: the model bench on the patched
+copy read 5.04, 4.90 and 4.54 LSB at tt, ss_cold and ff_hot against a
+limit of 2 LSB (``signoff sim``, 2026-12-23), where the product reads 0.29
+LSB at tt and 0.76 LSB at ff_hot. Three earlier attempts, each in a
+scratch copy with the model bench at tt, gave no caught fault:
 
 1. Slips in the slave's bias rails in the control leaf (``vcns`` and
    ``vcps`` diodes from 1/20 to 25/2). The slave's steering devices act as
@@ -1063,18 +1078,14 @@ Three attempts were made, each in a scratch copy with the model bench at tt:
    drawn as lvt (0.51 to 0.88 V). In DC the master current then fell by
    11 % from Vm 0.75 to 1.15 V, but the nfet drivers whose sources sit on
    ``vsw`` lost their overdrive, the steering gate took about 1 ns to turn
-   on, a 462.5 ps interval left Vm almost at its start level, and the
+   on, an interval of 462.5 ps left Vm almost at its start level, and the
    bench stopped before any figure. Changes to ``vcpm`` moved the slope by
    0.24 % or less, for the reason of attempt 1.
-3. The clear delay chain ending after its second cell, as in the gate
-   before note 1.30, which put ``inl_slope`` at 4.3 LSB at tt with the
-   model of 2026-12-22. With the present bench the shorter staircase
-   through the trip point (462.5 ps) then trips at step 28, before the 31
-   steps that its step and near-trip windows need, and the bench stops
-   with no figure (``signoff sim``, 2026-12-23). Running that staircase
-   after a longer interval would let the bench print the missed row; that
-   change moves every model figure a little and was not made in this
-   build.
+3. The present fault with the second trip staircase after 462.5 ps. That
+   staircase then tripped at step 28, before the 31 steps that its step
+   and near-trip windows need, and the bench stopped with no figure
+   (``signoff sim``, 2026-12-23). The staircase now runs after 1012.5 ps,
+   which moved the product's ``inl_slope`` at tt from 0.32 to 0.29 LSB.
 
 A wider load on one side of the comparator's first stage (2/0.5 in place of
 1.5/0.5, DC trip point at tt, 2026-12-23) gave an
