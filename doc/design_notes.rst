@@ -633,6 +633,12 @@ slow_cold  ss_n40C_1v60    0.2305            0.1636
 The worst setup path at ss -40 C is now the ``pulse_en`` output through
 two hold buffers, and the ``code`` paths keep 0.24 ns or more.
 
+In the transistor conversions of 2 ns at trim 32 of the ``agreement``
+bench (``signoff sim`` at tt, ss_cold and ff_hot, 2026-12-23), the present
+controller read raw 98, 99 and 104, as the earlier one did in the CI run
+of b2375d9, and ``done`` rose 10.0 ns later at every corner (628.3, 633.6
+and 658.1 ns from the start of the run).
+
 1.33 Conversions stopped for want of memory
 -------------------------------------------
 
