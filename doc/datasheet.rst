@@ -134,30 +134,27 @@ Because the count stops at raw 240, no conversion takes longer than about
 
 The next table gives the ``done`` times of the ``convert`` bench (four
 conversions at trim 32 at each corner, extracted pump array) less the end
-of each interval, and the same less raw × 5 ns. The run predates the
-comparator's synchroniser and the registered offset subtraction. The
-present controller gives the same raw codes and raises ``done`` exactly two
-ticks (10 ns) later than the table shows.
+of each interval, and the same less raw × 5 ns.
 
 .. timing begin: written by doc/datasheet.py, not edited by hand
 
-Figures of the ``convert`` bench in the sign-off run whose values.csv is dated 2026-12-23 02:39 UTC, with the sources at commit b2375d9.
+Figures of the ``convert`` bench in the sign-off run whose values.csv is dated 2026-12-23 08:39 UTC, with the sources at commit a855746.
 
 =======  =============  ===  ============================  ====================
 Corner   Interval (ns)  Raw  End of interval to done (ns)  Less raw × 5 ns (ns)
 =======  =============  ===  ============================  ====================
-tt       0              18   111.9                         21.9
-tt       0.025          20   121.9                         21.9
-tt       1              58   315.9                         25.9
-tt       3              138  713.9                         23.9
-ss_cold  0              27   162.2                         27.2
-ss_cold  0.025          28   167.2                         27.2
-ss_cold  1              63   341.2                         26.2
-ss_cold  3              134  694.3                         24.3
-ff_hot   0              15   96.8                          21.8
-ff_hot   0.025          17   106.7                         21.7
-ff_hot   1              60   325.8                         25.8
-ff_hot   3              149  768.8                         23.8
+tt       0              18   121.9                         31.9
+tt       0.025          20   131.9                         31.9
+tt       1              58   325.9                         35.9
+tt       3              138  723.9                         33.9
+ss_cold  0              27   172.2                         37.2
+ss_cold  0.025          28   177.2                         37.2
+ss_cold  1              63   351.2                         36.2
+ss_cold  3              134  704.2                         34.2
+ff_hot   0              15   106.8                         31.8
+ff_hot   0.025          17   116.7                         31.7
+ff_hot   1              60   335.8                         35.8
+ff_hot   3              149  778.8                         33.8
 =======  =============  ===  ============================  ====================
 
 .. timing end
@@ -201,74 +198,70 @@ and the results are those of the run's own spec table.
 
 .. characteristics begin: written by doc/datasheet.py, not edited by hand
 
-Figures of the sign-off run whose values.csv is dated 2026-12-23 02:39 UTC, with the sources at commit b2375d9.
+Figures of the sign-off run whose values.csv is dated 2026-12-23 08:39 UTC, with the sources at commit a855746.
 
-=================================  =================================================================================================  ========  =======  ======  =====  =======================  ============  ===============
-Row                                Parameter                                                                                          Min       Typ      Max     Unit   Limit                    Result        Source
-=================================  =================================================================================================  ========  =======  ======  =====  =======================  ============  ===============
-``convert_typical``                Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner                                 0         0        0       LSB    -4 to 4                  met           extracted array
-``convert_in_trim_range``          Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner                                   -9        0        9       LSB    -16 to 16                met           extracted array
-``code_0p5ns``                     Code error at 0.5 ns after trim and offset subtraction                                             —         —        —       LSB    -2 to 2                  not measured  extracted array
-``code_2ns``                       Code error at 2 ns after trim and offset subtraction                                               —         —        —       LSB    -2 to 2                  not measured  extracted array
-``code_3p5ns``                     Code error at 3.5 ns after trim and offset subtraction                                             —         —        —       LSB    -2 to 2                  not measured  extracted array
-``lsb_over_temperature``           LSB error from 25 ps with the trim found at 27 C                                                   -3.716    —        0.215   %      -8 to 8                  met           extracted array
-``lsb_untrimmed``                  LSB error from 25 ps at mid trim, printed only                                                     -0.9682   —        3.258   %      none, printed (stretch)  measured      extracted array
-``slave_match``                    Slave up against down current, worst from 0.75 to 1.15 V                                           -0.03791  0.0826   0.6421  %      -2 to 2                  met           extracted array
-``slave_match_mismatch``           Slave up against down current over mismatch, mean and 3 sigma                                      -0.958    —        1.338   %      -3 to 3                  met           extracted array
-``master_follower_pm``             Phase margin of the master pump's follower                                                         92.78     93.17    94.77   deg    ≥ 60                     met           extracted array
-``slave_follower_pm``              Phase margin of the slave pump's follower                                                          89.11     89.15    89.33   deg    ≥ 60                     met           extracted array
-``supply_current``                 Average supply current while converting                                                            0.8405    0.8405   0.8405  mA     ≤ 0.9                    met           extracted array
-``dnl``                            Largest DNL over 4 ns after trim, by code density                                                  0.1301    0.1301   0.4717  LSB    ≤ 0.5                    met           model
-``inl``                            Largest INL over 4 ns after trim, by code density                                                  0.3226    0.3226   0.8962  LSB    ≤ 2                      met           model
-``dnl_slope``                      Largest DNL over 4 ns after trim, by the slope equations                                           0.1306    0.1306   0.4725  LSB    ≤ 0.5                    met           model
-``inl_slope``                      Largest INL over 4 ns after trim, by the slope equations                                           0.3245    0.3245   1.015   LSB    ≤ 2                      met           model
-``inl_stretch``                    Largest INL by code density, stretch goal                                                          0.3226    0.3226   0.8962  LSB    ≤ 1 (stretch)            met           model
-``noise_stretch``                  Single-shot noise, estimated from .noise                                                           0.2123    0.2152   0.2322  LSB    ≤ 0.3 (stretch)          met           model
-``model_agreement``                Model code less transistor code at 2 ns                                                            -1        0        2       LSB    -1 to 1                  missed        extracted array
-``logic_bench``                    Failures of the self-checking controller bench                                                     0         0        0              ≤ 0                      met           RTL
-``logic_reset``                    Unknown outputs after reset                                                                        0         0        0              ≤ 0                      met           RTL
-``flow_routed``                    Routing violations of the controller                                                               0         0        0              ≤ 0                      met           flow
-``flow_setup_slow``                Setup slack at the slow corner, 5% derate                                                          0.2857    0.2857   0.2857  ns     ≥ 0                      met           flow
-``flow_hold_slow``                 Hold slack at the slow corner, 5% derate                                                           0.5716    0.5716   0.5716  ns     ≥ 0                      met           flow
-``flow_setup_fast``                Setup slack at the fast corner, 5% derate                                                          1.697     1.697    1.697   ns     ≥ 0                      met           flow
-``flow_hold_fast``                 Hold slack at the fast corner, 5% derate                                                           0.1018    0.1018   0.1018  ns     ≥ 0                      met           flow
-``convert_zero_step``              Codes of a 25 ps interval less those of a zero interval                                            1         2        2       LSB    0 to 2                   met           extracted array
-``pulse_first_step``               T1 - T2 of the first enabled step less that of a later step                                        -0.548    -0.526   -0.526  ps     -2.5 to 2.5              met           extracted array
-``pulse_span``                     T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse                         0.6955    0.9492   1.571   ns     ≤ 1.5                    missed        extracted array
-``comparator_trip_point``          Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C  0         2.471    3.078   mV     ≤ 0.5                    missed        extracted array
-``gate_zero_interval``             Charge pulse of a 25 ps interval less that of a zero interval                                      25.07     25.07    25.25   ps     20 to 30                 met           extracted array
-``gate_test_phase``                Test-mode charge width less the tester phase, worst over ready phases                              4.671     5.439    9.603   ps     -12.5 to 12.5            met           extracted array
-``gate_one_charge``                Charge pulses after one arming with a free-running tester clock                                    1         1        1              1 to 1                   met           extracted array
-``comparator_trip_points_placed``  Trip-point levels and temperatures whose staircase could not be placed across the trip             0         1        5              ≤ 0                      missed        extracted array
-``short_line``                     Codes of 0.25 to 1.25 ns after trim, largest distance from their line                              0         0        0       LSB    ≤ 0.5                    met           extracted array
-``trim_code``                      Trim code that the tester procedure finds                                                          —         —        —              3 to 60                  not measured  extracted array
-``pulse_difference``               T1 - T2 against its 375 ps nominal                                                                 -12.52    0.08427  22.24   %      -5 to 5                  missed        extracted array
-``pulse_difference_temperature``   T1 - T2 against its 375 ps nominal from -40 to 85 C                                                -3.839    —        4.77    %      -4 to 4                  missed        extracted array
-``master_charge_linearity``        Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line            4.57      5.315    7.305   LSB    ≤ 0.1                    missed        extracted array
-``slave_edge_drift``               Slave step edge term from -40 to 85 C, in percent of the step                                      4.118     6.73     7.794   %      ≤ 1                      missed        extracted array
-``slave_tail_up``                  Capacitance of the up steering pair's source node                                                  36.2      41.94    55.92   fF     ≤ 15                     missed        extracted array
-``slave_tail_down``                Capacitance of the down steering pair's source node                                                26.98     54.83    119.9   fF     ≤ 15                     missed        extracted array
-``slave_step_mismatch``            Slave step charge from the pulse generator over mismatch, sigma over mean                          0.1042    —        0.1042         ≤ 0.04                   missed        extracted array
-``pulse_en_window``                Steps made less steps counted, enable swept across the retiming edge                               0         0        0       steps  ≤ 0                      met           extracted array
-``pulse_en_window_spanned``        First-step moves in the enable sweep, which show that it crosses the retiming edge                 1         1        1              ≥ 1                      met           extracted array
-``comparator_offset_mismatch``     Comparator static offset over mismatch, 3 sigma about the mean                                     -10.77    —        8.835   mV     -15 to 15                met           extracted array
-``overflow_margin_cold``           Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim                        58        —        58      steps  ≥ 6                      met           extracted array
-=================================  =================================================================================================  ========  =======  ======  =====  =======================  ============  ===============
+=================================  =================================================================================================  ========  =======  ======  =====  =======================  ========  ===============
+Row                                Parameter                                                                                          Min       Typ      Max     Unit   Limit                    Result    Source
+=================================  =================================================================================================  ========  =======  ======  =====  =======================  ========  ===============
+``convert_typical``                Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner                                 0         0        0       LSB    -4 to 4                  met       extracted array
+``convert_in_trim_range``          Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner                                   -9        0        9       LSB    -16 to 16                met       extracted array
+``code_0p5ns``                     Code error at 0.5 ns after trim and offset subtraction                                             0         1        1       LSB    -2 to 2                  met       extracted array
+``code_2ns``                       Code error at 2 ns after trim and offset subtraction                                               0         1        1       LSB    -2 to 2                  met       extracted array
+``code_3p5ns``                     Code error at 3.5 ns after trim and offset subtraction                                             -1        1        1       LSB    -2 to 2                  met       extracted array
+``lsb_over_temperature``           LSB error from 25 ps with the trim found at 27 C                                                   -3.716    —        0.215   %      -8 to 8                  met       extracted array
+``lsb_untrimmed``                  LSB error from 25 ps at mid trim, printed only                                                     -0.9682   —        3.258   %      none, printed (stretch)  measured  extracted array
+``slave_match``                    Slave up against down current, worst from 0.75 to 1.15 V                                           -0.03791  0.0826   0.6421  %      -2 to 2                  met       extracted array
+``slave_match_mismatch``           Slave up against down current over mismatch, mean and 3 sigma                                      -0.958    —        1.338   %      -3 to 3                  met       extracted array
+``master_follower_pm``             Phase margin of the master pump's follower                                                         92.78     93.17    94.77   deg    ≥ 60                     met       extracted array
+``slave_follower_pm``              Phase margin of the slave pump's follower                                                          89.11     89.15    89.33   deg    ≥ 60                     met       extracted array
+``supply_current``                 Average supply current while converting                                                            0.8876    0.8876   0.8876  mA     ≤ 0.9                    met       extracted array
+``dnl``                            Largest DNL over 4 ns after trim, by code density                                                  0.1306    0.1306   0.4104  LSB    ≤ 0.5                    met       model
+``inl``                            Largest INL over 4 ns after trim, by code density                                                  0.2864    0.2864   0.7457  LSB    ≤ 2                      met       model
+``dnl_slope``                      Largest DNL over 4 ns after trim, by the slope equations                                           0.1303    0.1303   0.4719  LSB    ≤ 0.5                    met       model
+``inl_slope``                      Largest INL over 4 ns after trim, by the slope equations                                           0.2875    0.2875   1.016   LSB    ≤ 2                      met       model
+``inl_stretch``                    Largest INL by code density, stretch goal                                                          0.2864    0.2864   0.7457  LSB    ≤ 1 (stretch)            met       model
+``noise_stretch``                  Single-shot noise, estimated from .noise                                                           0.2123    0.2153   0.232   LSB    ≤ 0.3 (stretch)          met       model
+``model_agreement``                Model code less transistor code at 2 ns                                                            -1        0        1       LSB    -1 to 1                  met       extracted array
+``logic_bench``                    Failures of the self-checking controller bench                                                     0         0        0              ≤ 0                      met       RTL
+``logic_reset``                    Unknown outputs after reset                                                                        0         0        0              ≤ 0                      met       RTL
+``flow_routed``                    Routing violations of the controller                                                               0         0        0              ≤ 0                      met       flow
+``flow_setup_slow``                Setup slack at the slow corner, 5% derate                                                          0.3135    0.3135   0.3135  ns     ≥ 0                      met       flow
+``flow_hold_slow``                 Hold slack at the slow corner, 5% derate                                                           0.2573    0.2573   0.2573  ns     ≥ 0                      met       flow
+``flow_setup_fast``                Setup slack at the fast corner, 5% derate                                                          1.843     1.843    1.843   ns     ≥ 0                      met       flow
+``flow_hold_fast``                 Hold slack at the fast corner, 5% derate                                                           0.1572    0.1572   0.1572  ns     ≥ 0                      met       flow
+``convert_zero_step``              Codes of a 25 ps interval less those of a zero interval                                            1         2        2       LSB    0 to 2                   met       extracted array
+``pulse_first_step``               T1 - T2 of the first enabled step less that of a later step                                        -0.548    -0.526   -0.526  ps     -2.5 to 2.5              met       extracted array
+``pulse_span``                     T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse                         0.6955    0.9492   1.571   ns     ≤ 1.5                    missed    extracted array
+``comparator_trip_point``          Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C  0         2.471    3.078   mV     ≤ 0.5                    missed    extracted array
+``gate_zero_interval``             Charge pulse of a 25 ps interval less that of a zero interval                                      25.07     25.07    25.25   ps     20 to 30                 met       extracted array
+``gate_test_phase``                Test-mode charge width less the tester phase, worst over ready phases                              4.671     5.439    9.603   ps     -12.5 to 12.5            met       extracted array
+``gate_one_charge``                Charge pulses after one arming with a free-running tester clock                                    1         1        1              1 to 1                   met       extracted array
+``comparator_trip_points_placed``  Trip-point levels and temperatures whose staircase could not be placed across the trip             0         1        5              ≤ 0                      missed    extracted array
+``short_line``                     Codes of 0.25 to 1.25 ns after trim, largest distance from their line                              0         0        0       LSB    ≤ 0.5                    met       extracted array
+``trim_code``                      Trim code that the tester procedure finds                                                          20        33       47             3 to 60                  met       extracted array
+``pulse_difference``               T1 - T2 against its 375 ps nominal                                                                 -12.52    0.08427  22.24   %      -5 to 5                  missed    extracted array
+``pulse_difference_temperature``   T1 - T2 against its 375 ps nominal from -40 to 85 C                                                -3.839    —        4.77    %      -4 to 4                  missed    extracted array
+``master_charge_linearity``        Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line            4.57      5.315    7.305   LSB    ≤ 0.1                    missed    extracted array
+``slave_edge_drift``               Slave step edge term from -40 to 85 C, in percent of the step                                      4.118     6.73     7.794   %      ≤ 1                      missed    extracted array
+``slave_tail_up``                  Capacitance of the up steering pair's source node                                                  36.2      41.94    55.92   fF     ≤ 15                     missed    extracted array
+``slave_tail_down``                Capacitance of the down steering pair's source node                                                26.98     54.83    119.9   fF     ≤ 15                     missed    extracted array
+``slave_step_mismatch``            Slave step charge from the pulse generator over mismatch, sigma over mean                          0.1042    —        0.1042         ≤ 0.04                   missed    extracted array
+``pulse_en_window``                Steps made less steps counted, enable swept across the retiming edge                               0         0        0       steps  ≤ 0                      met       extracted array
+``pulse_en_window_spanned``        First-step moves in the enable sweep, which show that it crosses the retiming edge                 1         1        1              ≥ 1                      met       extracted array
+``comparator_offset_mismatch``     Comparator static offset over mismatch, 3 sigma about the mean                                     -10.77    —        8.835   mV     -15 to 15                met       extracted array
+``overflow_margin_cold``           Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim                        58        —        58      steps  ≥ 6                      met       extracted array
+``flow_setup_slow_cold``           Setup slack at ss -40 C 1.60 V, 5% derate                                                          0.2305    0.2305   0.2305  ns     ≥ 0                      met       flow
+``flow_hold_slow_cold``            Hold slack at ss -40 C 1.60 V, 5% derate                                                           0.1636    0.1636   0.1636  ns     ≥ 0                      met       flow
+=================================  =================================================================================================  ========  =======  ======  =====  =======================  ========  ===============
 
-15 of the 44 binding rows are not met in this run:
+10 of the 46 binding rows are not met in this run:
 
-- ``code_0p5ns`` (Code error at 0.5 ns after trim and offset subtraction): no figure in this run against -2 to 2 LSB.
-- ``code_2ns`` (Code error at 2 ns after trim and offset subtraction): no figure in this run against -2 to 2 LSB.
-- ``code_3p5ns`` (Code error at 3.5 ns after trim and offset subtraction): no figure in this run against -2 to 2 LSB.
-- ``model_agreement`` (Model code less transistor code at 2 ns): worst 2 LSB at ff_hot against -1 to 1 LSB (0 at tt; -1 at ss_cold; 2 at ff_hot).
-  Open item: the model reads +2 codes against the transistors at 2 ns and trim 32 at ff_hot (106 against 104; 0 at tt and -1 at ss_cold), signoff sim runs of 2026-12-23; the block staircase itself trips one step later than the conversion at ff_hot (design notes, 7.3)
 - ``pulse_span`` (T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse): worst 1.571 ns at ss_cold against ≤ 1.5 ns (0.9492 at tt; 1.571 at ss_cold; 0.6955 at ff_hot).
   Open item: T2 + gap + T1 is 1.571 ns at ss_cold against 1.5 ns (0.70 ns at ff_hot; CI run of 2026-12-22)
 - ``comparator_trip_point`` (Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C): worst 3.078 mV at ff_hot against ≤ 0.5 mV (2.471 at tt; 0 at ss_cold; 3.078 at ff_hot).
   Open item: the four-stage comparator's trip point moves 2.47 mV at tt and 3.08 mV at ff_hot over Vm 0.78 to 1.26 V and -40 to 85 C against 0.5 mV (not read at ss_cold, where its points are unplaced); a two-stage attempt gave 1.1 to 1.9 mV (design notes 1.25)
 - ``comparator_trip_points_placed`` (Trip-point levels and temperatures whose staircase could not be placed across the trip): worst 5 at ss_cold against ≤ 0 (1 at tt; 5 at ss_cold; 0 at ff_hot).
   Open item: 5 trip points at ss_cold and 1 at tt cannot be placed (0 at ff_hot), because the slave's up source runs out of headroom near 1.26 V and its steps shrink (CI run of 2026-12-22)
-- ``trim_code`` (Trim code that the tester procedure finds): no figure in this run against 3 to 60.
 - ``pulse_difference`` (T1 - T2 against its 375 ps nominal): worst 22.24 % at ss_cold against -5 to 5 % (0.08427 at tt; 22.24 at ss_cold; -12.52 at ff_hot).
   Open item: T1 - T2 is +22.2 % at ss_cold and -12.5 % at ff_hot against 375 ps (CI run of 2026-12-22); three redesigns of the pulse generator are recorded in the design notes and none met every corner; the trim absorbs it (trim 19 to 45); at the crossings +11.5 % (ss, 1.62 V, -40 C) and -13.6 % (ff, 1.62 V, 85 C), design notes section 6.
 - ``pulse_difference_temperature`` (T1 - T2 against its 375 ps nominal from -40 to 85 C): worst 4.77 % at tt temp=-40 against -4 to 4 % (4.77 at tt temp=-40; -3.839 at tt temp=85).

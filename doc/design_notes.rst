@@ -638,6 +638,9 @@ bench (``signoff sim`` at tt, ss_cold and ff_hot, 2026-12-23), the present
 controller read raw 98, 99 and 104, as the earlier one did in the CI run
 of b2375d9, and ``done`` rose 10.0 ns later at every corner (628.3, 633.6
 and 658.1 ns from the start of the run).
+The added registers raise the supply current while converting from
+0.841 to 0.888 mA at tt (``supply`` bench in the CI runs of b2375d9 and
+a855746), against a limit of 0.9 mA, so that row now has 1.4 % of margin.
 
 1.33 Conversions stopped for want of memory
 -------------------------------------------
@@ -770,6 +773,16 @@ machine for about 30 minutes. ``signoff/pumps.toml`` ended SIGNOFF PASS and
 every other row that failed is in ``signoff/pending``. The model and
 agreement benches start only after the first wave of conversion benches,
 and they ran for about 20 and 35 minutes each with the machine full.
+
+A whole ``.ci/run`` on a clean clone of a855746 with an empty HOME and
+nothing else on the machine took 92 min 52 s of wall time (2026-12-23;
+user CPU time not recorded) and ended with ``signoff/pumps.toml`` SIGNOFF
+PASS and ``signoff/fusvern.toml`` SIGNOFF OPEN, every failing row being on
+the pending list and the three planted faults of ``signoff/fusvern.toml``
+caught. Its fault stage, mostly the model bench at three corners on the
+copy with the short clear delay, took 470 s. The run slots of note 1.33
+held some conversions of the first wave back by up to 13 minutes, with
+the machine fully loaded. The CI time stays listed.
 
 3 Start-up
 ==========

@@ -41,36 +41,36 @@ and plots are written by `make datasheet` from the same run.
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit b2375d9):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit a855746):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | -9 | LSB | ss_cold | -9 | 9 | met on the schematic |
-| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 | 1 | LSB | tt | -1 | 1 | met on the schematic |
 | LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 | -3.7163 | % | tt temp=85 | -3.7163 | 0.21496 | met on the schematic |
 | LSB error from 25 ps at mid trim, printed only | no limit | 3.2584 | % | tt temp=-40 | -0.96816 | 3.2584 | measured on the schematic (stretch) |
 | Slave up against down current, worst from 0.75 to 1.15 V | at least -2, at most 2 | 0.64207 | % | ff_hot | -0.037906 | 0.64207 | met on the schematic |
 | Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.338 | % | tt, 3sigma of 30 samples | -0.95802 | 1.338 | met on the schematic |
 | Phase margin of the master pump's follower | at least 60 | 92.782 | deg | ff_hot | 92.782 | 94.772 | met on the schematic |
 | Phase margin of the slave pump's follower | at least 60 | 89.112 | deg | ff_hot | 89.112 | 89.327 | met on the schematic |
-| Average supply current while converting | at most 0.9 | 0.84053 | mA | tt | 0.84053 | 0.84053 | met on the schematic |
-| Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.47165 | LSB | ss_cold | 0.13012 | 0.47165 | met on the schematic |
-| Largest INL over 4 ns after trim, by code density | at most 2 | 0.89616 | LSB | ss_cold | 0.32259 | 0.89616 | met on the schematic |
-| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.47255 | LSB | ss_cold | 0.13058 | 0.47255 | met on the schematic |
-| Largest INL over 4 ns after trim, by the slope equations | at most 2 | 1.0154 | LSB | ss_cold | 0.32447 | 1.0154 | met on the schematic |
-| Largest INL by code density, stretch goal | at most 1 | 0.89616 | LSB | ss_cold | 0.32259 | 0.89616 | met on the schematic (stretch) |
-| Single-shot noise, estimated from .noise | at most 0.3 | 0.23217 | LSB | ff_hot | 0.21228 | 0.23217 | met on the schematic (stretch) |
-| Model code less transistor code at 2 ns | at least -1, at most 1 | 2 | LSB | ff_hot | -1 | 2 | missed on the schematic |
+| Average supply current while converting | at most 0.9 | 0.88762 | mA | tt | 0.88762 | 0.88762 | met on the schematic |
+| Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.41037 | LSB | ss_cold | 0.13064 | 0.41037 | met on the schematic |
+| Largest INL over 4 ns after trim, by code density | at most 2 | 0.74574 | LSB | ff_hot | 0.28644 | 0.74574 | met on the schematic |
+| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.47188 | LSB | ss_cold | 0.13026 | 0.47188 | met on the schematic |
+| Largest INL over 4 ns after trim, by the slope equations | at most 2 | 1.0158 | LSB | ss_cold | 0.28755 | 1.0158 | met on the schematic |
+| Largest INL by code density, stretch goal | at most 1 | 0.74574 | LSB | ff_hot | 0.28644 | 0.74574 | met on the schematic (stretch) |
+| Single-shot noise, estimated from .noise | at most 0.3 | 0.23203 | LSB | ff_hot | 0.21228 | 0.23203 | met on the schematic (stretch) |
+| Model code less transistor code at 2 ns | at least -1, at most 1 | -1 | LSB | ss_cold | -1 | 1 | met on the schematic |
 | Failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner, 5% derate | at least 0 | 0.2857 | ns | tt | 0.2857 | 0.2857 | met |
-| Hold slack at the slow corner, 5% derate | at least 0 | 0.5716 | ns | tt | 0.5716 | 0.5716 | met |
-| Setup slack at the fast corner, 5% derate | at least 0 | 1.6971 | ns | tt | 1.6971 | 1.6971 | met |
-| Hold slack at the fast corner, 5% derate | at least 0 | 0.1018 | ns | tt | 0.1018 | 0.1018 | met |
+| Setup slack at the slow corner, 5% derate | at least 0 | 0.3135 | ns | tt | 0.3135 | 0.3135 | met |
+| Hold slack at the slow corner, 5% derate | at least 0 | 0.2573 | ns | tt | 0.2573 | 0.2573 | met |
+| Setup slack at the fast corner, 5% derate | at least 0 | 1.8435 | ns | tt | 1.8435 | 1.8435 | met |
+| Hold slack at the fast corner, 5% derate | at least 0 | 0.1572 | ns | tt | 0.1572 | 0.1572 | met |
 | Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | tt | 1 | 2 | met on the schematic |
 | T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.548 | ps | ff_hot | -0.548 | -0.526 | met on the schematic |
 | T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5711 | ns | ss_cold | 0.69553 | 1.5711 | missed on the schematic |
@@ -80,7 +80,7 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Charge pulses after one arming with a free-running tester clock | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 5 |  | ss_cold | 0 | 5 | missed on the schematic |
 | Codes of 0.25 to 1.25 ns after trim, largest distance from their line | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Trim code that the tester procedure finds | at least 3, at most 60 |  |  |  |  |  | not measured |
+| Trim code that the tester procedure finds | at least 3, at most 60 | 47 |  | ss_cold | 20 | 47 | met on the schematic |
 | T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.242 | % | ss_cold | -12.518 | 22.242 | missed on the schematic |
 | T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 4.7701 | % | tt temp=-40 | -3.8389 | 4.7701 | missed on the schematic |
 | Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.3053 | LSB | ss_cold | 4.5696 | 7.3053 | missed on the schematic |
@@ -92,8 +92,10 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | First-step moves in the enable sweep, which show that it crosses the retiming edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Comparator static offset over mismatch, 3 sigma about the mean | at least -15, at most 15 | -10.774 | mV | tt, 3sigma of 30 samples | -10.774 | 8.8347 | met on the schematic |
 | Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 | 58 | steps | tt temp=-40 | 58 | 58 | met on the schematic |
+| Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 | 0.2305 | ns | tt | 0.2305 | 0.2305 | met |
+| Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 | 0.1636 | ns | tt | 0.1636 | 0.1636 | met |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit b2375d9):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit a855746):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
