@@ -181,7 +181,9 @@ def staircase_read(table, supply, enable_ns, name, tripping=True):
     ticks = _crossings(time, tick, half, True)
     following = np.searchsorted(ticks, edges)
     edges, following = edges[following < ticks.size], following[following < ticks.size]
-    if edges.size < STAIRCASE_SETTLE + 8 or np.any(ticks[following] - edges > TICK_LIMIT_NS * 1e-9):
+    if edges.size < STAIRCASE_SETTLE + 8:
+        raise BlockError(f"{name}: {edges.size} clock edges with a tick after them, fewer than {STAIRCASE_SETTLE + 8}")
+    if np.any(ticks[following] - edges > TICK_LIMIT_NS * 1e-9):
         raise BlockError(f"{name}: tick does not follow every clock edge within {TICK_LIMIT_NS:g} ns")
     settled = np.interp(edges - 0.1e-9, time, vs)
     overdrive = settled - np.interp(edges - 0.1e-9, time, vm)
