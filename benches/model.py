@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model.py  block benches at the corner, then the model
+# model.py  block benches at the corner, the model, its agreement
 # ============================================================================
 
+import concurrent.futures
 import os
 import pickle
 
 import numpy as np
 
-from fusvern import model
-from simulation import bench, blocks
+from fusvern import model, procedure
+from simulation import bench, blocks, conversion
+
+AGREEMENT_PS = 2000.0
 
 
 def measured(folder):
@@ -24,8 +27,12 @@ def measured(folder):
 
 
 def main():
-    _, _, folder = bench.files()
-    params, noise, side = measured(folder)
+    header, netlist, folder = bench.files()
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        transistors = pool.submit(conversion.run, conversion.Conversion(AGREEMENT_PS, procedure.TRIM_MID),
+                                  folder / "conversion", header, netlist)
+        params, noise, side = measured(folder)
+        measured_raw = transistors.result()["raw"]
     for name, value in side.items():
         bench.show(name, value)
     print("note: noise_lsb_rms is an estimate from .noise (pump current noise over each charge window, "
@@ -33,6 +40,12 @@ def main():
     figures = model.figures(params, noise)
     for name, value in figures.items():
         bench.show(name, value)
+
+    # Agreement with one transistor conversion at mid trim
+    predicted = int(model.raw_code(params, AGREEMENT_PS * 1e-12, procedure.TRIM_MID))
+    bench.show("model_raw_2ns", predicted)
+    bench.show("transistor_raw_2ns", measured_raw)
+    bench.show("agreement_lsb", predicted - measured_raw)
 
     # Curves for the datasheet's plots, at the tester's trim
     trim = figures["trim"]

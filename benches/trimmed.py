@@ -9,6 +9,7 @@ from fusvern import procedure
 from simulation import bench, conversion
 
 CHECKED_PS = (500.0, 2000.0, 3500.0)
+CHECK_LEADS_NS = (300.0, 60.0, 150.0)   # from ready, after the tester's phases
 LINE_PS = (250.0, 500.0, 750.0, 1000.0, 1250.0)
 
 
@@ -16,13 +17,17 @@ def main():
     header, netlist, folder = bench.files()
 
     def convert_all(steps, group):
-        runs = [conversion.Conversion(interval, trim, polarity) for interval, trim, polarity in steps]
+        runs = [conversion.Conversion(interval, trim, polarity, lead_ns=lead, idle_high=True)
+                for interval, trim, polarity, lead in steps]
         # every conversion of a group at once: the groups are the bench's critical
         # path, and the machine is shared with the other benches anyway
         return conversion.run_many(runs, folder / group, header, netlist, workers=len(runs))
 
     # Gain step at mid trim, high phases
-    gain = convert_all(procedure.gain_plan(), "gain")
+    # Every run starts after a long idle. The tester's phases are the first
+    # whole ones after ready, and the normal-mode checks open later, as a
+    # user's intervals can.
+    gain = convert_all([(*step, None) for step in procedure.gain_plan()], "gain")
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
     # A part that needs a code past the DAC is rejected by the tester, and so
     # is this corner: its code rows are not measured.
@@ -34,27 +39,31 @@ def main():
     # Short intervals on a line show the comparator's input capacitance; 500 ps
     # is shared. They are converted at the typical corner only, to keep CI short.
     line = os.environ.get("SIGNOFF_CORNER") == "tt"
-    normal = sorted(set(CHECKED_PS) | (set(LINE_PS) if line else set()))
-    steps = procedure.anchor_plan(trim) + [(interval, trim, "normal") for interval in normal]
-    results = convert_all(steps, "anchor_and_check")
-    anchors = [one["raw"] for one in results[:4]]
+    anchor_plan = procedure.anchor_plan(trim)
+    checks = [(interval, trim, "normal", lead) for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
+    lines = [(interval, trim, "normal", None) for interval in LINE_PS if line]
+    results = convert_all([(*step, None) for step in anchor_plan] + checks + lines, "anchor_and_check")
+    anchors = [one["raw"] for one in results[:len(anchor_plan)]]
     offset = procedure.offset_code(anchors)
-    raw = {interval: one["raw"] for interval, one in zip(normal, results[4:])}
-    checked = [raw[interval] - offset for interval in CHECKED_PS]
+    checked_runs = results[len(anchor_plan):len(anchor_plan) + len(checks)]
+    checked = [one["raw"] - offset for one in checked_runs]
+    line_raw = [one["raw"] for one in results[len(anchor_plan) + len(checks):]]
 
     bench.show("mean_1ns_codes", mean_short)
     bench.show("mean_3ns_codes", mean_long)
     bench.show("trim", trim)
     bench.show("offset", offset)
-    for interval, code in zip(CHECKED_PS, checked):
+    bench.show("anchor_lead_ns", max(one["lead_ns"] for one in results[:len(anchor_plan)]))
+    for interval, code, one in zip(CHECKED_PS, checked, checked_runs):
         label = f"{interval / 1000:g}".replace(".", "p")
         bench.show(f"code_{label}ns", code)
         bench.show(f"error_{label}ns_lsb", code - interval / 25.0)
-    bench.show("mode_difference_lsb", raw[2000.0] - sum(anchors) / len(anchors))
+        bench.show(f"lead_{label}ns_ns", one["lead_ns"])
+    bench.show("mode_difference_lsb", checked_runs[1]["raw"] - sum(anchors) / len(anchors))
     if line:
-        for interval in LINE_PS:
-            bench.show(f"raw_{interval:g}ps", raw[interval])
-        bench.show("short_line_residual_lsb", procedure.line_residual_lsb(list(LINE_PS), [raw[interval] for interval in LINE_PS]))
+        for interval, raw in zip(LINE_PS, line_raw):
+            bench.show(f"raw_{interval:g}ps", raw)
+        bench.show("short_line_residual_lsb", procedure.line_residual_lsb(list(LINE_PS), line_raw))
     return 0
 
 

@@ -576,6 +576,15 @@ its first step. The same deck with spice3 gmin stepping and source stepping
 is now run once more with that option. Every other conversion's deck is
 unchanged, so its figures are too.
 
+With the tester's phases opening 10 to 12 ns after ``ready`` (note 1.34),
+four test-mode conversions at trim 17 and ff_hot failed in the same way
+with both operating point methods, at a node of the same multiplexer
+(``signoff sim`` at ff_hot, 2026-12-24). The same deck with no ``.ic`` line
+failed too, so the idle state of note 1.34 is not the cause. With Gear
+integration in place of the trapezoidal rule it starts from the default
+operating point and runs on. A conversion whose second attempt also fails
+is now run a third time with ``method=gear``.
+
 1.32 Controller sampling and setup at ss -40 C
 ----------------------------------------------
 
@@ -1053,8 +1062,10 @@ against the overdrive, held at its value 200 mV from balance beyond that.
 7.3 Agreement
 -------------
 
-The ``agreement`` bench runs the model's block decks and one transistor
-conversion of 2 ns at trim 32. With the model of 7.2 and the staircases of
+The model bench runs one transistor conversion of 2 ns at trim 32 beside
+its block decks, and prints the difference as ``agreement_lsb``. Until
+then a separate ``agreement`` bench ran the block decks a second time for
+it, and the figures below come from that bench. With the model of 7.2 and the staircases of
 the first build of the model (after 2 ns and 462.5 ps, the comparator
 sampled 0.2 ns after each clock edge), the model read 98, 98 and 106 codes
 at tt, ss_cold and ff_hot, and the transistors 98, 99 and 104 (``signoff

@@ -6,7 +6,7 @@ import pathlib
 
 import pytest
 
-from simulation import conversion
+from simulation import conversion, spicerun
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -105,3 +105,67 @@ def test_window_only_run_stops_after_its_window():
     whole = conversion.Conversion(4000.0, slope=True)
     window = conversion.Conversion(4000.0, slope=True, window_only=True)
     assert conversion.stop_time_ns(window) < conversion.stop_time_ns(whole) / 2
+
+
+def test_lead_sets_the_normal_mode_opening():
+    lines, opening, static = conversion.stimulus(conversion.Conversion(1000.0, lead_ns=300.0))
+    stop = next(line for line in lines if line.startswith("vstop "))
+    assert opening == pytest.approx(conversion.READY_NS + 300.0)
+    assert f"{conversion.READY_NS + 301.0:.6g}n" in stop
+
+
+def test_tester_phase_is_the_first_whole_one_after_ready():
+    for width_ps in (1000.0, 3000.0):
+        lines, opening, static = conversion.stimulus(conversion.Conversion(width_ps, polarity="high"))
+        start = next(line for line in lines if line.startswith("vstart "))
+        times = [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
+        closings = [time for time in times[4::4]]
+        first_closing = min(time for time in closings if time > conversion.READY_NS)
+        assert first_closing - conversion.READY_NS == pytest.approx(conversion.TESTER_SETUP_NS + 0.1)
+        assert conversion.opening_ns(conversion.Conversion(width_ps, polarity="high")) == pytest.approx(
+            first_closing - 0.1 - width_ps / 1000 + conversion.TESTER_PERIOD_NS)
+
+
+def test_tester_phase_before_its_soonest_fails():
+    with pytest.raises(conversion.ConversionError, match="soonest"):
+        conversion.opening_ns(conversion.Conversion(1000.0, polarity="low", lead_ns=2.0))
+
+
+def test_idle_high_parks_vm_and_vs_under_vdd(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd = 1.8\n")
+    text = conversion.deck(conversion.Conversion(1000.0, idle_high=True), header, "cells.spice")
+    assert f".ic v(vm)={{vdd-{conversion.IDLE_BELOW_VDD:g}}} v(vs)={{vdd-{conversion.IDLE_BELOW_VDD:g}}}" in text
+    assert ".ic " not in conversion.deck(conversion.Conversion(1000.0), header, "cells.spice")
+
+
+def test_stuck_start_is_retried_until_gear(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd = 1.8\n")
+    decks = []
+
+    def fake_run(text, folder, minutes):
+        decks.append(text)
+        if "method=gear" not in text:
+            raise spicerun.SimulationError(f"ngspice failed in {folder}: Timestep too small")
+        return log("conversion_done.log")
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    found = conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, "cells.spice")
+    assert found["raw"] == 93 and len(decks) == 3
+    assert "gminsteps=50" in decks[1] and "gminsteps" not in decks[2]
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd = 1.8\n")
+    decks = []
+
+    def fake_run(text, folder, minutes):
+        decks.append(text)
+        raise spicerun.SimulationError(f"ngspice failed in {folder}: exit -9")
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    with pytest.raises(spicerun.SimulationError, match="exit -9"):
+        conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, "cells.spice")
+    assert len(decks) == 1

@@ -20,9 +20,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CLOCK_NS = 10.0
 STEP_NS = CLOCK_NS / 2
 ARM_NS = 20.0
-START_NS = 101.37
-TESTER_PERIOD_NS = 23.0
-FIGURES = ("raw", "code", "done_ns", "overflow", "timeout")
+READY_NS = 73.2          # rise of ready, eight ticks of precharge after arm
+IDLE_BELOW_VDD = 0.19    # Vm and Vs after a long idle at ff_hot
+START_NS = 101.37        # normal-mode opening unless a lead is given
+TESTER_PERIOD_NS = 11.0
+TESTER_SETUP_NS = 2.0    # closing edge of the tester phase that takes up ready
+FIGURES = ("raw", "code", "done_ns", "ready_ns", "overflow", "timeout")
 SLOPE_FIGURES = ("vm_slope_mv_ns", "vs_step_mv", "lsb_ps")
 RECORDED = ("tick", "rst_n", "arm", "ended", "cmp", "stepping")
 VVP = "./fusvern_ctrl.vvp"
@@ -35,7 +38,15 @@ class ConversionError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Conversion:
-    """interval_ps in normal mode (polarity "normal"), or a tester clock phase ("high" or "low")."""
+    """interval_ps in normal mode (polarity "normal"), or a tester clock phase ("high" or "low").
+
+    lead_ns is the time from ready to the opening of the interval. By default a
+    normal-mode interval opens at START_NS, and a tester phase is the first
+    whole phase after ready. With idle_high the run starts where a long idle
+    leaves the part at ff_hot, Vm and Vs floated up to IDLE_BELOW_VDD under vdd
+    by leakage and the dummy nodes held beside them by the followers; otherwise
+    it starts from the operating point that rshunt gives the floating nodes.
+    """
 
     interval_ps: float
     trim: int = 32
@@ -44,13 +55,30 @@ class Conversion:
     slope: bool = False
     record: bool = False
     window_only: bool = False
+    lead_ns: float | None = None
+    idle_high: bool = False
 
     def __post_init__(self):
         if self.window_only and not self.slope:
             raise ConversionError("a run that stops after the slope window must measure the slope")
 
     def name(self):
-        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}".replace(".", "p")
+        lead = "" if self.lead_ns is None else f"_lead{self.lead_ns:g}ns"
+        idle = "_idlehigh" if self.idle_high else ""
+        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}{lead}{idle}".replace(".", "p")
+
+
+def opening_ns(conversion):
+    """Time at which the converted interval or tester phase opens."""
+    width = conversion.interval_ps / 1000
+    if conversion.polarity == "normal":
+        return START_NS if conversion.lead_ns is None else READY_NS + conversion.lead_ns
+    soonest = READY_NS + TESTER_SETUP_NS + TESTER_PERIOD_NS - width
+    if conversion.lead_ns is None:
+        return soonest
+    if READY_NS + conversion.lead_ns < soonest:
+        raise ConversionError(f"a {width:g} ns tester phase opens {soonest - READY_NS:.2f} ns after ready at the soonest")
+    return READY_NS + conversion.lead_ns
 
 
 def _bits(value, count):
@@ -84,14 +112,15 @@ WINDOW_STEPS = 40
 FIRST_UP_NS = 30.0
 UP_TO_SAMPLE_NS = 3.5   # from an up pulse's rise to a settled Vs
 OPTIONS = ".option xtrtol=7 reltol=1e-4 klu rshunt=1e11"
+RETRIES = ("", " gminsteps=50", " method=gear")
 
 
 def stop_time_ns(conversion):
     if conversion.window_only:
         # the first up pulse comes some 22 ns after the interval closes; FIRST_UP_NS bounds it
-        return START_NS + conversion.interval_ps / 1000 + FIRST_UP_NS + UP_TO_SAMPLE_NS + (SETTLE_STEPS + WINDOW_STEPS + 2) * STEP_NS
+        return opening_ns(conversion) + conversion.interval_ps / 1000 + FIRST_UP_NS + UP_TO_SAMPLE_NS + (SETTLE_STEPS + WINDOW_STEPS + 2) * STEP_NS
     steps = (conversion.interval_ps + 600.0) / 25.0 * 1.35 + 30
-    return START_NS + conversion.interval_ps / 1000 + TESTER_PERIOD_NS * 2 + steps * STEP_NS
+    return opening_ns(conversion) + conversion.interval_ps / 1000 + TESTER_PERIOD_NS * 2 + steps * STEP_NS
 
 
 def stimulus(conversion):
@@ -113,14 +142,16 @@ def stimulus(conversion):
     lines += _driven("arm", [(0, 0), *_edge(ARM_NS, 0, "vdd"), *_edge(ARM_NS + 10, "vdd", 0)])
     width = conversion.interval_ps / 1000
     if conversion.polarity == "normal":
-        lines += _driven("start", [(0, 0), *_edge(START_NS, 0, "vdd")])
-        lines += _driven("stop", [(0, 0), *_edge(START_NS + width, 0, "vdd")])
+        opening = opening_ns(conversion)
+        lines += _driven("start", [(0, 0), *_edge(opening, 0, "vdd")])
+        lines += _driven("stop", [(0, 0), *_edge(opening + width, 0, "vdd")])
         static |= _static("test_mode", 0) | _static("test_low", 0)
-        opening = START_NS
     elif conversion.polarity in ("high", "low"):
-        # free-running tester clock: the converted phase opens at START_NS after a whole period of it
+        # free-running tester clock, whose phases run from well before ready
         high, low = (("vdd", 0) if conversion.polarity == "high" else (0, "vdd"))
-        points, time = [(0, low)], START_NS - TESTER_PERIOD_NS * 3
+        time = opening_ns(conversion)
+        time -= TESTER_PERIOD_NS * ((time - 1.0) // TESTER_PERIOD_NS)
+        points = [(0, low)]
         while time < stop_time_ns(conversion):
             points += _edge(time, low, high) + _edge(time + width, high, low)
             time += TESTER_PERIOD_NS
@@ -159,6 +190,7 @@ def deck(conversion, header, netlist):
     stop = stop_time_ns(conversion)
     raw = " + ".join(f"{1 << bit}*(v(raw{bit})[last] gt {half})" for bit in range(8))
     code = " + ".join(f"{1 << bit}*(v(code{bit})[last] gt {half})" for bit in range(8)) + f" - 256*(v(code8)[last] gt {half})"
+    idle = [f".ic v(vm)={{vdd-{IDLE_BELOW_VDD:g}}} v(vs)={{vdd-{IDLE_BELOW_VDD:g}}}"] * conversion.idle_high
     control = [
         # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points.
         # At the default reltol of 1e-3 the slave step came out 10 % large. KLU takes the
@@ -172,10 +204,12 @@ def deck(conversion, header, netlist):
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
-        " v(code4) v(code5) v(code6) v(code7) v(code8) v(done) v(overflow) v(timeout) v(vm) v(vs) v(xcore.up) v(xcore.charge) v(start)"
+        " v(code4) v(code5) v(code6) v(code7) v(code8) v(done) v(overflow) v(timeout) v(ready) v(vm) v(vs) v(xcore.up) v(xcore.charge) v(start)"
         + " i(vidd) " + " ".join(f"v({name})" for name in RECORDED) * conversion.record,
         f"stop when v(done) > {half}",
         f"tran 100p {stop:.1f}n",
+        f"meas tran ready_s when v(ready)={half} rise=1",
+        "let ready_ns = ready_s * 1e9",
         "let last = length(time) - 1",
         "let done_s = time[last]",
         "let done_ns = done_s * 1e9",
@@ -184,7 +218,7 @@ def deck(conversion, header, netlist):
         f"let code = {code}",
         f"let overflow = v(overflow)[last] gt {half}",
         f"let timeout = v(timeout)[last] gt {half}",
-        "print finished raw code done_ns overflow timeout",
+        "print finished raw code done_ns ready_ns overflow timeout",
     ]
     if conversion.slope:
         control += _slope_lines(conversion, opening, half)
@@ -195,7 +229,7 @@ def deck(conversion, header, netlist):
     return "\n".join([f"* fusvern conversion {conversion.name()}", f'.include "{header}"', f'.include "{netlist}"',
                       spicerun.kit_cells(), f'.include "{ROOT / "spice/fusvern_pumps.spice"}"',
                       f'.include "{ROOT / "spice/fusvern_core.spice"}"', harness_text,
-                      *lines, core, harness, *control, ".end", ""])
+                      *lines, core, harness, *idle, *control, ".end", ""])
 
 
 def _slope_lines(conversion, opening, half):
@@ -236,7 +270,7 @@ def read(log, slope=False, record=False, window_only=False):
     if window_only:
         if not slope:
             raise ConversionError("a window-only run gives slope figures only")
-        return _figures(log, ("done_ns",) + SLOPE_FIGURES)
+        return _figures(log, ("done_ns", "ready_ns") + SLOPE_FIGURES)
     wanted = ("finished",) + FIGURES + (SLOPE_FIGURES if slope else ()) + (("idd_ua",) if record else ())
     found = _figures(log, wanted)
     if found.pop("finished") != 1:
@@ -267,20 +301,24 @@ def run(conversion, folder, header, netlist, minutes=60):
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/fusvern_ctrl.vvp")
     text = deck(conversion, header, netlist)
+    # The whole converter has more than one operating point, and from some of
+    # them the transient cannot take its first step. Such a run is repeated
+    # with spice3 gmin and source stepping, and then with the default
+    # operating point and Gear integration, which is damped against the
+    # point's leftover error (both seen at ff_hot in test-mode conversions).
+    for extra in RETRIES:
+        try:
+            log = spicerun.run(text.replace(OPTIONS, OPTIONS + extra), folder, minutes)
+            break
+        except spicerun.SimulationError as error:
+            if "Timestep too small" not in str(error) or extra == RETRIES[-1]:
+                raise
     try:
-        log = spicerun.run(text, folder, minutes)
-    except spicerun.SimulationError as error:
-        # The whole converter has more than one operating point. Where true
-        # gmin stepping lands on one from which the transient cannot take its
-        # first step, the run is repeated once with spice3 gmin stepping and
-        # source stepping (seen at ff_hot in a test-mode conversion).
-        if "Timestep too small" not in str(error):
-            raise
-        log = spicerun.run(text.replace(OPTIONS, OPTIONS + " gminsteps=50"), folder, minutes)
-    try:
-        return read(log, conversion.slope, conversion.record, conversion.window_only)
+        found = read(log, conversion.slope, conversion.record, conversion.window_only)
     except ConversionError as error:
         raise ConversionError(f"{folder}: {error}") from None
+    found["lead_ns"] = opening_ns(conversion) - found["ready_ns"]
+    return found
 
 
 def run_many(conversions, folder, header, netlist, workers=None):

@@ -247,7 +247,7 @@ the pulse generator through the comparator's trip point, the comparator's
 static trip point against common mode, the trim DAC's step, and `.noise`
 of the pumps and the comparator. It gives DNL and INL over 4 ns after the
 tester's trim by the slope equations and by code density, and a single-shot
-noise estimate from `.noise`. The `agreement` bench compares its code at
+noise estimate from `.noise`. The same bench compares the model's code at
 2 ns and trim 32 with one transistor conversion at the same corner. Its
 equations and what each block run contributes are in the design notes,
 section 7.
