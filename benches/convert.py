@@ -7,13 +7,13 @@ from fusvern import procedure
 from simulation import bench, conversion
 
 INTERVALS_PS = (0.0, 25.0, 1000.0, 3000.0)
-LEADS_NS = (10.0, 300.0)   # from ready to the opening, after a long idle
+LEADS_NS = (10.0, 300.0)   # from ready to the opening, besides the default
 
 
 def main():
     header, netlist, folder = bench.files()
     runs = [conversion.Conversion(interval, procedure.TRIM_MID) for interval in INTERVALS_PS]
-    runs += [conversion.Conversion(1000.0, procedure.TRIM_MID, lead_ns=lead, idle_high=True) for lead in LEADS_NS]
+    runs += [conversion.Conversion(1000.0, procedure.TRIM_MID, lead_ns=lead) for lead in LEADS_NS]
     everything = conversion.run_many(runs, folder, header, netlist, workers=len(runs))
     results, leads = everything[:len(INTERVALS_PS)], everything[len(INTERVALS_PS):]
     raw = {interval: one["raw"] for interval, one in zip(INTERVALS_PS, results)}
@@ -26,7 +26,7 @@ def main():
     bench.show("error_lsb", raw[3000.0] - raw[1000.0] - procedure.IDEAL_SPAN)
     bench.show("step_0_25ps", raw[25.0] - raw[0.0])
 
-    # One 1 ns interval opened at several times after ready, from two idle states
+    # One 1 ns interval opened at several times after ready
     bench.show("lead_1ns_ns", results[2]["lead_ns"])
     for one in leads:
         bench.show(f"raw_1ns_lead{one['lead_ns']:.0f}ns", one["raw"])

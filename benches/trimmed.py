@@ -17,16 +17,14 @@ def main():
     header, netlist, folder = bench.files()
 
     def convert_all(steps, group):
-        runs = [conversion.Conversion(interval, trim, polarity, lead_ns=lead, idle_high=True)
-                for interval, trim, polarity, lead in steps]
+        runs = [conversion.Conversion(interval, trim, polarity, lead_ns=lead) for interval, trim, polarity, lead in steps]
         # every conversion of a group at once: the groups are the bench's critical
         # path, and the machine is shared with the other benches anyway
         return conversion.run_many(runs, folder / group, header, netlist, workers=len(runs))
 
     # Gain step at mid trim, high phases
-    # Every run starts after a long idle. The tester's phases are the first
-    # whole ones after ready, and the normal-mode checks open later, as a
-    # user's intervals can.
+    # The tester's phases are the first whole ones after ready, and the
+    # normal-mode checks open later, as a user's intervals can.
     gain = convert_all([(*step, None) for step in procedure.gain_plan()], "gain")
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
     # A part that needs a code past the DAC is rejected by the tester, and so

@@ -62,7 +62,7 @@ Port                            Dir     Range                 Function
 ``vpre``                        in      0.75 V                precharge level of both pumps
 ``clk``                         in      100 MHz               step clock, both edges used
 ``rst_n``                       in      1 bit                 asynchronous reset, active low
-``arm``                         in      1 bit                 a rising edge starts precharge
+``arm``                         in      1 bit                 a rising edge starts a conversion
 ``start``, ``stop``             in      1 bit each            interval edges, ``start`` is the tester clock in test mode
 ``test_mode``, ``test_low``     in      1 bit each            test mode, and the low phase in place of the high
 ``trim[5:0]``                   in      0 to 63               master current trim, 32 nominal
@@ -81,11 +81,13 @@ Port                            Dir     Range                 Function
 3.1 Normal mode
 ---------------
 
-The controller counts on every edge of ``clk`` (a tick, 5 ns). A rising
-edge of ``arm`` is synchronised over two to three ticks, and ``pre`` then
-precharges Vm and Vs to ``vpre`` for 8 ticks (4 clk cycles, 40 ns). ``ready``
-is asserted 50 to 55 ns after ``arm`` rises, and the interval must start
-after it. The gate then opens the master pump at the rising edge of
+The controller counts on every edge of ``clk`` (a tick, 5 ns). Between
+conversions, and while ``rst_n`` is low, ``pre`` holds Vm, Vs and the
+pumps' dummy nodes at ``vpre``. A rising edge of ``arm`` is synchronised
+over two to three ticks, and the precharge then runs for 8 more ticks (4
+clk cycles, 40 ns). ``ready`` is asserted, and ``pre`` released, 50 to 55
+ns after ``arm`` rises. The interval can start at any time after that
+until the timeout, and its code does not depend on when. The gate then opens the master pump at the rising edge of
 ``start`` and closes it, after the clear delay, at the rising edge of
 ``stop``. The gate is a one-shot, so later edges of ``start`` and ``stop``
 are ignored until the next ``arm``.

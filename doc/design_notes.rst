@@ -676,6 +676,81 @@ then, so the wall time is still set by the CPU time. Fewer slots would
 hold the model benches, whose many short runs would queue behind
 conversions of half an hour, past their time-outs.
 
+1.34 Dummy nodes and bias rails after a long idle
+-------------------------------------------------
+
+The controller held ``pre`` low in idle, so Vm and Vs floated between
+conversions. At ff_hot leakage lifts them to about vdd - 0.19 V (1.79 V),
+and each follower keeps its dummy node beside its output (dm at 1.76 V).
+The precharge after ``arm`` reset Vm and Vs but not dm and ds, and the
+master follower's two-unit tail slews dm down at about 14 mV/ns, so at
+``ready`` dm still lay about 0.8 V above Vm, and the slave's ds 0.4 V above
+Vs. The master's charge grows with dm - Vm when it is steered over, so a
+conversion's code depended on how long after ``ready`` its interval
+opened. The benches had not seen it, because their operating point (with
+``rshunt``) leaves Vm at 0.34 V, from which the follower pulls dm up
+within the precharge, and because every interval opened 28 ns after
+``ready``, anchors and checks alike.
+
+The ``convert`` bench now adds two 1 ns conversions at trim 32 opened 10
+and 300 ns after ``ready``, against the 1 ns conversion opened 28 ns after
+it (row ``convert_start_delay``). The ``trimmed`` bench takes the tester's
+phases as the first whole ones after ``ready`` (an 11 ns tester clock, 10
+to 12 ns after it) and opens the normal-mode checks of 0.5, 2 and 3.5 ns
+300, 60 and 150 ns after it. To show the fault, both benches first started
+these conversions from the idle state above, with Vm and Vs set to vdd -
+0.19 V by ``.ic`` and the dummy nodes left to their followers. At ff_hot
+the 1 ns conversions then read 92 and 55 codes against 60, and the
+procedure's gain codes were 88, 88, 191 and 192, which give trim 3
+(``signoff sim`` at ff_hot, 2026-12-24, commit 3c67488). The saved
+waveforms show dm at 1.50 V and Vm at 0.75 V when the interval opened 10
+ns after ``ready``, and Vm drooping about 15 mV over the next 30 ns while
+dm fell.
+
+The first attempt reset dm and ds to ``vpre`` with their own switches
+during ``pre``, at the sizes of the Vm and Vs switches, and left ``pre``
+low in idle. From the same idle state the 1 ns conversions at ff_hot then
+read 62 and 60 against 61, and the procedure found trim 17, but at tt the
+10 ns conversion read 60 against 58. At ss_cold the 10 ns conversion never
+raised ``done`` and the 1 ns tester phases read raw 0, which was not
+examined further. The waveforms at tt (scratch runs of the same decks with
+the inner nodes saved) show the cause of the tt figure. From the idle
+state the master's source and cascode units sit out of saturation
+(``mps1`` at 1.61 V against 1.39 V in use), and their return during the
+precharge pulls the cascode rail ``vcpm`` 95 mV down through the cascodes'
+gate charge. Its diode on one bias unit (5 uA) restores it with a time
+constant of about 25 ns, so 10 ns after ``ready`` ``vcpm`` lay 30 mV under
+its level in the conversion from the operating point, and the same 1 ns
+interval raised Vm by 126.5 mV against 122.4 mV. The dm switch also held
+dm at Vm during ``pre``, and after it the follower moved dm to its own
+offset (about +7.5 mV at tt) within about 10 ns.
+
+The mend keeps the nodes in range while the part idles. ``pre`` is now high
+in IDLE and during reset as well as in PRECHARGE (``rtl/fusvern_ctrl.sv``),
+so Vm, Vs and the dummy nodes are held at ``vpre`` between conversions, and
+``arm`` adds the 8 ticks of precharge as before. The switches on dm and ds
+stay, now at a quarter of the Vm and Vs switches for a quarter of the
+capacitance, so that one precharge clears every pump node from any state
+and the four nodes move alike when ``pre`` falls. The reference model, the
+testbench, the behavioural view and the planted logic fault follow the
+RTL, and ``make logic`` gives 0 failures, 0 behavioural mismatches and 0
+unknown outputs, while the planted fault still fails the bench. From the
+idle state of ``.ic`` the 1 ns conversions then read 59 and 58 against 58
+at tt, 63 and 63 against 63 at ss_cold and 61 and 60 against 60 at ff_hot
+(``signoff sim`` of ``convert``, 2026-12-24). In the ``trimmed`` bench from
+that state, the tester phases at ss_cold still carried the recovery of
+``vcpm`` (the 3.5 ns check read 4 codes low), and at ff_hot the ``.ic``
+left the test-mode decks at trim 17 with an operating point from which no
+method of note 1.31 could take the first step, while the same decks
+without it start with Gear integration.
+
+The controller no longer lets Vm float, so that state is now reached only
+at power-up, where the bias needs microseconds to settle anyway. The
+benches therefore start from the operating point again, where the
+controller's outputs are still low and Vm sits at 0.34 V, and the reset's
+precharge brings every pump node to ``vpre`` from the first nanosecond, 20
+ns before ``arm``.
+
 2 Simulation cost
 =================
 

@@ -257,3 +257,9 @@ plan. A finding whose fix is not in place yet keeps its row open in
      - Conversions end at ``done``, run side by side, and use KLU. The CI
        time is listed as unmet with its profile (design notes, section 2).
      - CI wall time in the design notes
+   * - Z1
+     - After a long idle at ff_hot, dm lay 0.8 V above Vm at ``ready``, and
+       a 1 ns interval read 92 codes against 60.
+     - high
+     - ``pre`` held in idle, dm and ds reset with Vm and Vs (notes 1.34).
+     - ``convert_start_delay``, ``trimmed``

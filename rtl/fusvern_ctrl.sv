@@ -102,6 +102,10 @@ module fusvern_ctrl (
     end
 
     // Sequencer and counter
+    // pre is high in IDLE as well as in PRECHARGE. Vm and Vs are then held at
+    // vpre between conversions, so leakage cannot float them out of the
+    // pumps' and comparator's range, which the bias rails take tens of
+    // nanoseconds to recover from.
     always_ff @(posedge tick or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
@@ -112,7 +116,7 @@ module fusvern_ctrl (
             cmp_seen       <= 1'b0;
             finishing      <= 1'b0;
             low_difference <= '0;
-            pre            <= 1'b0;
+            pre            <= 1'b1;
             ready          <= 1'b0;
             pulse_en       <= 1'b0;
             raw            <= '0;
@@ -164,6 +168,7 @@ module fusvern_ctrl (
                         pulse_en <= 1'b1;
                     end else if (timer == TIMEOUT_LAST) begin
                         state   <= IDLE;
+                        pre     <= 1'b1;
                         ready   <= 1'b0;
                         timeout <= 1'b1;
                     end
@@ -178,6 +183,7 @@ module fusvern_ctrl (
 
                     if (cmp_sync && cmp_seen) begin
                         state          <= IDLE;
+                        pre            <= 1'b1;
                         ready          <= 1'b0;
                         pulse_en       <= 1'b0;
                         raw            <= first_count;
@@ -185,6 +191,7 @@ module fusvern_ctrl (
                         finishing      <= 1'b1;
                     end else if (count_delayed == RAW_LIMIT) begin
                         state          <= IDLE;
+                        pre            <= 1'b1;
                         ready          <= 1'b0;
                         pulse_en       <= 1'b0;
                         overflow       <= 1'b1;

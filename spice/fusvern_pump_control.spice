@@ -55,6 +55,11 @@ Xm_bpre      pre     vss     vss     vdd     vdd     mprei   sky130_fd_sc_hd__bu
 * 4/0.15 lvt: a standard nfet barely turns on at 0.75 V and ss_cold; 1.5 kohm
 * at ss_cold and 2 to 5 mV of injection
 Xm_npre      vm      mprei   vpre    vss     sky130_fd_pr__nfet_01v8_lvt w=4       l=0.15    ad=1.16   as=1.16   pd=8.58   ps=8.58
+* dm is reset with vm, so one precharge clears both from any state. The
+* follower's 10 uA tail slews dm down at about 14 mV/ns, and the master's
+* charge follows dm - vm. 1/0.15 lvt, a quarter of the vm switch for a
+* quarter of the capacitance, so both move alike when pre falls.
+Xm_npred     dm      mprei   vpre    vss     sky130_fd_pr__nfet_01v8_lvt w=1       l=0.15    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Master follower holding dm at vm
@@ -171,6 +176,9 @@ Xs_bpre      pre     vss     vss     vdd     vdd     sprei   sky130_fd_sc_hd__bu
 * 8/0.15 lvt, twice the master switch for twice the capacitance, so the two
 * injections largely cancel in vs - vm
 Xs_npre      vs      sprei   vpre    vss     sky130_fd_pr__nfet_01v8_lvt w=8       l=0.15    ad=2.32   as=2.32   pd=16.58  ps=16.58
+* ds is reset with vs, as dm with vm. 2/0.15 lvt, a quarter of the vs
+* switch for a quarter of the capacitance.
+Xs_npred     ds      sprei   vpre    vss     sky130_fd_pr__nfet_01v8_lvt w=2       l=0.15    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ----------------------------------------------------------------------------
 * Slave follower holding ds at vs

@@ -131,14 +131,6 @@ def test_tester_phase_before_its_soonest_fails():
         conversion.opening_ns(conversion.Conversion(1000.0, polarity="low", lead_ns=2.0))
 
 
-def test_idle_high_parks_vm_and_vs_under_vdd(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd = 1.8\n")
-    text = conversion.deck(conversion.Conversion(1000.0, idle_high=True), header, "cells.spice")
-    assert f".ic v(vm)={{vdd-{conversion.IDLE_BELOW_VDD:g}}} v(vs)={{vdd-{conversion.IDLE_BELOW_VDD:g}}}" in text
-    assert ".ic " not in conversion.deck(conversion.Conversion(1000.0), header, "cells.spice")
-
-
 def test_stuck_start_is_retried_until_gear(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd = 1.8\n")

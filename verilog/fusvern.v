@@ -131,6 +131,7 @@ module fusvern #(
         input         limit;
         begin
             phase       = IDLE;
+            pre         = 1'b1;
             pulse_en    = 1'b0;
             code_due    = 1'b1;
             final_count = value;
@@ -214,7 +215,7 @@ module fusvern #(
             sampled       = 1'b0;
             code_due      = 1'b0;
             steps         = 0;
-            pre           = 1'b0;
+            pre           = 1'b1;
             pulse_en      = 1'b0;
             stepping      = 1'b0;
             cmp           = 1'b0;
@@ -270,6 +271,7 @@ module fusvern #(
                             counted_offset = offset;
                         end else if (elapsed == TIMEOUT_TICKS) begin
                             phase    = IDLE;
+                            pre      = 1'b1;
                             ready   <= 1'b0;
                             timeout <= 1'b1;
                         end

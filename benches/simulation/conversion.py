@@ -21,7 +21,6 @@ CLOCK_NS = 10.0
 STEP_NS = CLOCK_NS / 2
 ARM_NS = 20.0
 READY_NS = 73.2          # rise of ready, eight ticks of precharge after arm
-IDLE_BELOW_VDD = 0.19    # Vm and Vs after a long idle at ff_hot
 START_NS = 101.37        # normal-mode opening unless a lead is given
 TESTER_PERIOD_NS = 11.0
 TESTER_SETUP_NS = 2.0    # closing edge of the tester phase that takes up ready
@@ -42,10 +41,7 @@ class Conversion:
 
     lead_ns is the time from ready to the opening of the interval. By default a
     normal-mode interval opens at START_NS, and a tester phase is the first
-    whole phase after ready. With idle_high the run starts where a long idle
-    leaves the part at ff_hot, Vm and Vs floated up to IDLE_BELOW_VDD under vdd
-    by leakage and the dummy nodes held beside them by the followers; otherwise
-    it starts from the operating point that rshunt gives the floating nodes.
+    whole phase after ready.
     """
 
     interval_ps: float
@@ -56,7 +52,6 @@ class Conversion:
     record: bool = False
     window_only: bool = False
     lead_ns: float | None = None
-    idle_high: bool = False
 
     def __post_init__(self):
         if self.window_only and not self.slope:
@@ -64,8 +59,7 @@ class Conversion:
 
     def name(self):
         lead = "" if self.lead_ns is None else f"_lead{self.lead_ns:g}ns"
-        idle = "_idlehigh" if self.idle_high else ""
-        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}{lead}{idle}".replace(".", "p")
+        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}{lead}".replace(".", "p")
 
 
 def opening_ns(conversion):
@@ -190,7 +184,6 @@ def deck(conversion, header, netlist):
     stop = stop_time_ns(conversion)
     raw = " + ".join(f"{1 << bit}*(v(raw{bit})[last] gt {half})" for bit in range(8))
     code = " + ".join(f"{1 << bit}*(v(code{bit})[last] gt {half})" for bit in range(8)) + f" - 256*(v(code8)[last] gt {half})"
-    idle = [f".ic v(vm)={{vdd-{IDLE_BELOW_VDD:g}}} v(vs)={{vdd-{IDLE_BELOW_VDD:g}}}"] * conversion.idle_high
     control = [
         # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points.
         # At the default reltol of 1e-3 the slave step came out 10 % large. KLU takes the
@@ -229,7 +222,7 @@ def deck(conversion, header, netlist):
     return "\n".join([f"* fusvern conversion {conversion.name()}", f'.include "{header}"', f'.include "{netlist}"',
                       spicerun.kit_cells(), f'.include "{ROOT / "spice/fusvern_pumps.spice"}"',
                       f'.include "{ROOT / "spice/fusvern_core.spice"}"', harness_text,
-                      *lines, core, harness, *idle, *control, ".end", ""])
+                      *lines, core, harness, *control, ".end", ""])
 
 
 def _slope_lines(conversion, opening, half):

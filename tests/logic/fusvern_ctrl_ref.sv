@@ -59,7 +59,7 @@ module fusvern_ctrl_ref (
     endfunction
 
     task automatic clear_outputs();
-        pre      <= 1'b0;
+        pre      <= 1'b1;
         ready    <= 1'b0;
         pulse_en <= 1'b0;
         raw      <= '0;
@@ -74,6 +74,7 @@ module fusvern_ctrl_ref (
         phase       = RESTING;
         final_steps = value;
         code_due    = 1;
+        pre      <= 1'b1;
         ready    <= 1'b0;
         pulse_en <= 1'b0;
         overflow <= limit;
@@ -111,7 +112,6 @@ module fusvern_ctrl_ref (
                 elapsed = 0;
                 forget_count();
                 clear_outputs();
-                pre <= 1'b1;
             end else begin
                 if (code_due) begin
                     code_due = 0;
@@ -139,6 +139,7 @@ module fusvern_ctrl_ref (
                             pulse_en <= 1'b1;
                         end else if (elapsed == TIMEOUT_TICKS) begin
                             phase = RESTING;
+                            pre     <= 1'b1;
                             ready   <= 1'b0;
                             timeout <= 1'b1;
                         end

@@ -141,8 +141,11 @@ module tb_fusvern_ctrl;
         charge_pulses  = charge_pulses + 1;
     end
 
+    // A charge pulse cut by the timeout raises pre at the same tick, and
+    // precharge holds both capacitors, so that pulse leaves no charge.
     always @(negedge charge)
-        charge_ps = charge_ps + 1000.0 * ($realtime - charge_rise_ns);
+        if (!pre)
+            charge_ps = charge_ps + 1000.0 * ($realtime - charge_rise_ns);
 
     // ------------------------------------------------------------------------
     // Pulse generator and comparator model
@@ -184,8 +187,9 @@ module tb_fusvern_ctrl;
 
     int  failures = 0;
     int  checks = 0;
-    real pre_rise_ns = 0.0;
-    real pre_width_ns = 0.0;
+    real arm_rise_ns = 0.0;
+    real precharge_ns = 0.0;
+    logic pre_at_arm = 1'b0;
     real ready_rise_ns = 0.0;
     real ended_rise_ns = 0.0;
     real pulse_en_rise_ns = 0.0;
@@ -193,10 +197,13 @@ module tb_fusvern_ctrl;
     int  pre_count = 0;
 
     always @(posedge pre) begin
-        pre_rise_ns = $realtime;
         pre_count   = pre_count + 1;
     end
-    always @(negedge pre)      pre_width_ns     = $realtime - pre_rise_ns;
+    always @(posedge arm) begin
+        arm_rise_ns = $realtime;
+        pre_at_arm  = pre;
+    end
+    always @(negedge pre)      precharge_ns     = $realtime - arm_rise_ns;
     always @(posedge ready)    ready_rise_ns    = $realtime;
     always @(posedge ended)    ended_rise_ns    = $realtime;
     always @(posedge pulse_en) pulse_en_rise_ns = $realtime;
@@ -467,8 +474,11 @@ module tb_fusvern_ctrl;
 
         // Normal conversions
         convert("normal_1ns", 1.0125, 7.3, 8'd0);
-        check("precharge_width", pre_width_ns > 39.9 && pre_width_ns < 40.1,
-              $sformatf("pre high %0.2f ns, expected 40 ns", pre_width_ns));
+        check("precharge_width", precharge_ns > 49.9 && precharge_ns < 55.1,
+              $sformatf("pre fell %0.2f ns after arm, expected 50 to 55 ns", precharge_ns));
+        check("precharge_ready", pre_at_arm === 1'b1 && ready_rise_ns - arm_rise_ns == precharge_ns,
+              $sformatf("pre %b at arm and fell %0.2f ns after it, ready rose %0.2f ns after it",
+                        pre_at_arm, precharge_ns, ready_rise_ns - arm_rise_ns));
         check("pulse_en_sync", pulse_en_rise_ns - ended_rise_ns > 5.0 &&
                                pulse_en_rise_ns - ended_rise_ns <= 15.0,
               $sformatf("pulse_en %0.2f ns after ended", pulse_en_rise_ns - ended_rise_ns));
@@ -583,8 +593,8 @@ module tb_fusvern_ctrl;
               $sformatf("timeout %0.2f ns after ready, expected 640 ns",
                         timeout_rise_ns - ready_rise_ns));
         wait_ticks(100);
-        check("timeout_held", timeout === 1'b1 && pre === 1'b0,
-              "timeout dropped or a sequence started before the next arm");
+        check("timeout_held", timeout === 1'b1 && pre === 1'b1 && ready === 1'b0,
+              "timeout dropped, precharge released or a sequence started before the next arm");
         convert("after_timeout", 1.5125, 4.0, 8'd0);
         check("timeout_cleared", timeout === 1'b0, "timeout still high after a new arm");
 
@@ -639,24 +649,24 @@ module tb_fusvern_ctrl;
         #(1.3);
         rst_n = 1'b0;
         #(0.5);
-        check("reset_midway", {pre, ready, pulse_en, raw, code, done, overflow, timeout} === '0,
-              "outputs not cleared by rst_n");
+        check("reset_midway", pre === 1'b1 && {ready, pulse_en, raw, code, done, overflow, timeout} === '0,
+              "outputs not cleared and precharge not held by rst_n");
         #(9.0);
         rst_n = 1'b1;
         wait_ticks(40);
-        check("reset_midway", {pre, ready, pulse_en, done, timeout} === '0,
+        check("reset_midway", pre === 1'b1 && {ready, pulse_en, done, timeout} === '0,
               "controller active after reset without an arm");
         convert("after_reset", 1.7625, 4.0, 8'd0);
 
         // Reset in mid-precharge
         #(1.0);
         arm = 1'b1;
-        wait (pre === 1'b1);
-        wait_ticks(3);
+        wait (ready === 1'b0);
+        wait_ticks(6);
         #(0.9);
         rst_n = 1'b0;
         #(0.5);
-        check("reset_precharge", pre === 1'b0, "pre not cleared by rst_n");
+        check("reset_precharge", pre === 1'b1 && ready === 1'b0, "rst_n did not return the controller to idle");
         arm = 1'b0;
         #(7.0);
         rst_n = 1'b1;
@@ -703,7 +713,7 @@ module tb_fusvern_ctrl;
         done_seen  = 1'b0;
         repeat (6) begin
             @(negedge tick);
-            if (raw === 8'd5 && ready === 1'b0 && pre === 1'b0)
+            if (raw === 8'd5 && ready === 1'b0 && pre === 1'b1)
                 raw_loaded = 1'b1;
             if (done === 1'b1)
                 done_seen = 1'b1;

@@ -164,7 +164,7 @@ The ports of the converter are listed below.
 | `vpre` | in | 0.75 V | precharge level |
 | `clk` | in | 100 MHz | step clock |
 | `rst_n` | in | 1 | asynchronous reset, active low |
-| `arm` | in | 1 | starts precharge, then waits for the interval |
+| `arm` | in | 1 | starts a conversion: 40 ns more of precharge, then waits for the interval |
 | `start`, `stop` | in | 1 each | interval edges; `start` is the tester clock in test mode |
 | `test_mode`, `test_low` | in | 1 each | the interval is the high or the low phase of `start` |
 | `trim[5:0]` | in | 6 | N·I trim, 32 nominal |
