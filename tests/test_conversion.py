@@ -131,33 +131,37 @@ def test_tester_phase_before_its_soonest_fails():
         conversion.opening_ns(conversion.Conversion(1000.0, polarity="low", lead_ns=2.0))
 
 
-def test_stuck_start_is_retried_until_gear(tmp_path, monkeypatch):
+def run_failing(tmp_path, monkeypatch, error, passes, decks):
+    """conversion.run with ngspice replaced: each deck is kept in decks, and fails with error unless passes(deck)."""
     header = tmp_path / "header.spice"
     header.write_text(".param vdd = 1.8\n")
-    decks = []
 
     def fake_run(text, folder, minutes):
         decks.append(text)
-        if "method=gear" not in text:
-            raise spicerun.SimulationError(f"ngspice failed in {folder}: Timestep too small")
+        if not passes(text):
+            raise spicerun.SimulationError(f"ngspice failed in {folder}: {error}")
         return log("conversion_done.log")
 
     monkeypatch.setattr(spicerun, "run", fake_run)
-    found = conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, "cells.spice")
+    return conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, "cells.spice")
+
+
+def test_stuck_start_is_retried_until_gear(tmp_path, monkeypatch):
+    decks = []
+    found = run_failing(tmp_path, monkeypatch, "Timestep too small", lambda text: "method=gear" in text, decks)
     assert found["raw"] == 93 and len(decks) == 3
     assert "gminsteps=50" in decks[1] and "gminsteps" not in decks[2]
 
 
-def test_other_failures_are_not_retried(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd = 1.8\n")
+def test_stuck_start_fails_after_gear(tmp_path, monkeypatch):
     decks = []
+    with pytest.raises(spicerun.SimulationError, match="Timestep too small"):
+        run_failing(tmp_path, monkeypatch, "Timestep too small", lambda text: False, decks)
+    assert len(decks) == 3
 
-    def fake_run(text, folder, minutes):
-        decks.append(text)
-        raise spicerun.SimulationError(f"ngspice failed in {folder}: exit -9")
 
-    monkeypatch.setattr(spicerun, "run", fake_run)
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    decks = []
     with pytest.raises(spicerun.SimulationError, match="exit -9"):
-        conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, "cells.spice")
+        run_failing(tmp_path, monkeypatch, "exit -9", lambda text: False, decks)
     assert len(decks) == 1
