@@ -153,11 +153,19 @@ def test_stuck_start_is_retried_until_gear(tmp_path, monkeypatch):
     assert "gminsteps=50" in decks[1] and "gminsteps" not in decks[2]
 
 
-def test_stuck_start_fails_after_gear(tmp_path, monkeypatch):
+def test_failed_operating_point_is_retried_with_a_stronger_shunt(tmp_path, monkeypatch):
+    decks = []
+    found = run_failing(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small",
+                        lambda text: "rshunt=1e10" in text, decks)
+    assert found["raw"] == 93 and len(decks) == 4
+    assert "rshunt=1e11" not in decks[3] and "method=gear" not in decks[3]
+
+
+def test_stuck_start_fails_after_every_method(tmp_path, monkeypatch):
     decks = []
     with pytest.raises(spicerun.SimulationError, match="Timestep too small"):
         run_failing(tmp_path, monkeypatch, "Timestep too small", lambda text: False, decks)
-    assert len(decks) == 3
+    assert len(decks) == 4
 
 
 def test_other_failures_are_not_retried(tmp_path, monkeypatch):

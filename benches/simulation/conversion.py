@@ -106,7 +106,8 @@ WINDOW_STEPS = 40
 FIRST_UP_NS = 30.0
 UP_TO_SAMPLE_NS = 3.5   # from an up pulse's rise to a settled Vs
 OPTIONS = ".option xtrtol=7 reltol=1e-4 klu rshunt=1e11"
-RETRIES = ("", " gminsteps=50", " method=gear")
+RETRIES = (OPTIONS, OPTIONS + " gminsteps=50", OPTIONS + " method=gear", OPTIONS.replace("rshunt=1e11", "rshunt=1e10"))
+STUCK = re.compile(r"timestep too small", re.I)
 
 
 def stop_time_ns(conversion):
@@ -295,16 +296,18 @@ def run(conversion, folder, header, netlist, minutes=60):
     link.symlink_to(ROOT / "build/fusvern_ctrl.vvp")
     text = deck(conversion, header, netlist)
     # The whole converter has more than one operating point, and from some of
-    # them the transient cannot take its first step. Such a run is repeated
-    # with spice3 gmin and source stepping, and then with the default
-    # operating point and Gear integration, which is damped against the
-    # point's leftover error (both seen at ff_hot in test-mode conversions).
-    for extra in RETRIES:
+    # them the transient cannot take its first step, or none is found. Such a
+    # run is repeated with spice3 gmin and source stepping, then with the
+    # default operating point and Gear integration, which is damped against
+    # the point's leftover error, and last with rshunt at 1e10 ohm, which
+    # moves Vm by about 0.1 mV over a conversion (each seen at ff_hot or tt in
+    # test-mode conversions).
+    for options in RETRIES:
         try:
-            log = spicerun.run(text.replace(OPTIONS, OPTIONS + extra), folder, minutes)
+            log = spicerun.run(text.replace(OPTIONS, options), folder, minutes)
             break
         except spicerun.SimulationError as error:
-            if "Timestep too small" not in str(error) or extra == RETRIES[-1]:
+            if not STUCK.search(str(error)) or options == RETRIES[-1]:
                 raise
     try:
         found = read(log, conversion.slope, conversion.record, conversion.window_only)

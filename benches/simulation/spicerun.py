@@ -100,8 +100,9 @@ def run(deck_text, folder, minutes=30):
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
-        line = ERROR.search(log)
-        raise SimulationError(f"ngspice failed in {folder}: {line.group(0) if line else 'exit ' + str(done.returncode)}")
+        found = ERROR.search(log)
+        line = log[log.rfind("\n", 0, found.start()) + 1:].splitlines()[0].strip() if found else f"exit {done.returncode}"
+        raise SimulationError(f"ngspice failed in {folder}: {line}")
     return log
 
 
