@@ -585,6 +585,17 @@ integration in place of the trapezoidal rule it starts from the default
 operating point and runs on. A conversion whose second attempt also fails
 is now run a third time with ``method=gear``.
 
+In the CI run on a clean clone of ed82793 (2026-12-24) the trimmed bench
+stopped at tt on a test-mode conversion of a 1 ns low phase at trim 34,
+whose operating point was not found at all ("Transient op failed,
+timestep too small"). The error named only the word "Error", so no retry
+ran. With ``gminsteps=50`` or Gear the deck fails in the same way, and with
+``rshunt`` at 1e10 ohm the operating point is found and the transient runs
+(scratch runs of that deck over 15 ns). Such a failure is now retried too,
+and the fourth attempt sets ``rshunt`` to 1e10 ohm, which moves Vm by
+about 0.1 mV (0.04 LSB) over a conversion. ngspice errors now name their
+whole line.
+
 1.32 Controller sampling and setup at ss -40 C
 ----------------------------------------------
 
@@ -750,6 +761,21 @@ benches therefore start from the operating point again, where the
 controller's outputs are still low and Vm sits at 0.34 V, and the reset's
 precharge brings every pump node to ``vpre`` from the first nanosecond, 20
 ns before ``arm``.
+
+In the CI run on a clean clone of ed82793 (2026-12-24) the 1 ns
+conversions opened 10, 28 and 300 ns after ``ready`` read 59, 58 and 58 at
+tt, 63, 63 and 63 at ss_cold and 60, 60 and 60 at ff_hot, so
+``convert_start_delay`` reads +1, 0 and 0. The code rows did not all hold.
+At ss_cold the procedure found trim 45 and offset 29, and the checks at
+0.5, 2 and 3.5 ns, opened 300, 60 and 150 ns after ``ready``, read +1, -1
+and -3 LSB. The three checks lie on one line of 38.7 codes a nanosecond,
+3 % under the 40 that the test-mode anchors (11.5 ns after ``ready``)
+gave, and at trim 32 the test-mode gain codes spanned 72.5 codes over 2 ns
+against 71 for the normal-mode conversions of ``convert`` opened 28 ns
+after ``ready``. Whether the tester's phase, its earlier opening or the
+11 ns tester clock running on through the count sets that difference was
+not found. At tt and ff_hot test-mode conversions of the anchors could not
+be started (note 1.31), so those code rows were not measured.
 
 2 Simulation cost
 =================
