@@ -772,9 +772,15 @@ and -3 LSB. The three checks lie on one line of 38.7 codes a nanosecond,
 3 % under the 40 that the test-mode anchors (11.5 ns after ``ready``)
 gave, and at trim 32 the test-mode gain codes spanned 72.5 codes over 2 ns
 against 71 for the normal-mode conversions of ``convert`` opened 28 ns
-after ``ready``. Whether the tester's phase, its earlier opening or the
-11 ns tester clock running on through the count sets that difference was
-not found. At tt and ff_hot test-mode conversions of the anchors could not
+after ``ready``. Three scratch conversions of 3 ns at ss_cold and trim 45
+(commit 7cba181's benches, 2026-12-24) read 146 in normal mode opened 11
+ns after ``ready``, 147 opened 150 ns after it, and 149 as a test-mode
+high phase opened 9.5 ns after it. The lead therefore moves the
+normal-mode code by one at most, and the test mode reads 2 to 3 codes
+more at the same lead. The 11 ns tester clock runs on through the count
+with twice the edges of the 23 ns clock of the earlier benches, under
+which these rows held, so charge that each ``start`` edge couples into Vm
+during the count is the first suspect. It was not tested. At tt and ff_hot test-mode conversions of the anchors could not
 be started (note 1.31), so those code rows were not measured.
 
 2 Simulation cost
