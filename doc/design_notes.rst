@@ -594,7 +594,11 @@ ran. With ``gminsteps=50`` or Gear the deck fails in the same way, and with
 (scratch runs of that deck over 15 ns). Such a failure is now retried too,
 and the fourth attempt sets ``rshunt`` to 1e10 ohm, which moves Vm by
 about 0.1 mV (0.04 LSB) over a conversion. ngspice errors now name their
-whole line.
+whole line. In the trimmed bench at tt on ab5155b (``signoff sim``, 2026-12-24)
+the two low-phase anchors at trim 34 failed the first three attempts and
+started on the fourth. Their conversions had not finished when this was
+written, and the high-phase anchors at trim 20 of ff_hot have not been run
+with it.
 
 1.32 Controller sampling and setup at ss -40 C
 ----------------------------------------------
