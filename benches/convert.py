@@ -27,7 +27,7 @@ def main():
     bench.show("step_0_25ps", raw[25.0] - raw[0.0])
 
     # One 1 ns interval opened at several times after ready
-    bench.show("lead_1ns_ns", results[2]["lead_ns"])
+    bench.show("lead_1ns_ns", results[INTERVALS_PS.index(1000.0)]["lead_ns"])
     for one in leads:
         bench.show(f"raw_1ns_lead{one['lead_ns']:.0f}ns", one["raw"])
     moves = [one["raw"] - raw[1000.0] for one in leads]

@@ -34,8 +34,9 @@ def main():
     # Offset anchors and normal-mode checks at the new trim, side by side
     # The checks run before the offset is known, so their code is formed here
     # as raw - offset, the same sum that the controller makes (logic testbench).
-    # Short intervals on a line show the comparator's input capacitance; 500 ps
-    # is shared. They are converted at the typical corner only, to keep CI short.
+    # Short intervals on a line show the comparator's input capacitance. They
+    # open at the default time and are converted at the typical corner only,
+    # to keep CI short.
     line = os.environ.get("SIGNOFF_CORNER") == "tt"
     anchor_plan = procedure.anchor_plan(trim)
     checks = [(interval, trim, "normal", lead) for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
