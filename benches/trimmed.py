@@ -17,16 +17,27 @@ def main():
     header, netlist, folder = bench.files()
 
     def convert_all(steps, group):
-        runs = [conversion.Conversion(interval, trim, polarity, lead_ns=lead) for interval, trim, polarity, lead in steps]
+        runs = [conversion.Conversion(interval, trim, polarity, lead_ns=lead, tester_clock=clock)
+                for interval, trim, polarity, lead, clock in steps]
         # every conversion of a group at once: the groups are the bench's critical
         # path, and the machine is shared with the other benches anyway
         return conversion.run_many(runs, folder / group, header, netlist, workers=len(runs))
 
     # Gain step at mid trim, high phases
-    # The tester's phases are the first whole ones after ready, and the
-    # normal-mode checks open later, as a user's intervals can.
-    gain = convert_all([(*step, None) for step in procedure.gain_plan()], "gain")
+    # The tester's phases are the first whole ones after ready, start is held
+    # still from the end of the converted phase until done, and the
+    # normal-mode checks open later, as a user's intervals can. The first 3 ns
+    # phase is converted once more with the tester clock running on through
+    # the count, which the procedure forbids, to show what that costs.
+    plan = procedure.gain_plan()
+    twin = next(step for step in plan if step[0] > procedure.SHORT_PS)
+    runs = convert_all([(*step, None, "held") for step in plan] + [(*twin, None, "free")], "gain")
+    gain, free = runs[:len(plan)], runs[len(plan)]
+    held = gain[plan.index(twin)]
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
+    bench.show("raw_3ns_held", held["raw"])
+    bench.show("raw_3ns_free", free["raw"])
+    bench.show("free_clock_move_lsb", free["raw"] - held["raw"])
     # A part that needs a code past the DAC is rejected by the tester, and so
     # is this corner: its code rows are not measured.
     trim = procedure.trim_code(mean_short, mean_long)
@@ -39,9 +50,9 @@ def main():
     # to keep CI short.
     line = os.environ.get("SIGNOFF_CORNER") == "tt"
     anchor_plan = procedure.anchor_plan(trim)
-    checks = [(interval, trim, "normal", lead) for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
-    lines = [(interval, trim, "normal", None) for interval in LINE_PS if line]
-    results = convert_all([(*step, None) for step in anchor_plan] + checks + lines, "anchor_and_check")
+    checks = [(interval, trim, "normal", lead, "held") for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
+    lines = [(interval, trim, "normal", None, "held") for interval in LINE_PS if line]
+    results = convert_all([(*step, None, "held") for step in anchor_plan] + checks + lines, "anchor_and_check")
     anchors = [one["raw"] for one in results[:len(anchor_plan)]]
     offset = procedure.offset_code(anchors)
     checked_runs = results[len(anchor_plan):len(anchor_plan) + len(checks)]

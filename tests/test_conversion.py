@@ -126,6 +126,32 @@ def test_tester_phase_is_the_first_whole_one_after_ready():
             first_closing - 0.1 - width_ps / 1000 + conversion.TESTER_PERIOD_NS)
 
 
+def start_times(one):
+    lines, opening, static = conversion.stimulus(one)
+    start = next(line for line in lines if line.startswith("vstart "))
+    return [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
+
+
+def test_held_tester_clock_stops_at_the_close_of_the_converted_phase():
+    for polarity in ("high", "low"):
+        one = conversion.Conversion(3000.0, polarity=polarity)
+        times = start_times(one)
+        assert times[-1] == pytest.approx(conversion.opening_ns(one) + 3.0 + 0.1)
+
+
+def test_free_tester_clock_runs_until_the_run_ends():
+    one = conversion.Conversion(3000.0, polarity="high", tester_clock="free")
+    times = start_times(one)
+    assert times[-1] > conversion.stop_time_ns(one) - conversion.TESTER_PERIOD_NS
+    assert one.name().endswith("_free")
+    assert start_times(conversion.Conversion(3000.0, polarity="high"))[:5] == times[:5]
+
+
+def test_unknown_tester_clock_fails():
+    with pytest.raises(conversion.ConversionError, match="tester clock"):
+        conversion.Conversion(1000.0, polarity="high", tester_clock="slow")
+
+
 def test_tester_phase_before_its_soonest_fails():
     with pytest.raises(conversion.ConversionError, match="soonest"):
         conversion.opening_ns(conversion.Conversion(1000.0, polarity="low", lead_ns=2.0))

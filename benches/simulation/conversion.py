@@ -41,7 +41,9 @@ class Conversion:
 
     lead_ns is the time from ready to the opening of the interval. By default a
     normal-mode interval opens at START_NS, and a tester phase is the first
-    whole phase after ready.
+    whole phase after ready. tester_clock "held" keeps start still from the end
+    of the converted phase until done, as the tester procedure needs; "free"
+    lets the tester clock run on through the count.
     """
 
     interval_ps: float
@@ -52,14 +54,18 @@ class Conversion:
     record: bool = False
     window_only: bool = False
     lead_ns: float | None = None
+    tester_clock: str = "held"
 
     def __post_init__(self):
         if self.window_only and not self.slope:
             raise ConversionError("a run that stops after the slope window must measure the slope")
+        if self.tester_clock not in ("held", "free"):
+            raise ConversionError(f"unknown tester clock {self.tester_clock!r}")
 
     def name(self):
         lead = "" if self.lead_ns is None else f"_lead{self.lead_ns:g}ns"
-        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}{lead}".replace(".", "p")
+        free = "_free" if self.tester_clock == "free" and self.polarity != "normal" else ""
+        return f"{self.polarity}_{self.interval_ps:g}ps_trim{self.trim}{lead}{free}".replace(".", "p")
 
 
 def opening_ns(conversion):
@@ -142,12 +148,14 @@ def stimulus(conversion):
         lines += _driven("stop", [(0, 0), *_edge(opening + width, 0, "vdd")])
         static |= _static("test_mode", 0) | _static("test_low", 0)
     elif conversion.polarity in ("high", "low"):
-        # free-running tester clock, whose phases run from well before ready
+        # tester clock, whose phases run from well before ready; held, it
+        # stops at the close of the converted phase, and free, it runs on
         high, low = (("vdd", 0) if conversion.polarity == "high" else (0, "vdd"))
-        time = opening_ns(conversion)
-        time -= TESTER_PERIOD_NS * ((time - 1.0) // TESTER_PERIOD_NS)
+        opening = opening_ns(conversion)
+        last = opening if conversion.tester_clock == "held" else stop_time_ns(conversion)
+        time = opening - TESTER_PERIOD_NS * ((opening - 1.0) // TESTER_PERIOD_NS)
         points = [(0, low)]
-        while time < stop_time_ns(conversion):
+        while time <= last + 1e-9:
             points += _edge(time, low, high) + _edge(time + width, high, low)
             time += TESTER_PERIOD_NS
         lines += _driven("start", points)
