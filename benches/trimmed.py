@@ -30,7 +30,7 @@ def main():
     # phase is converted once more with the tester clock running on through
     # the count, which the procedure forbids, to show what that costs.
     plan = procedure.gain_plan()
-    twin = next(step for step in plan if step[0] > procedure.SHORT_PS)
+    twin = next(step for step in plan if abs(step[0] - procedure.LONG_PS) < procedure.DITHER_PS)
     runs = convert_all([(*step, None, "held") for step in plan] + [(*twin, None, "free")], "gain")
     gain, free = runs[:len(plan)], runs[len(plan)]
     held = gain[plan.index(twin)]
