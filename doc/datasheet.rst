@@ -117,9 +117,15 @@ With ``test_mode`` high, the interval is one phase of the tester clock on
 ``start``, the high phase with ``test_low`` low and the low phase with
 ``test_low`` high. The first whole phase after ``ready`` is converted, and
 the one-shot gate gives exactly one charge pulse for each arming however
-long the tester clock runs. The set and clear paths of the gate are the
-same cells, so the high-phase and low-phase widths err by equal amounts
-with opposite signs, and their mean gives the normal-mode offset.
+long the tester clock runs. In test mode, ``start`` must not change from
+the end of the converted phase until ``done``. Edges during the count move
+the code: with an 11 ns tester clock running on, the procedure's 3 ns
+phase at trim 32 reads one code more at ss_cold and none at tt and ff_hot,
+and the trim comes out wrong (the ``trimmed`` bench's log of the run of
+section 5; row ``tester_clock_free`` has no figure there, because the bench
+stopped at ff_hot after printing it). The set and clear paths of the gate
+are the same cells, so the high-phase and low-phase widths err by equal
+amounts with opposite signs, and their mean gives the normal-mode offset.
 
 3.3 Conversion time
 -------------------
@@ -140,19 +146,19 @@ of each interval, and the same less raw × 5 ns.
 
 .. timing begin: written by doc/datasheet.py, not edited by hand
 
-Figures of the ``convert`` bench in the sign-off run whose values.csv is dated 2026-12-23 08:39 UTC, with the sources at commit a855746.
+Figures of the ``convert`` bench in the sign-off run whose values.csv is dated 2026-12-24 16:16 UTC, with the sources at commit 2e85bf9.
 
 =======  =============  ===  ============================  ====================
 Corner   Interval (ns)  Raw  End of interval to done (ns)  Less raw × 5 ns (ns)
 =======  =============  ===  ============================  ====================
 tt       0              18   121.9                         31.9
-tt       0.025          20   131.9                         31.9
+tt       0.025          19   126.9                         31.9
 tt       1              58   325.9                         35.9
-tt       3              138  723.9                         33.9
-ss_cold  0              27   172.2                         37.2
+tt       3              137  718.9                         33.9
+ss_cold  0              26   167.3                         37.3
 ss_cold  0.025          28   177.2                         37.2
 ss_cold  1              63   351.2                         36.2
-ss_cold  3              134  704.2                         34.2
+ss_cold  3              134  704.3                         34.3
 ff_hot   0              15   106.8                         31.8
 ff_hot   0.025          17   116.7                         31.7
 ff_hot   1              60   335.8                         35.8
@@ -165,8 +171,10 @@ ff_hot   3              149  778.8                         33.8
 ==================
 
 The procedure runs in test mode, where the interval is one phase of the
-tester clock on ``start``. It is the ``procedure`` module of the ``fusvern``
-Python package, and it takes eight conversions. Each conversion ends
+tester clock on ``start``. The tester clock stops at the end of each
+converted phase and stays still until ``done`` (section 3.2). It is the
+``procedure`` module of the ``fusvern`` Python package, and it takes eight
+conversions. Each conversion ends
 within about 1.3 us of ``arm`` (section 3.3), so the procedure needs about
 10 us of conversions on the tester.
 
@@ -200,95 +208,110 @@ and the results are those of the run's own spec table.
 
 .. characteristics begin: written by doc/datasheet.py, not edited by hand
 
-Figures of the sign-off run whose values.csv is dated 2026-12-23 08:39 UTC, with the sources at commit a855746.
+Figures of the sign-off run whose values.csv is dated 2026-12-24 16:16 UTC, with the sources at commit 2e85bf9.
 
-=================================  =================================================================================================  ========  =======  ======  =====  =======================  ========  ===============
-Row                                Parameter                                                                                          Min       Typ      Max     Unit   Limit                    Result    Source
-=================================  =================================================================================================  ========  =======  ======  =====  =======================  ========  ===============
-``convert_typical``                Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner                                 0         0        0       LSB    -4 to 4                  met       extracted array
-``convert_in_trim_range``          Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner                                   -9        0        9       LSB    -16 to 16                met       extracted array
-``code_0p5ns``                     Code error at 0.5 ns after trim and offset subtraction                                             0         1        1       LSB    -2 to 2                  met       extracted array
-``code_2ns``                       Code error at 2 ns after trim and offset subtraction                                               0         1        1       LSB    -2 to 2                  met       extracted array
-``code_3p5ns``                     Code error at 3.5 ns after trim and offset subtraction                                             -1        1        1       LSB    -2 to 2                  met       extracted array
-``lsb_over_temperature``           LSB error from 25 ps with the trim found at 27 C                                                   -3.716    —        0.215   %      -8 to 8                  met       extracted array
-``lsb_untrimmed``                  LSB error from 25 ps at mid trim, printed only                                                     -0.9682   —        3.258   %      none, printed (stretch)  measured  extracted array
-``slave_match``                    Slave up against down current, worst from 0.75 to 1.15 V                                           -0.03791  0.0826   0.6421  %      -2 to 2                  met       extracted array
-``slave_match_mismatch``           Slave up against down current over mismatch, mean and 3 sigma                                      -0.958    —        1.338   %      -3 to 3                  met       extracted array
-``master_follower_pm``             Phase margin of the master pump's follower                                                         92.78     93.17    94.77   deg    ≥ 60                     met       extracted array
-``slave_follower_pm``              Phase margin of the slave pump's follower                                                          89.11     89.15    89.33   deg    ≥ 60                     met       extracted array
-``supply_current``                 Average supply current while converting                                                            0.8876    0.8876   0.8876  mA     ≤ 0.9                    met       extracted array
-``dnl``                            Largest DNL over 4 ns after trim, by code density                                                  0.1306    0.1306   0.4104  LSB    ≤ 0.5                    met       model
-``inl``                            Largest INL over 4 ns after trim, by code density                                                  0.2864    0.2864   0.7457  LSB    ≤ 2                      met       model
-``dnl_slope``                      Largest DNL over 4 ns after trim, by the slope equations                                           0.1303    0.1303   0.4719  LSB    ≤ 0.5                    met       model
-``inl_slope``                      Largest INL over 4 ns after trim, by the slope equations                                           0.2875    0.2875   1.016   LSB    ≤ 2                      met       model
-``inl_stretch``                    Largest INL by code density, stretch goal                                                          0.2864    0.2864   0.7457  LSB    ≤ 1 (stretch)            met       model
-``noise_stretch``                  Single-shot noise, estimated from .noise                                                           0.2123    0.2153   0.232   LSB    ≤ 0.3 (stretch)          met       model
-``model_agreement``                Model code less transistor code at 2 ns                                                            -1        0        1       LSB    -1 to 1                  met       extracted array
-``logic_bench``                    Failures of the self-checking controller bench                                                     0         0        0              ≤ 0                      met       RTL
-``logic_reset``                    Unknown outputs after reset                                                                        0         0        0              ≤ 0                      met       RTL
-``flow_routed``                    Routing violations of the controller                                                               0         0        0              ≤ 0                      met       flow
-``flow_setup_slow``                Setup slack at the slow corner, 5% derate                                                          0.3135    0.3135   0.3135  ns     ≥ 0                      met       flow
-``flow_hold_slow``                 Hold slack at the slow corner, 5% derate                                                           0.2573    0.2573   0.2573  ns     ≥ 0                      met       flow
-``flow_setup_fast``                Setup slack at the fast corner, 5% derate                                                          1.843     1.843    1.843   ns     ≥ 0                      met       flow
-``flow_hold_fast``                 Hold slack at the fast corner, 5% derate                                                           0.1572    0.1572   0.1572  ns     ≥ 0                      met       flow
-``convert_zero_step``              Codes of a 25 ps interval less those of a zero interval                                            1         2        2       LSB    0 to 2                   met       extracted array
-``pulse_first_step``               T1 - T2 of the first enabled step less that of a later step                                        -0.548    -0.526   -0.526  ps     -2.5 to 2.5              met       extracted array
-``pulse_span``                     T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse                         0.6955    0.9492   1.571   ns     ≤ 1.5                    missed    extracted array
-``comparator_trip_point``          Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C  0         2.471    3.078   mV     ≤ 0.5                    missed    extracted array
-``gate_zero_interval``             Charge pulse of a 25 ps interval less that of a zero interval                                      25.07     25.07    25.25   ps     20 to 30                 met       extracted array
-``gate_test_phase``                Test-mode charge width less the tester phase, worst over ready phases                              4.671     5.439    9.603   ps     -12.5 to 12.5            met       extracted array
-``gate_one_charge``                Charge pulses after one arming with a free-running tester clock                                    1         1        1              1 to 1                   met       extracted array
-``comparator_trip_points_placed``  Trip-point levels and temperatures whose staircase could not be placed across the trip             0         1        5              ≤ 0                      missed    extracted array
-``short_line``                     Codes of 0.25 to 1.25 ns after trim, largest distance from their line                              0         0        0       LSB    ≤ 0.5                    met       extracted array
-``trim_code``                      Trim code that the tester procedure finds                                                          20        33       47             3 to 60                  met       extracted array
-``pulse_difference``               T1 - T2 against its 375 ps nominal                                                                 -12.52    0.08427  22.24   %      -5 to 5                  missed    extracted array
-``pulse_difference_temperature``   T1 - T2 against its 375 ps nominal from -40 to 85 C                                                -3.839    —        4.77    %      -4 to 4                  missed    extracted array
-``master_charge_linearity``        Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line            4.57      5.315    7.305   LSB    ≤ 0.1                    missed    extracted array
-``slave_edge_drift``               Slave step edge term from -40 to 85 C, in percent of the step                                      4.118     6.73     7.794   %      ≤ 1                      missed    extracted array
-``slave_tail_up``                  Capacitance of the up steering pair's source node                                                  36.2      41.94    55.92   fF     ≤ 15                     missed    extracted array
-``slave_tail_down``                Capacitance of the down steering pair's source node                                                26.98     54.83    119.9   fF     ≤ 15                     missed    extracted array
-``slave_step_mismatch``            Slave step charge from the pulse generator over mismatch, sigma over mean                          0.1042    —        0.1042         ≤ 0.04                   missed    extracted array
-``pulse_en_window``                Steps made less steps counted, enable swept across the retiming edge                               0         0        0       steps  ≤ 0                      met       extracted array
-``pulse_en_window_spanned``        First-step moves in the enable sweep, which show that it crosses the retiming edge                 1         1        1              ≥ 1                      met       extracted array
-``comparator_offset_mismatch``     Comparator static offset over mismatch, 3 sigma about the mean                                     -10.77    —        8.835   mV     -15 to 15                met       extracted array
-``overflow_margin_cold``           Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim                        58        —        58      steps  ≥ 6                      met       extracted array
-``flow_setup_slow_cold``           Setup slack at ss -40 C 1.60 V, 5% derate                                                          0.2305    0.2305   0.2305  ns     ≥ 0                      met       flow
-``flow_hold_slow_cold``            Hold slack at ss -40 C 1.60 V, 5% derate                                                           0.1636    0.1636   0.1636  ns     ≥ 0                      met       flow
-=================================  =================================================================================================  ========  =======  ======  =====  =======================  ========  ===============
+=================================  ========================================================================================================================================================================================================================  ========  =======  =======  =====  =======================  ============  ===============
+Row                                Parameter                                                                                                                                                                                                                 Min       Typ      Max      Unit   Limit                    Result        Source
+=================================  ========================================================================================================================================================================================================================  ========  =======  =======  =====  =======================  ============  ===============
+``convert_typical``                Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner                                                                                                                                                        -1        -1       -1       LSB    -4 to 4                  met           extracted array
+``convert_in_trim_range``          Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner                                                                                                                                                          -9        -1       9        LSB    -16 to 16                met           extracted array
+``code_0p5ns``                     Code error at 0.5 ns after trim and offset subtraction                                                                                                                                                                    —         —        —        LSB    -2 to 2                  not measured  extracted array
+``code_2ns``                       Code error at 2 ns after trim and offset subtraction                                                                                                                                                                      —         —        —        LSB    -2 to 2                  not measured  extracted array
+``code_3p5ns``                     Code error at 3.5 ns after trim and offset subtraction                                                                                                                                                                    —         —        —        LSB    -2 to 2                  not measured  extracted array
+``lsb_over_temperature``           LSB error from 25 ps with the trim found at 27 C                                                                                                                                                                          -3.828    —        0.3622   %      -8 to 8                  met           extracted array
+``lsb_untrimmed``                  LSB error from 25 ps at mid trim, printed only                                                                                                                                                                            -0.976    —        3.272    %      none, printed (stretch)  measured      extracted array
+``slave_match``                    Slave up against down current, worst from 0.75 to 1.15 V                                                                                                                                                                  -0.03791  0.0826   0.6421   %      -2 to 2                  met           extracted array
+``slave_match_mismatch``           Slave up against down current over mismatch, mean and 3 sigma                                                                                                                                                             -0.9611   —        1.34     %      -3 to 3                  met           extracted array
+``master_follower_pm``             Phase margin of the master pump's follower                                                                                                                                                                                92.78     93.16    94.77    deg    ≥ 60                     met           extracted array
+``slave_follower_pm``              Phase margin of the slave pump's follower                                                                                                                                                                                 89.12     89.16    89.33    deg    ≥ 60                     met           extracted array
+``supply_current``                 Average supply current while converting                                                                                                                                                                                   0.8903    0.8903   0.8903   mA     ≤ 0.9                    met           extracted array
+``dnl``                            Largest DNL over 4 ns after trim, by code density                                                                                                                                                                         0.07807   0.07807  0.3312   LSB    ≤ 0.5                    met           model
+``inl``                            Largest INL over 4 ns after trim, by code density                                                                                                                                                                         0.2022    0.2022   0.8299   LSB    ≤ 2                      met           model
+``dnl_slope``                      Largest DNL over 4 ns after trim, by the slope equations                                                                                                                                                                  0.1363    0.1396   0.3965   LSB    ≤ 0.5                    met           model
+``inl_slope``                      Largest INL over 4 ns after trim, by the slope equations                                                                                                                                                                  0.1672    0.1672   0.8238   LSB    ≤ 2                      met           model
+``inl_stretch``                    Largest INL by code density, stretch goal                                                                                                                                                                                 0.2022    0.2022   0.8299   LSB    ≤ 1 (stretch)            met           model
+``noise_stretch``                  Single-shot noise, estimated from .noise                                                                                                                                                                                  0.2118    0.2149   0.2325   LSB    ≤ 0.3 (stretch)          met           model
+``model_agreement``                Model code less transistor code at 2 ns                                                                                                                                                                                   -1        -1       1        LSB    -1 to 1                  met           model
+``logic_bench``                    Failures of the self-checking controller bench                                                                                                                                                                            0         0        0               ≤ 0                      met           RTL
+``logic_reset``                    Unknown outputs after reset                                                                                                                                                                                               0         0        0               ≤ 0                      met           RTL
+``flow_routed``                    Routing violations of the controller                                                                                                                                                                                      —         —        —               ≤ 0                      not measured  flow
+``flow_setup_slow``                Setup slack at the slow corner, 5% derate                                                                                                                                                                                 —         —        —        ns     ≥ 0                      not measured  flow
+``flow_hold_slow``                 Hold slack at the slow corner, 5% derate                                                                                                                                                                                  —         —        —        ns     ≥ 0                      not measured  flow
+``flow_setup_fast``                Setup slack at the fast corner, 5% derate                                                                                                                                                                                 —         —        —        ns     ≥ 0                      not measured  flow
+``flow_hold_fast``                 Hold slack at the fast corner, 5% derate                                                                                                                                                                                  —         —        —        ns     ≥ 0                      not measured  flow
+``convert_zero_step``              Codes of a 25 ps interval less those of a zero interval                                                                                                                                                                   1         1        2        LSB    0 to 2                   met           extracted array
+``convert_start_delay``            Code of a 1 ns interval opened 10 or 300 ns after ready, less that of one opened 28 ns after it                                                                                                                           0         1        1        LSB    -2 to 2                  met           extracted array
+``tester_clock_free``              Code of the tester procedure's first 3 ns high phase at mid trim with an 11 ns tester clock running until done, less that with start held after the phase; printed only, as the procedure forbids edges during the count  —         —        —        LSB    none, printed (stretch)  not measured  extracted array
+``pulse_first_step``               T1 - T2 of the first enabled step less that of a later step                                                                                                                                                               -0.548    -0.526   -0.526   ps     -2.5 to 2.5              met           extracted array
+``pulse_span``                     T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse                                                                                                                                                0.6955    0.9492   1.571    ns     ≤ 1.5                    missed        extracted array
+``comparator_trip_point``          Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C                                                                                                                         1.136     1.136    1.457    mV     ≤ 0.5                    missed        extracted array
+``gate_zero_interval``             Charge pulse of a 25 ps interval less that of a zero interval                                                                                                                                                             25.07     25.07    25.25    ps     20 to 30                 met           extracted array
+``gate_test_phase``                Test-mode charge width less the tester phase, worst over ready phases                                                                                                                                                     4.671     5.439    9.603    ps     -12.5 to 12.5            met           extracted array
+``gate_one_charge``                Charge pulses after one arming with a free-running tester clock                                                                                                                                                           1         1        1               1 to 1                   met           extracted array
+``comparator_trip_points_placed``  Trip-point levels and temperatures whose staircase could not be placed across the trip                                                                                                                                    1         2        4               ≤ 0                      missed        extracted array
+``short_line``                     Codes of 0.25 to 1.25 ns after trim, largest distance from their line                                                                                                                                                     0         0        0        LSB    ≤ 0.5                    met           extracted array
+``trim_code``                      Trim code that the tester procedure finds                                                                                                                                                                                 —         —        —               3 to 60                  not measured  extracted array
+``pulse_difference``               T1 - T2 against its 375 ps nominal                                                                                                                                                                                        -12.52    0.08427  22.24    %      -5 to 5                  missed        extracted array
+``pulse_difference_temperature``   T1 - T2 against its 375 ps nominal from -40 to 85 C                                                                                                                                                                       -3.839    —        4.77     %      -4 to 4                  missed        extracted array
+``master_charge_linearity``        Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line                                                                                                                                   4.571     5.313    7.303    LSB    ≤ 0.1                    missed        extracted array
+``slave_edge_drift``               Slave step edge term from -40 to 85 C, in percent of the step                                                                                                                                                             4.096     6.742    7.794    %      ≤ 1                      missed        extracted array
+``slave_tail_up``                  Capacitance of the up steering pair's source node                                                                                                                                                                         36.2      41.94    55.92    fF     ≤ 15                     missed        extracted array
+``slave_tail_down``                Capacitance of the down steering pair's source node                                                                                                                                                                       26.98     54.83    119.9    fF     ≤ 15                     missed        extracted array
+``slave_step_mismatch``            Slave step charge from the pulse generator over mismatch, sigma over mean                                                                                                                                                 0.09969   —        0.09969         ≤ 0.04                   missed        extracted array
+``pulse_en_window``                Steps made less steps counted, enable swept across the retiming edge                                                                                                                                                      0         0        0        steps  ≤ 0                      met           extracted array
+``pulse_en_window_spanned``        First-step moves in the enable sweep, which show that it crosses the retiming edge                                                                                                                                        1         1        1               ≥ 1                      met           extracted array
+``comparator_offset_mismatch``     Comparator static offset over mismatch, 3 sigma about the mean                                                                                                                                                            -10.77    —        8.835    mV     -15 to 15                met           extracted array
+``overflow_margin_cold``           Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim                                                                                                                                               58        —        58       steps  ≥ 6                      met           extracted array
+``flow_setup_slow_cold``           Setup slack at ss -40 C 1.60 V, 5% derate                                                                                                                                                                                 —         —        —        ns     ≥ 0                      not measured  flow
+``flow_hold_slow_cold``            Hold slack at ss -40 C 1.60 V, 5% derate                                                                                                                                                                                  —         —        —        ns     ≥ 0                      not measured  flow
+=================================  ========================================================================================================================================================================================================================  ========  =======  =======  =====  =======================  ============  ===============
 
-10 of the 46 binding rows are not met in this run:
+21 of the 47 binding rows are not met in this run:
 
+- ``code_0p5ns`` (Code error at 0.5 ns after trim and offset subtraction): no figure in this run against -2 to 2 LSB.
+  Open item: not measured at ff_hot, see code_3p5ns; -1 LSB at tt and 0 LSB at ss_cold (CI run of 2e85bf9, 2026-12-24)
+- ``code_2ns`` (Code error at 2 ns after trim and offset subtraction): no figure in this run against -2 to 2 LSB.
+  Open item: not measured at ff_hot, see code_3p5ns; -1 LSB at tt and at ss_cold (CI run of 2e85bf9, 2026-12-24)
+- ``code_3p5ns`` (Code error at 3.5 ns after trim and offset subtraction): no figure in this run against -2 to 2 LSB.
+  Open item: not measured at ff_hot, whose high-phase anchors at trim 20 could not take a first step by any of the four methods of design notes 1.31; 0 LSB at tt and -1 LSB at ss_cold with start held after the tester phase (CI run of 2e85bf9, 2026-12-24, design notes 1.35)
+- ``flow_routed`` (Routing violations of the controller): no figure in this run against ≤ 0.
+- ``flow_setup_slow`` (Setup slack at the slow corner, 5% derate): no figure in this run against ≥ 0 ns.
+- ``flow_hold_slow`` (Hold slack at the slow corner, 5% derate): no figure in this run against ≥ 0 ns.
+- ``flow_setup_fast`` (Setup slack at the fast corner, 5% derate): no figure in this run against ≥ 0 ns.
+- ``flow_hold_fast`` (Hold slack at the fast corner, 5% derate): no figure in this run against ≥ 0 ns.
 - ``pulse_span`` (T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse): worst 1.571 ns at ss_cold against ≤ 1.5 ns (0.9492 at tt; 1.571 at ss_cold; 0.6955 at ff_hot).
   Open item: T2 + gap + T1 is 1.571 ns at ss_cold against 1.5 ns (0.70 ns at ff_hot; CI run of 2026-12-22)
-- ``comparator_trip_point`` (Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C): worst 3.078 mV at ff_hot against ≤ 0.5 mV (2.471 at tt; 0 at ss_cold; 3.078 at ff_hot).
+- ``comparator_trip_point`` (Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C): worst 1.458 mV at ss_cold against ≤ 0.5 mV (1.136 at tt; 1.457 at ss_cold; 1.254 at ff_hot).
   Open item: the four-stage comparator's trip point moves 2.47 mV at tt and 3.08 mV at ff_hot over Vm 0.78 to 1.26 V and -40 to 85 C against 0.5 mV (not read at ss_cold, where its points are unplaced); a two-stage attempt gave 1.1 to 1.9 mV (design notes 1.25)
-- ``comparator_trip_points_placed`` (Trip-point levels and temperatures whose staircase could not be placed across the trip): worst 5 at ss_cold against ≤ 0 (1 at tt; 5 at ss_cold; 0 at ff_hot).
+- ``comparator_trip_points_placed`` (Trip-point levels and temperatures whose staircase could not be placed across the trip): worst 4 at ss_cold against ≤ 0 (2 at tt; 4 at ss_cold; 1 at ff_hot).
   Open item: 5 trip points at ss_cold and 1 at tt cannot be placed (0 at ff_hot), because the slave's up source runs out of headroom near 1.26 V and its steps shrink (CI run of 2026-12-22)
+- ``trim_code`` (Trim code that the tester procedure finds): no figure in this run against 3 to 60.
+  Open item: not measured at ff_hot, see code_3p5ns, where the gain step asks for trim 20; 34 at tt and 47 at ss_cold (CI run of 2e85bf9, 2026-12-24)
 - ``pulse_difference`` (T1 - T2 against its 375 ps nominal): worst 22.24 % at ss_cold against -5 to 5 % (0.08427 at tt; 22.24 at ss_cold; -12.52 at ff_hot).
-  Open item: T1 - T2 is +22.2 % at ss_cold and -12.5 % at ff_hot against 375 ps (CI run of 2026-12-22); three redesigns of the pulse generator are recorded in the design notes and none met every corner; the trim absorbs it (trim 19 to 45); at the crossings +11.5 % (ss, 1.62 V, -40 C) and -13.6 % (ff, 1.62 V, 85 C), design notes section 6.
+  Open item: T1 - T2 is +22.2 % at ss_cold and -12.5 % at ff_hot against 375 ps (CI run of 2026-12-22); three redesigns of the pulse generator are recorded in the design notes and none met every corner; the trim absorbs it (trim 20 to 47); at the crossings +11.5 % (ss, 1.62 V, -40 C) and -13.6 % (ff, 1.62 V, 85 C), design notes section 6.
 - ``pulse_difference_temperature`` (T1 - T2 against its 375 ps nominal from -40 to 85 C): worst 4.77 % at tt temp=-40 against -4 to 4 % (4.77 at tt temp=-40; -3.839 at tt temp=85).
   Open item: T1 - T2 of the first build's pulse generator follows gate delays and vdd over temperature: +4.77 % at -40 C against 4 % (CI run of 2026-12-22)
-- ``master_charge_linearity`` (Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line): worst 7.305 LSB at ss_cold against ≤ 0.1 LSB (5.315 at tt; 7.305 at ss_cold; 4.57 at ff_hot).
+- ``master_charge_linearity`` (Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line): worst 7.303 LSB at ss_cold against ≤ 0.1 LSB (5.313 at tt; 7.303 at ss_cold; 4.571 at ff_hot).
   Open item: master charge against pulse width leaves its line by 4.6 to 7.3 LSB over the corners against 0.1 LSB, worst at ss_cold (CI run of 2026-12-22, design notes 1.19); 3.1 to 7.3 LSB at the crossings (design notes section 6); the converter's codes no longer see it since the 0.6 ns clear delay (design notes 1.30)
-- ``slave_edge_drift`` (Slave step edge term from -40 to 85 C, in percent of the step): worst 7.794 % at ff_hot against ≤ 1 % (6.73 at tt; 4.118 at ss_cold; 7.794 at ff_hot).
+- ``slave_edge_drift`` (Slave step edge term from -40 to 85 C, in percent of the step): worst 7.794 % at ff_hot against ≤ 1 % (6.742 at tt; 4.096 at ss_cold; 7.794 at ff_hot).
   Open item: the first build's slave edge terms drift by 4.1 to 7.8 % of the step from -40 to 85 C over the corners against 1 %, worst at ff_hot; the fix is not in the netlist (design notes 1.20, 1.21.1)
 - ``slave_tail_up`` (Capacitance of the up steering pair's source node): worst 55.92 fF at ss_cold against ≤ 15 fF (41.94 at tt; 55.92 at ss_cold; 36.2 at ff_hot).
   Open item: sps1 reads 36 to 56 fF over the corners on the extracted array against 15 fF, worst at ss_cold; the narrow cascodes that bring it to 16 fF are not in the netlist (design notes 1.21, 1.21.1)
 - ``slave_tail_down`` (Capacitance of the down steering pair's source node): worst 119.9 fF at ff_hot against ≤ 15 fF (54.83 at tt; 26.98 at ss_cold; 119.9 at ff_hot).
   Open item: sns1 reads 27 to 120 fF over the corners on the extracted array against 15 fF, worst at ff_hot, for the reason of slave_tail_up.
-- ``slave_step_mismatch`` (Slave step charge from the pulse generator over mismatch, sigma over mean): worst 0.1042 (tt, sigma/mean of 30 samples) against ≤ 0.04.
+- ``slave_step_mismatch`` (Slave step charge from the pulse generator over mismatch, sigma over mean): worst 0.09969 (tt, sigma/mean of 30 samples) against ≤ 0.04.
   Open item: the first build's steering pairs and tail nodes give a step sigma over mean of 0.104 over 30 samples at tt against 0.04; the redesign that read 0.068 is not in the netlist (design notes 1.21)
+- ``flow_setup_slow_cold`` (Setup slack at ss -40 C 1.60 V, 5% derate): no figure in this run against ≥ 0 ns.
+- ``flow_hold_slow_cold`` (Hold slack at ss -40 C 1.60 V, 5% derate): no figure in this run against ≥ 0 ns.
 
 .. characteristics end
 
-In that run the trimmed bench stopped at ff_hot on one conversion that could
-not take its first time step, so the code rows and the trim code are shown
-as not measured there. Such a conversion is now run once more with another
-operating point method. Run alone afterwards (``signoff sim`` of the
-trimmed bench at ff_hot, 2026-12-23), ff_hot gave trim 20 and code errors
-of 0, 0 and -1 LSB at 0.5, 2 and 3.5 ns. At tt and ss_cold the same CI run
-gave trim 33 and 47, and code errors of +1, +1, +1 and 0, 0, -1 LSB (the
-bench's log).
+In that run the trimmed bench stopped at ff_hot, where both high-phase
+anchors at trim 20 could not take their first time step by any of the four
+operating point methods, so the code rows and the trim code are shown as
+not measured there. At tt and ss_cold the procedure found trim 34 and 47,
+and the code errors at 0.5, 2 and 3.5 ns were -1, -1, 0 and 0, -1, -1 LSB
+(the bench's log in that run).
 
 6 Linearity and noise
 =====================

@@ -784,8 +784,45 @@ normal-mode code by one at most, and the test mode reads 2 to 3 codes
 more at the same lead. The 11 ns tester clock runs on through the count
 with twice the edges of the 23 ns clock of the earlier benches, under
 which these rows held, so charge that each ``start`` edge couples into Vm
-during the count is the first suspect. It was not tested. At tt and ff_hot test-mode conversions of the anchors could not
+during the count is the first suspect. Note 1.35 tests it. At tt and ff_hot test-mode conversions of the anchors could not
 be started (note 1.31), so those code rows were not measured.
+
+1.35 Tester clock edges during the count
+---------------------------------------
+
+The ``trimmed`` bench of note 1.34 let its 11 ns tester clock run on
+through every test-mode count, so the gain and anchor conversions met
+edges of ``start`` while stepping and the normal-mode checks did not. At
+ss_cold this read as test-mode codes 2 to 3 above normal-mode ones at
+trim 45, and the 3.5 ns check at -3 LSB (note 1.34). Which path carries
+an edge into Vm, Vs or the comparator was not traced. A tester clock of
+10 ns, in step with ``clk``, puts every edge at one point of each tick.
+
+A tester phase is now converted with ``start`` held still from the end of
+the converted phase until ``done``, as section 3.2 of the datasheet now
+asks. The first 3 ns phase of the gain step (2993.75 ps, trim 32) is
+converted a second time with the 11 ns clock running until ``done``, and
+the difference is printed as ``free_clock_move_lsb`` (stretch row
+``tester_clock_free``). In the CI run on a clean clone of 2e85bf9
+(2026-12-24) it read 138 against 138 at tt, 136 against 135 at ss_cold
+and 149 against 149 at ff_hot, so one code at ss_cold and none at the
+other corners at this trim (the bench's log; the row has no figure in that
+run, because the bench stopped at ff_hot after printing it). With the held clock the gain codes at ss_cold
+were 64, 64, 135 and 136 (72.5 codes of span under the free clock, 71.5
+now), and the procedure found trim 47 in place of 45.
+
+In the same run the procedure found trim 34 and offset 20 at tt, and the
+checks at 0.5, 2 and 3.5 ns read -1, -1 and 0 LSB. At ss_cold it found
+trim 47 and offset 30, and they read 0, -1 and -1 LSB. The five short
+intervals at tt read 29, 39, 49, 59 and 69, on their line. At ff_hot the gain step
+gave trim 20, and both high-phase anchors at trim 20 again failed to take
+their first step (at 4 ps, on an inner node of the gate's arm multiplexer)
+by all four methods of note 1.31, so the code rows there were not
+measured. Two scratch runs of that deck in the same state (``.spiceinit``
+included), stopped at ``ready``, took the first step and reached
+``ready``: one with Gear integration and ``rshunt`` at 1e10 ohm, one with
+the default method and ``cshunt`` of 10 aF on every node. Neither is in the
+benches yet, and neither has run a whole conversion.
 
 2 Simulation cost
 =================

@@ -263,3 +263,10 @@ plan. A finding whose fix is not in place yet keeps its row open in
      - high
      - ``pre`` held in idle, dm and ds reset with Vm and Vs (notes 1.34).
      - ``convert_start_delay``, ``trimmed``
+   * - Z2
+     - A tester clock running through the count moved test-mode codes, so
+       the trim came out low at ss_cold.
+     - high
+     - ``start`` held from the end of the converted phase until ``done``
+       (datasheet 3.2, notes 1.35).
+     - ``trimmed`` (row ``tester_clock_free``)

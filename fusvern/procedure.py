@@ -5,6 +5,8 @@
 
 A converter is any callable convert(interval_ps, trim, polarity) that returns one
 code, where polarity is "high" or "low" (the tester clock's high or low phase).
+The tester holds start still from the end of each converted phase until done:
+edges during the count move the code.
 """
 
 import dataclasses

@@ -41,61 +41,63 @@ and plots are written by `make datasheet` from the same run.
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit a855746):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 2e85bf9):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | -1 | LSB | tt | -1 | -1 | met on the schematic |
 | Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | -9 | LSB | ss_cold | -9 | 9 | met on the schematic |
-| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 | 1 | LSB | tt | -1 | 1 | met on the schematic |
-| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 | -3.7163 | % | tt temp=85 | -3.7163 | 0.21496 | met on the schematic |
-| LSB error from 25 ps at mid trim, printed only | no limit | 3.2584 | % | tt temp=-40 | -0.96816 | 3.2584 | measured on the schematic (stretch) |
+| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 | -3.8284 | % | tt temp=85 | -3.8284 | 0.3622 | met on the schematic |
+| LSB error from 25 ps at mid trim, printed only | no limit | 3.2722 | % | tt temp=-40 | -0.97604 | 3.2722 | measured on the schematic (stretch) |
 | Slave up against down current, worst from 0.75 to 1.15 V | at least -2, at most 2 | 0.64207 | % | ff_hot | -0.037906 | 0.64207 | met on the schematic |
-| Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.338 | % | tt, 3sigma of 30 samples | -0.95802 | 1.338 | met on the schematic |
-| Phase margin of the master pump's follower | at least 60 | 92.782 | deg | ff_hot | 92.782 | 94.772 | met on the schematic |
-| Phase margin of the slave pump's follower | at least 60 | 89.112 | deg | ff_hot | 89.112 | 89.327 | met on the schematic |
-| Average supply current while converting | at most 0.9 | 0.88762 | mA | tt | 0.88762 | 0.88762 | met on the schematic |
-| Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.41037 | LSB | ss_cold | 0.13064 | 0.41037 | met on the schematic |
-| Largest INL over 4 ns after trim, by code density | at most 2 | 0.74574 | LSB | ff_hot | 0.28644 | 0.74574 | met on the schematic |
-| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.47188 | LSB | ss_cold | 0.13026 | 0.47188 | met on the schematic |
-| Largest INL over 4 ns after trim, by the slope equations | at most 2 | 1.0158 | LSB | ss_cold | 0.28755 | 1.0158 | met on the schematic |
-| Largest INL by code density, stretch goal | at most 1 | 0.74574 | LSB | ff_hot | 0.28644 | 0.74574 | met on the schematic (stretch) |
-| Single-shot noise, estimated from .noise | at most 0.3 | 0.23203 | LSB | ff_hot | 0.21228 | 0.23203 | met on the schematic (stretch) |
-| Model code less transistor code at 2 ns | at least -1, at most 1 | -1 | LSB | ss_cold | -1 | 1 | met on the schematic |
+| Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.3403 | % | tt, 3sigma of 30 samples | -0.96107 | 1.3403 | met on the schematic |
+| Phase margin of the master pump's follower | at least 60 | 92.781 | deg | ff_hot | 92.781 | 94.769 | met on the schematic |
+| Phase margin of the slave pump's follower | at least 60 | 89.117 | deg | ff_hot | 89.117 | 89.331 | met on the schematic |
+| Average supply current while converting | at most 0.9 | 0.89032 | mA | tt | 0.89032 | 0.89032 | met on the schematic |
+| Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.33119 | LSB | ss_cold | 0.078065 | 0.33119 | met on the schematic |
+| Largest INL over 4 ns after trim, by code density | at most 2 | 0.82993 | LSB | ss_cold | 0.20222 | 0.82993 | met on the schematic |
+| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.39654 | LSB | ss_cold | 0.13632 | 0.39654 | met on the schematic |
+| Largest INL over 4 ns after trim, by the slope equations | at most 2 | 0.82381 | LSB | ss_cold | 0.16717 | 0.82381 | met on the schematic |
+| Largest INL by code density, stretch goal | at most 1 | 0.82993 | LSB | ss_cold | 0.20222 | 0.82993 | met on the schematic (stretch) |
+| Single-shot noise, estimated from .noise | at most 0.3 | 0.23247 | LSB | ff_hot | 0.21176 | 0.23247 | met on the schematic (stretch) |
+| Model code less transistor code at 2 ns | at least -1, at most 1 | -1 | LSB | tt | -1 | 1 | met on the schematic |
 | Failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup slack at the slow corner, 5% derate | at least 0 | 0.3135 | ns | tt | 0.3135 | 0.3135 | met |
-| Hold slack at the slow corner, 5% derate | at least 0 | 0.2573 | ns | tt | 0.2573 | 0.2573 | met |
-| Setup slack at the fast corner, 5% derate | at least 0 | 1.8435 | ns | tt | 1.8435 | 1.8435 | met |
-| Hold slack at the fast corner, 5% derate | at least 0 | 0.1572 | ns | tt | 0.1572 | 0.1572 | met |
-| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | tt | 1 | 2 | met on the schematic |
+| Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | ss_cold | 1 | 2 | met on the schematic |
+| Code of a 1 ns interval opened 10 or 300 ns after ready, less that of one opened 28 ns after it | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Code of the tester procedure's first 3 ns high phase at mid trim with an 11 ns tester clock running until done, less that with start held after the phase; printed only, as the procedure forbids edges during the count | no limit |  | LSB |  |  |  | not measured (stretch) |
 | T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.548 | ps | ff_hot | -0.548 | -0.526 | met on the schematic |
 | T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5711 | ns | ss_cold | 0.69553 | 1.5711 | missed on the schematic |
-| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 3.078 | mV | ff_hot | 0 | 3.078 | missed on the schematic |
+| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 1.4575 | mV | ss_cold | 1.1364 | 1.4575 | missed on the schematic |
 | Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 25.245 | ps | ss_cold | 25.07 | 25.245 | met on the schematic |
 | Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 9.603 | ps | ss_cold | 4.671 | 9.603 | met on the schematic |
 | Charge pulses after one arming with a free-running tester clock | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 5 |  | ss_cold | 0 | 5 | missed on the schematic |
+| Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 4 |  | ss_cold | 1 | 4 | missed on the schematic |
 | Codes of 0.25 to 1.25 ns after trim, largest distance from their line | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Trim code that the tester procedure finds | at least 3, at most 60 | 47 |  | ss_cold | 20 | 47 | met on the schematic |
+| Trim code that the tester procedure finds | at least 3, at most 60 |  |  |  |  |  | not measured |
 | T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.242 | % | ss_cold | -12.518 | 22.242 | missed on the schematic |
 | T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 4.7701 | % | tt temp=-40 | -3.8389 | 4.7701 | missed on the schematic |
-| Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.3053 | LSB | ss_cold | 4.5696 | 7.3053 | missed on the schematic |
-| Slave step edge term from -40 to 85 C, in percent of the step | at most 1 | 7.7937 | % | ff_hot | 4.1183 | 7.7937 | missed on the schematic |
+| Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.3035 | LSB | ss_cold | 4.5706 | 7.3035 | missed on the schematic |
+| Slave step edge term from -40 to 85 C, in percent of the step | at most 1 | 7.7939 | % | ff_hot | 4.0964 | 7.7939 | missed on the schematic |
 | Capacitance of the up steering pair's source node | at most 15 | 55.922 | fF | ss_cold | 36.2 | 55.922 | missed on the schematic |
 | Capacitance of the down steering pair's source node | at most 15 | 119.91 | fF | ff_hot | 26.984 | 119.91 | missed on the schematic |
-| Slave step charge from the pulse generator over mismatch, sigma over mean | at most 0.04 | 0.10421 |  | tt, sigma/mean of 30 samples | 0.10421 | 0.10421 | missed on the schematic |
+| Slave step charge from the pulse generator over mismatch, sigma over mean | at most 0.04 | 0.099692 |  | tt, sigma/mean of 30 samples | 0.099692 | 0.099692 | missed on the schematic |
 | Steps made less steps counted, enable swept across the retiming edge | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
 | First-step moves in the enable sweep, which show that it crosses the retiming edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Comparator static offset over mismatch, 3 sigma about the mean | at least -15, at most 15 | -10.774 | mV | tt, 3sigma of 30 samples | -10.774 | 8.8347 | met on the schematic |
 | Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 | 58 | steps | tt temp=-40 | 58 | 58 | met on the schematic |
-| Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 | 0.2305 | ns | tt | 0.2305 | 0.2305 | met |
-| Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 | 0.1636 | ns | tt | 0.1636 | 0.1636 | met |
+| Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit a855746):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 2e85bf9):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -103,26 +105,21 @@ The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as t
 
 <!-- results end -->
 
-In that run the trimmed bench stopped at ff_hot on one conversion that
-could not take its first time step (design notes, 1.31), so the three code
-rows and the trim code are shown as not measured, although tt and ss_cold
-gave figures: trim 33 and code errors +1, +1 and +1 LSB at 0.5, 2 and
-3.5 ns at tt, trim 47 and 0, 0 and -1 LSB at ss_cold (the bench's log in
-that run). Such a conversion is now run once more with another operating
-point method. The trimmed bench at ff_hot was then run alone
-(`signoff sim signoff/fusvern.toml trimmed --corner ff_hot`, 2026-12-23),
-with the figures given below this paragraph. No whole CI run was made after
-that change.
+In that run the trimmed bench stopped at ff_hot, where both high-phase
+anchors at trim 20 could not take their first time step by any of the four
+operating point methods (design notes, 1.31 and 1.35), so the three code
+rows and the trim code are shown as not measured there. At tt the tester
+procedure found trim 34 and offset 20, and the code errors at 0.5, 2 and
+3.5 ns were -1, -1 and 0 LSB. At ss_cold it found trim 47 and offset 30,
+and they were 0, -1 and -1 LSB (the bench's log in that run). The flow
+bench did not finish within its time-out, so the flow rows have no value.
 
-At ff_hot the tester procedure found trim 20 and offset 15, and the code
-errors at 0.5, 2 and 3.5 ns were 0, 0 and -1 LSB (two of its test-mode
-conversions took the second operating point method).
-
-The temperature bench of that run read an LSB of 25.73 ps at 27 C and mid
-trim, trim 36, and after that trim +0.21 % at -40 C and -3.72 % at 85 C
-(untrimmed +3.26 % and -0.97 %); the 4 ns conversion at -40 C read raw 190,
-50 steps under the overflow limit. The table of electrical characteristics
-in the datasheet (`doc/datasheet.rst`) is generated from the same run.
+The temperature bench of that run read an LSB of 25.72 ps at 27 C and mid
+trim, trim 36, and after that trim +0.36 % at -40 C and -3.83 % at 85 C
+(untrimmed +3.27 % and -0.98 %); the 4 ns conversion read raw 182 at
+-40 C and 190 at 85 C, 58 and 50 steps under the overflow limit. The table
+of electrical characteristics in the datasheet (`doc/datasheet.rst`) is
+generated from the same run.
 
 The CI time, the simulation cost of one conversion and the attempts on the
 rows that are still open are recorded in `doc/design_notes.rst`.
@@ -175,7 +172,10 @@ The ports of the converter are listed below.
 ## 4 Tester procedure
 
 The procedure (`fusvern/procedure.py`) runs in test mode, where the interval is
-one phase of the tester clock on `start`.
+one phase of the tester clock on `start`. In test mode, `start` must not change
+from the end of the converted phase until `done`. Edges during the count move
+the code: with an 11 ns tester clock running on, the 3 ns phase at trim 32 reads
+one code more at ss_cold (none at tt and ff_hot), and the trim comes out wrong.
 
 1. At trim 32, convert 1 ns and 3 ns high phases, each at two widths 12.5 ps
    (half an LSB) apart. m1 and m3 are the mean codes.
