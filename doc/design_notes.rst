@@ -788,7 +788,7 @@ during the count is the first suspect. Note 1.35 tests it. At tt and ff_hot test
 be started (note 1.31), so those code rows were not measured.
 
 1.35 Tester clock edges during the count
----------------------------------------
+----------------------------------------
 
 The ``trimmed`` bench of note 1.34 let its 11 ns tester clock run on
 through every test-mode count, so the gain and anchor conversions met
