@@ -16,9 +16,7 @@ LINE_PS = (250.0, 500.0, 750.0, 1000.0, 1250.0)
 def main():
     header, netlist, folder = bench.files()
 
-    def convert_all(steps, group):
-        runs = [conversion.Conversion(interval, trim, polarity, lead_ns=lead, tester_clock=clock)
-                for interval, trim, polarity, lead, clock in steps]
+    def convert_all(runs, group):
         # every conversion of a group at once: the groups are the bench's critical
         # path, and the machine is shared with the other benches anyway
         return conversion.run_many(runs, folder / group, header, netlist, workers=len(runs))
@@ -31,7 +29,8 @@ def main():
     # the count, which the procedure forbids, to show what that costs.
     plan = procedure.gain_plan()
     twin = next(step for step in plan if abs(step[0] - procedure.LONG_PS) < procedure.DITHER_PS)
-    runs = convert_all([(*step, None, "held") for step in plan] + [(*twin, None, "free")], "gain")
+    runs = convert_all([conversion.Conversion(*step) for step in plan]
+                       + [conversion.Conversion(*twin, tester_clock="free")], "gain")
     gain, free = runs[:len(plan)], runs[len(plan)]
     held = gain[plan.index(twin)]
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
@@ -50,9 +49,9 @@ def main():
     # to keep CI short.
     line = os.environ.get("SIGNOFF_CORNER") == "tt"
     anchor_plan = procedure.anchor_plan(trim)
-    checks = [(interval, trim, "normal", lead, "held") for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
-    lines = [(interval, trim, "normal", None, "held") for interval in LINE_PS if line]
-    results = convert_all([(*step, None, "held") for step in anchor_plan] + checks + lines, "anchor_and_check")
+    checks = [conversion.Conversion(interval, trim, lead_ns=lead) for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
+    lines = [conversion.Conversion(interval, trim) for interval in LINE_PS if line]
+    results = convert_all([conversion.Conversion(*step) for step in anchor_plan] + checks + lines, "anchor_and_check")
     anchors = [one["raw"] for one in results[:len(anchor_plan)]]
     offset = procedure.offset_code(anchors)
     checked_runs = results[len(anchor_plan):len(anchor_plan) + len(checks)]

@@ -58,6 +58,12 @@ def test_empty_log_fails():
         conversion.read("")
 
 
+def start_times(one):
+    lines, opening, static = conversion.stimulus(one)
+    start = next(line for line in lines if line.startswith("vstart "))
+    return [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
+
+
 def test_stimulus_orders_edges():
     lines, opening, static = conversion.stimulus(conversion.Conversion(2000.0))
     start = next(line for line in lines if line.startswith("vstart "))
@@ -69,8 +75,7 @@ def test_stimulus_orders_edges():
 
 def test_test_mode_clock_has_the_phase_width():
     lines, opening, static = conversion.stimulus(conversion.Conversion(3000.0, polarity="low"))
-    start = next(line for line in lines if line.startswith("vstart "))
-    times = [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
+    times = start_times(conversion.Conversion(3000.0, polarity="low"))
     assert opening is None
     assert times[3] - times[1] == pytest.approx(3.0)
     assert static["test_low"] == "static_high" and static["test_mode"] == "static_high"
@@ -116,20 +121,12 @@ def test_lead_sets_the_normal_mode_opening():
 
 def test_tester_phase_is_the_first_whole_one_after_ready():
     for width_ps in (1000.0, 3000.0):
-        lines, opening, static = conversion.stimulus(conversion.Conversion(width_ps, polarity="high"))
-        start = next(line for line in lines if line.startswith("vstart "))
-        times = [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
+        times = start_times(conversion.Conversion(width_ps, polarity="high"))
         closings = [time for time in times[4::4]]
         first_closing = min(time for time in closings if time > conversion.READY_NS)
         assert first_closing - conversion.READY_NS == pytest.approx(conversion.TESTER_SETUP_NS + 0.1)
         assert conversion.opening_ns(conversion.Conversion(width_ps, polarity="high")) == pytest.approx(
             first_closing - 0.1 - width_ps / 1000 + conversion.TESTER_PERIOD_NS)
-
-
-def start_times(one):
-    lines, opening, static = conversion.stimulus(one)
-    start = next(line for line in lines if line.startswith("vstart "))
-    return [float(word[:-1]) for word in start.split("(")[1].split()[0::2]]
 
 
 def test_held_tester_clock_stops_at_the_close_of_the_converted_phase():

@@ -151,9 +151,9 @@ def stimulus(conversion):
         # tester clock, whose phases run from well before ready; held, it
         # stops at the close of the converted phase, and free, it runs on
         high, low = (("vdd", 0) if conversion.polarity == "high" else (0, "vdd"))
-        opening = opening_ns(conversion)
-        last = opening if conversion.tester_clock == "held" else stop_time_ns(conversion)
-        time = opening - TESTER_PERIOD_NS * ((opening - 1.0) // TESTER_PERIOD_NS)
+        phase = opening_ns(conversion)
+        last = phase if conversion.tester_clock == "held" else stop_time_ns(conversion)
+        time = phase - TESTER_PERIOD_NS * ((phase - 1.0) // TESTER_PERIOD_NS)
         points = [(0, low)]
         while time <= last + 1e-9:
             points += _edge(time, low, high) + _edge(time + width, high, low)
