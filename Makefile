@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CTRL_RTL := rtl/fusvern_ctrl_cosim.sv rtl/fusvern_ctrl.sv
 GDS      := build/layout/fusvern_pump_array.gds
 
-.PHONY: all rtl layout sizing sizing-plot logic flow test convert signoff check results datasheet crossings clean
+.PHONY: all rtl layout sizing sizing-plot logic flow test convert signoff check results datasheet crossings startup extracted clean
 
 all: rtl layout
 
@@ -64,14 +64,29 @@ results:
 	$(PYTHON) doc/results.py
 
 # Datasheet tables and plots from the last run of signoff/fusvern.toml
+# with the figures of make extracted, where that run is in build/
+EXTRACTED_RUNS := $(wildcard build/signoff/fusvern_extracted.sim.convert build/signoff/fusvern_extracted.sim.trimmed)
+
 datasheet:
-	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/datasheet.py $(if $(EXTRACTED_RUNS),--extracted $(EXTRACTED_RUNS))
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges (outside CI)
 # ----------------------------------------------------------------------------
 crossings: rtl layout
 	signoff run crossings/fusvern_crossings.toml
+
+# Bias settling after power-up at the three corners (outside CI), for the
+# datasheet's wait before the first arm; runs in build/signoff/fusvern.sim.startup
+startup: rtl layout
+	signoff sim signoff/fusvern.toml startup --corner tt,ss_cold,ff_hot
+
+# Converter benches on the kit cells as extracted (outside CI): convert at
+# every corner, and the tester procedure at ss_cold, where the trim lies
+# nearest the DAC's end; runs in build/signoff/fusvern_extracted.sim.*
+extracted: rtl layout
+	signoff sim signoff/fusvern_extracted.toml convert --corner tt,ss_cold,ff_hot
+	signoff sim signoff/fusvern_extracted.toml trimmed --corner ss_cold
 
 clean:
 	rm -rf build

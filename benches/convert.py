@@ -23,6 +23,8 @@ def main():
         bench.show(f"raw_{label}", one["raw"])
         bench.show(f"done_{label}_ns", one["done_ns"])
     bench.show("overflow_3ns", results[-1]["overflow"])
+    # the charge pulse of a zero interval is the gate's clear delay
+    bench.show("clear_delay_ns", results[0]["charge_ns"])
     bench.show("error_lsb", raw[3000.0] - raw[1000.0] - procedure.IDEAL_SPAN)
     bench.show("step_0_25ps", raw[25.0] - raw[0.0])
 

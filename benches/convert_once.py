@@ -5,6 +5,7 @@
 
 import argparse
 import pathlib
+import subprocess
 import sys
 import tomllib
 
@@ -33,8 +34,20 @@ def hand_files(name, folder, temp=None):
     header.write_text(f"{spicerun.kit_lib(corner['process'])}\n.temp {corner['temp'] if temp is None else temp}\n"
                       f".param vdd={corner['vdd']}\n.param {params}\n")
     netlist = folder / "netlist.spice"
-    netlist.write_text("".join(f'.include "{ROOT / "spice" / block}.spice"\n' for block in BLOCKS))
+    netlist.write_text("".join(f'.include "{path}"\n' for path in extracted_kit_cells())
+                       + "".join(f'.include "{ROOT / "spice" / block}.spice"\n' for block in BLOCKS))
     return header, netlist
+
+
+def extracted_kit_cells():
+    """The kit cells of signoff/fusvern.cells.toml, as signoff extract writes them from the kit's layouts."""
+    config = tomllib.loads((ROOT / "signoff/fusvern.cells.toml").read_text())
+    names = [cell["name"] for cell in config["cell"] if cell["name"].startswith("sky130_fd_sc_hd__")]
+    done = subprocess.run(["signoff", "extract", "signoff/fusvern.toml", *names], cwd=ROOT, capture_output=True, text=True)
+    paths = [ROOT / "build/extracted" / f"{name}.spice" for name in names]
+    if done.returncode != 0 or not all(path.is_file() for path in paths):
+        raise SystemExit(f"signoff extract failed: {(done.stderr or done.stdout)[-400:]}")
+    return paths
 
 
 def main():

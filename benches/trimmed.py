@@ -24,19 +24,23 @@ def main():
     # Gain step at mid trim, high phases
     # The tester's phases are the first whole ones after ready, start is held
     # still from the end of the converted phase until done, and the
-    # normal-mode checks open later, as a user's intervals can. The first 3 ns
-    # phase is converted once more with the tester clock running on through
-    # the count, which the procedure forbids, to show what that costs.
+    # normal-mode checks open later, as a user's intervals can. At the typical
+    # corner the first 3 ns phase is converted once more with the tester clock
+    # running on through the count, which the procedure forbids, to show what
+    # that costs; the figure is printed only, so the other corners leave it out
+    # to keep CI short.
+    typical = os.environ.get("SIGNOFF_CORNER") == "tt"
     plan = procedure.gain_plan()
     twin = next(step for step in plan if abs(step[0] - procedure.LONG_PS) < procedure.DITHER_PS)
     runs = convert_all([conversion.Conversion(*step) for step in plan]
-                       + [conversion.Conversion(*twin, tester_clock="free")], "gain")
-    gain, free = runs[:len(plan)], runs[len(plan)]
-    held = gain[plan.index(twin)]
+                       + [conversion.Conversion(*twin, tester_clock="free")] * typical, "gain")
+    gain = runs[:len(plan)]
     mean_short, mean_long = procedure.gain_means([one["raw"] for one in gain])
-    bench.show("raw_3ns_held", held["raw"])
-    bench.show("raw_3ns_free", free["raw"])
-    bench.show("free_clock_move_lsb", free["raw"] - held["raw"])
+    if typical:
+        held, free = gain[plan.index(twin)], runs[len(plan)]
+        bench.show("raw_3ns_held", held["raw"])
+        bench.show("raw_3ns_free", free["raw"])
+        bench.show("free_clock_move_lsb", free["raw"] - held["raw"])
     # A part that needs a code past the DAC is rejected by the tester, and so
     # is this corner: its code rows are not measured.
     trim = procedure.trim_code(mean_short, mean_long)
@@ -47,10 +51,9 @@ def main():
     # Short intervals on a line show the comparator's input capacitance. They
     # open at the default time and are converted at the typical corner only,
     # to keep CI short.
-    line = os.environ.get("SIGNOFF_CORNER") == "tt"
     anchor_plan = procedure.anchor_plan(trim)
     checks = [conversion.Conversion(interval, trim, lead_ns=lead) for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
-    lines = [conversion.Conversion(interval, trim) for interval in LINE_PS if line]
+    lines = [conversion.Conversion(interval, trim) for interval in LINE_PS if typical]
     results = convert_all([conversion.Conversion(*step) for step in anchor_plan] + checks + lines, "anchor_and_check")
     anchors = [one["raw"] for one in results[:len(anchor_plan)]]
     offset = procedure.offset_code(anchors)
@@ -69,7 +72,7 @@ def main():
         bench.show(f"error_{label}ns_lsb", code - interval / 25.0)
         bench.show(f"lead_{label}ns_ns", one["lead_ns"])
     bench.show("mode_difference_lsb", checked_runs[1]["raw"] - sum(anchors) / len(anchors))
-    if line:
+    if typical:
         for interval, raw in zip(LINE_PS, line_raw):
             bench.show(f"raw_{interval:g}ps", raw)
         bench.show("short_line_residual_lsb", procedure.line_residual_lsb(list(LINE_PS), line_raw))

@@ -61,7 +61,6 @@ def deck(header, netlist, level, charge_ns, preset_ns):
         f"* fusvern trip point at {level:g} V",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        spicerun.kit_cells(),
         f'.include "{conversion.ROOT / "spice/fusvern_pumps.spice"}"',
         "vvdd vdd 0 {vdd}",
         f"vvpre vpre_src 0 {precharge(level)}",
@@ -84,7 +83,7 @@ def deck(header, netlist, level, charge_ns, preset_ns):
         "cwire cmp 0 5f",
         # The overdrive is read from the simulated nodes themselves, so the
         # default reltol serves; the conversion decks need 1e-4 for the step.
-        ".option klu rshunt=1e12",
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "save v(vs) v(vm) v(cmp)",

@@ -2,12 +2,13 @@
 # ============================================================================
 # datasheet.py  datasheet tables and plots from a sign-off run
 # ============================================================================
-"""python3 doc/datasheet.py [FOLDER]
+"""python3 doc/datasheet.py [FOLDER] [--extracted FOLDER ...]
 
 Writes the generated parts of doc/datasheet.rst and its plots from the run
-that sign-off left in FOLDER (default build/signoff/fusvern). Every input is
-read and checked before anything is written, so a failed run leaves the
-datasheet as it was.
+that sign-off left in FOLDER (default build/signoff/fusvern), and with
+--extracted the figures on the kit cells as extracted from the folders of
+make extracted. Every input is read and checked before anything is written,
+so a failed run leaves the datasheet as it was.
 """
 
 import argparse
@@ -94,7 +95,8 @@ def load_toml(path):
 def configuration():
     """Rows and corner names of signoff/fusvern.toml with its included limits."""
     top = load_toml(CONFIGURATION)
-    parts = [load_toml(ROOT / top["include"])] if "include" in top else []
+    included = top.get("include", [])
+    parts = [load_toml(ROOT / name) for name in ([included] if isinstance(included, str) else included)]
     parts.append(top)
     rows, corners = {}, []
     for part in parts:
@@ -195,12 +197,17 @@ def read_table(folder, rows):
     return entries
 
 
+def command_figures(path):
+    """{name: text} of the "name = value" lines that a command bench printed."""
+    return dict(re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.MULTILINE))
+
+
 def read_conversion_times(folder, corners):
     """done_*_ns and raw_* of the convert bench at each corner."""
     found = {}
     for corner in corners:
         path = need(folder / "spec/convert" / corner / "command.log", "the convert bench did not run at this corner")
-        figures = dict(re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.MULTILINE))
+        figures = command_figures(path)
         rows = []
         for label, interval_ps in CONVERT_INTERVALS:
             try:
@@ -210,6 +217,41 @@ def read_conversion_times(folder, corners):
                 raise DatasheetError(f"{shown(path)} gives no number for raw_{label} or done_{label}_ns") from None
             rows.append((interval_ps, raw, done_ns))
         found[corner] = rows
+    return found
+
+
+EXTRACTED_CONVERT = ("clear_delay_ns", "error_lsb", "step_0_25ps", "start_delay_lsb", "trim_estimate")
+EXTRACTED_TRIMMED = ("trim", "offset", "error_0p5ns_lsb", "error_2ns_lsb", "error_3p5ns_lsb")
+
+
+def read_extracted(folders, corners):
+    """Figures of make extracted: the convert bench at every corner, the trimmed bench where it ended.
+
+    folders are the run folders of make extracted; each bench is read from the
+    first of them that holds it.
+    """
+    holding = {bench: next((one for one in folders if any((one / "spec" / bench).glob("*/command.log"))), None)
+               for bench in ("convert", "trimmed")}
+    if holding["convert"] is None:
+        raise DatasheetError(f"none of {', '.join(shown(one) for one in folders)} holds the convert bench: "
+                             "run make extracted first")
+    folder = holding["convert"]
+    found = {"times": read_conversion_times(folder, corners), "convert": {}, "trimmed": {}}
+    for corner in corners:
+        for bench, names in (("convert", EXTRACTED_CONVERT), ("trimmed", EXTRACTED_TRIMMED)):
+            if holding[bench] is None:
+                continue
+            path = holding[bench] / "spec" / bench / corner / "command.log"
+            if not path.is_file():
+                continue   # a missing convert log has failed in read_conversion_times already
+            figures = command_figures(path)
+            if bench == "trimmed" and not all(name in figures for name in names):
+                continue
+            try:
+                found[bench][corner] = {name: float(figures[name]) for name in names}
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{shown(path)} gives no number for one of {', '.join(names)}") from None
+    found["date"] = file_date(folder / "spec" / "convert" / corners[0] / "command.log")
     return found
 
 
@@ -372,17 +414,38 @@ def miss_item(entry, values, reasons):
     return item
 
 
-def timing_block(times, run):
+def timing_table(times):
+    """Raw codes and done times of the convert bench, less the end of each interval."""
     lines = []
     for corner, rows in times.items():
         for interval_ps, raw, done_ns in rows:
             after = done_ns - conversion.START_NS - interval_ps / 1000
             lines.append([corner, number(interval_ps / 1000), str(raw), f"{after:.1f}",
                           f"{after - raw * conversion.STEP_NS:.1f}"])
+    return simple_table(["Corner", "Interval (ns)", "Raw", "End of interval to done (ns)",
+                         "Less raw × 5 ns (ns)"], lines)
+
+
+def timing_block(times, run):
     text = [f"Figures of the ``convert`` bench in the sign-off run whose values.csv is dated {run['date']}, "
             f"with the sources at commit {run['commit']}.", ""]
-    text += simple_table(["Corner", "Interval (ns)", "Raw", "End of interval to done (ns)",
-                          "Less raw × 5 ns (ns)"], lines)
+    return text + timing_table(times)
+
+
+def extracted_block(found, folders):
+    text = [f"Figures of ``make extracted`` ({', '.join(shown(one) for one in folders)}; the convert bench's "
+            f"log dated {found['date']}): the ``convert`` and ``trimmed`` benches with every kit cell as extracted.", ""]
+    text += timing_table(found["times"]) + [""]
+    lines = []
+    for corner, figures in found["convert"].items():
+        trimmed = found["trimmed"].get(corner)
+        lines.append([corner, f"{figures['clear_delay_ns']:.2f}", number(figures["error_lsb"]),
+                      number(figures["step_0_25ps"]), number(figures["start_delay_lsb"]),
+                      number(figures["trim_estimate"]),
+                      number(trimmed["trim"]) if trimmed else "not run",
+                      ", ".join(number(trimmed[name]) for name in EXTRACTED_TRIMMED[2:]) if trimmed else "not run"])
+    text += simple_table(["Corner", "Clear delay (ns)", "Gain error (LSB)", "25 ps step", "Start delay (LSB)",
+                          "Trim estimate", "Trim found", "Code errors at 0.5, 2, 3.5 ns (LSB)"], lines)
     return text
 
 
@@ -478,7 +541,7 @@ def replace_block(text, block, lines):
     return head + "\n".join([begin, "", *lines, "", end]) + tail
 
 
-def build(folder):
+def build(folder, extracted=None):
     rows, corners = configuration()
     values, values_path = read_values(folder, rows)
     entries = read_table(folder, rows)
@@ -496,6 +559,8 @@ def build(folder):
         raise DatasheetError(f"{shown(DATASHEET)} is missing")
     text = DATASHEET.read_text()
     text = replace_block(text, "timing", timing_block(times, run))
+    if extracted is not None:
+        text = replace_block(text, "extracted", extracted_block(read_extracted(extracted, corners), extracted))
     text = replace_block(text, "characteristics", characteristics_block(entries, values, reasons, run))
     plots = {"datasheet_transfer.png": transfer_plot(curves, run),
              "datasheet_linearity.png": linearity_plot(curves, run),
@@ -507,12 +572,21 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folder", nargs="?", default=DEFAULT_FOLDER,
                         help=f"sign-off folder of the run (default {DEFAULT_FOLDER})")
-    folder = pathlib.Path(parser.parse_args().folder)
+    parser.add_argument("--extracted", metavar="FOLDER", nargs="+",
+                        help="run folders of make extracted, for the figures on the kit cells as extracted")
+    arguments = parser.parse_args()
+    folder = pathlib.Path(arguments.folder)
     folder = folder if folder.is_absolute() else ROOT / folder
+    extracted = None
+    if arguments.extracted:
+        extracted = [pathlib.Path(one) if pathlib.Path(one).is_absolute() else ROOT / one for one in arguments.extracted]
     try:
         if not folder.is_dir():
             raise DatasheetError(f"{shown(folder)} is not a folder: run a whole signoff run signoff/fusvern.toml first")
-        text, plots = build(folder)
+        for one in extracted or []:
+            if not one.is_dir():
+                raise DatasheetError(f"{shown(one)} is not a folder: run make extracted first")
+        text, plots = build(folder, extracted)
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

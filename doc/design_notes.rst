@@ -824,6 +824,242 @@ included), stopped at ``ready``, took the first step and reached
 the default method and ``cshunt`` of 10 aF on every node. Neither is in the
 benches yet, and neither has run a whole conversion.
 
+1.36 Kit cells as extracted, and the controller's supply
+--------------------------------------------------------
+
+Every transistor bench took the kit cells from the kit's bare netlists,
+which carry no junction areas and no wiring, and the supply bench drove
+the gate-level controller's tick pins from an ideal source, whose charge
+no supply counted. The converter's command benches then listed every
+kit cell in ``signoff/fusvern.toml`` with ``parasitics = "c"``, so that
+sign-off writes each as Magic extracts it from the kit's layout ahead of
+the blocks' bare copies, and a bench fails when a kit cell that its deck
+instantiates is not first defined as extracted (note 1.37 says which
+benches run which cells now). The gate-level
+controller takes its cells from the same netlist, and its tick passes a
+kit ``buf_2`` and a clock buffer on the controller's supply.
+
+On these cells, with the tick through ``buf_2`` and one ``clkbuf_16`` for
+the first controller's 79 flip-flops, the supply bench read 0.732 mA for
+the analog part and 0.515 mA for the controller, 1.247 mA in all at tt
+against 0.9 mA (``signoff sim`` at tt of this netlist, 2026-12-24). The
+controller clocked all 79 of its flip-flops on every 5 ns tick in every
+state, and clock pins take most of its current.
+
+Mend. The controller gates its tick per register group: the arm
+synchroniser on every tick; the timer and ``ended`` synchroniser in
+precharge and wait; the comparator samples, the low count and a two-bit
+step history in the count; the high count on a carry of the low one; the
+state, status, offset, ``raw`` and ``code`` on a change of state. The
+count of the previous tick and of the one before, which two 8-bit
+registers held, are now the count less the last one or two steps, so 14
+flip-flops fewer are clocked while counting. The attempts, each a
+gate-level run of the recorded 2 ns conversion at tt (scratch runs):
+
+1. Gates as a latch and an AND from synthesis, the arm synchroniser on
+   the bare tick: the controller never left idle. The gated tick of the
+   41 state and result flip-flops, on one ``and2_0``, came 0.23 ns after
+   the arm synchroniser's, which changed ``arm_rise`` under it (a hold
+   race).
+2. The kit's ``dlclkp`` in each place, the arm synchroniser behind an
+   always-enabled gate, and the group of 41 split in two with gate
+   strengths chosen so that the gated ticks come 0.15 to 0.25 ns after the
+   tick: ``raw`` 108 as the conversion, and 0.172 mA over the conversion
+   with the ``clkbuf_16``, 0.904 mA in all.
+3. The subtraction of the step history held at zero until ``cmp_sync``
+   rises, so that its gates stop switching on every step: 0.151 in place
+   of 0.163 mA while counting (200 ns runs). The ``clkbuf_16`` drove only
+   the six gates now; a ``clkbuf_4`` in its place gives the same 0.23 ns
+   delay, and the two buffers draw 19 in place of 36 uA.
+
+The gate-level run of the final netlist at tt did not finish within the
+30 minutes that the bench then allowed it (it now has 80). A second
+``signoff sim`` of the supply bench at tt, alone on the machine
+(2026-12-25), read 732.5 uA for the analog part and 143.0 uA for
+the controller, 0.875 mA in all against 0.9 mA, with the gate-level
+controller's raw 108 and ``done`` as the conversion's.
+
+The same cells stopped the ``trimmed`` bench at ss_cold: its test-mode
+conversions ran past their hour. Over the first 4 ns of such a deck, KLU
+took 16,436 Newton iterations for 512 time points on the extracted cells,
+and the default solver 571 for 144; over 150 ns the default solver took
+140 s where KLU had taken 113 s on the bare cells. No single cell caused
+it (one extracted cell type at a time took 4 iterations a point; inv_1
+and buf_1 together, 17). Decks on the extracted cells run without KLU.
+
+The extracted cells also move the converter's figures. The 2 ns
+conversion at trim 32 and tt of the supply bench read raw 108, where the
+bare cells gave 98. A CI run on a clean clone of d00cb27 (2026-12-25) was
+stopped after 76 minutes, with the ``trimmed`` bench still in its gain
+step at every corner (8 of its 15 gain conversions done) and its ngspice
+runs sharing 8 cores at a load of about 23, so no whole CI run of this
+netlist exists. Its ``convert`` bench had finished at tt and ff_hot: at
+trim 32, raw 70 and 146 at 1 and 3 ns at tt (-4 LSB, at the edge of
+``convert_typical``), and 66 and 148 at ff_hot (+2 LSB); the 25 ps step 1
+code and the start delay 0 at both. At ss_cold, ``signoff sim`` of the
+same bench on the same analog netlist (before the last change to the
+controller, whose sequence is the same tick for tick) read 80 and 145
+(-15 LSB against -16), a 25 ps step of 0 and a start delay of 0. The
+``trimmed``, ``lsb_temp``, ``model`` and ``trip_point`` figures on these
+cells have not been measured.
+
+1.37 CI time with the kit cells as extracted
+--------------------------------------------
+
+With every converter bench on the extracted kit cells (note 1.36), a CI
+run would not end within the 120 minutes in which it lands. Single
+conversions of 1 ns at trim 32 and tt, each run alone with
+``/usr/bin/time`` (2026-12-25, user CPU):
+
+=====================================  ======  ===========  =========  ==========
+Kit cells, solver                      raw     Accepted     Rejected   CPU s
+=====================================  ======  ===========  =========  ==========
+extracted, default                     70      15,794       5,961      490
+bare, default                          58      14,128       5,079      284
+bare, KLU                              58      14,152       5,084      231
+=====================================  ======  ===========  =========  ==========
+
+The time points and Newton iterations (88,835 against 79,186) follow the
+length of the conversion, and each iteration costs about 1.6 times as
+much on the extracted cells, whose MOSFETs carry junction areas and whose
+nets are joined by coupling capacitances. The same conversion took 617 s
+at ss_cold and 483 s at ff_hot. KLU on the extracted cells did not leave
+gmin stepping at the operating point at tt or ss_cold within three
+minutes. A larger maximum step (``tran 1n`` or ``500p``, 497 s and 519 s)
+and ``itl4=25`` (221 s against 223 s over the first 220 ns of a 2 ns
+conversion) gave nothing. ``xtrtol`` 10 and 14 cut 17 and 22 % over the
+same 220 ns, but moved the mean of the last 12 Vs steps by +2.4 and
++0.9 % and tripled their spread, so no tolerance was eased. The ``model``
+bench at tt took 2,852 s of user CPU with up to 14 runs on the machine,
+and the ``trip_point`` bench 320 s.
+
+Added up from these figures, a sign-off with the ``convert``, ``trimmed``,
+``lsb_temp`` and ``model`` benches on the extracted cells needs some 1,100
+CPU minutes, of which the conversions are about two thirds, and more than
+140 minutes on 8 cores. Those four benches therefore run the kit's bare
+cells with KLU in CI (their commands set ``FUSVERN_KIT_CELLS=bare``, and a
+deck that mixes the two fails), and ``supply``, ``trip_point`` and
+``startup`` run the extracted cells. ``make extracted`` runs the
+``convert`` bench at every corner and the tester procedure at ss_cold on
+the extracted cells outside CI (``signoff/fusvern_extracted.toml``), and
+the datasheet takes their figures from it; the pending row
+``extracted_kit_cells`` keeps the other rows on those cells open.
+
+``make extracted``'s ``convert`` bench (2026-12-25, 10,945 s of user CPU
+for the three corners, alone on the machine for most of its 34 minutes)
+read, at trim 32:
+
+=========  ======================  ===========  ==========  ============  ===========
+Corner     Raw at 0, 25 ps, 1, 3   Gain error   25 ps step  Clear delay   Trim
+           ns                      (LSB)                    (ns)          estimate
+=========  ======================  ===========  ==========  ============  ===========
+tt         32, 33, 70, 146         -4           1           0.874         39
+ss_cold    47, 47, 80, 145         -15          0           1.551         61
+ff_hot     25, 26, 66, 148         +2           1           0.620         29
+=========  ======================  ===========  ==========  ============  ===========
+
+The start delay was 0 at every corner. The clear delay is the charge
+pulse of the zero interval (``clear_delay_ns``, which the bench now
+prints); the gate bench reads 0.50, 0.84 and 0.37 ns on the bare cells.
+The codes are those of the CI run of d00cb27 at tt and ff_hot and of the
+``signoff sim`` at ss_cold of note 1.36, so these runs repeat them. The
+trim estimate is ``trim_needed`` from the single 1 ns and 3 ns
+conversions. At ss_cold it is 61, past the 60 of row ``trim_code`` and
+two codes from the DAC's last, where the bare cells give 47.
+``make extracted``'s tester procedure at ss_cold (2026-12-25, alone on the
+machine for its last 31 minutes) read gain codes 81, 82, 146 and 147 at
+trim 32, found trim 61 and offset 57, and the checks at 0.5, 2 and 3.5 ns
+read +1, -1 and 0 LSB. On the extracted cells the trim at ss_cold therefore
+misses ``trim_code`` by one code, with two codes of the DAC left; the code
+rows hold.
+
+Two changes make the CI shorter without moving a row:
+
+- The offset is found from two conversions at the new trim, 1 ns as a
+  high phase and 3 ns as a low phase, as the architecture's section 4
+  allows, in place of four: round((c1 + c3)/2) - 80 still stands at 2 ns
+  and cancels the pin's rise against fall skew (``test_procedure.py``).
+- The tester clock's free-running twin of the first 3 ns phase, a printed
+  figure only (row ``tester_clock_free``), is converted at tt alone.
+
+A whole ``.ci/run`` on a clean clone of 3b9881f with an empty HOME
+(2026-12-25) took 1 h 47 min of wall time and 702 min of user CPU on 8
+cores, and ended with ``signoff/pumps.toml`` SIGNOFF PASS and
+``signoff/fusvern.toml`` SIGNOFF OPEN, every failing row on the pending
+list and the three planted faults caught. Two scratch ngspice runs shared
+the machine for 11 of its last 31 minutes and up to five at nice 19 for
+the other 20. Its spec stage took 5,498 s. Every bench but ``supply`` had
+ended 77 minutes into the run; the supply bench had started 51 minutes
+into it, behind the first wave of benches, and its conversion (23 minutes
+with some twenty runs on the machine) and gate-level run (18 minutes) ended
+the stage. The fault stage, mostly the model bench at three corners on the
+copy with the short clear delay, took 856 s. One change since shortens
+that tail: the gate-level run uses KLU and saves only the vectors it
+reads, which took 624 s of user CPU in place of about 18 minutes on the
+same deck and read 143.01 uA and raw 108 as before. A second, ngspice at
+nice 5 in every converter bench but ``supply``, was taken out again
+(note 1.38). The ``flow`` bench passed its 15-minute time-out again.
+
+A third was tried and left out: the model's two trip staircases ended
+once the comparator had stayed high for about five steps (a 1 Mohm and
+8 fF probe on ``cmp``), in place of running all 120 steps. The 1012.5 ps
+staircase at tt then ended at 451 ns in place of 682.5 ns (298 s of user
+CPU), but the probe's node changed the time steps, and the step read
+2.2918 mV against 2.2958 mV and the trip bracket -0.89 to +1.31 mV against
+-0.67 to +1.47 mV. ``model_agreement`` stands at -1 and +1, the edges of
+its limit, in the last CI run, so a change that moves the model's trip
+point by numerical noise was not taken for about 5 CPU minutes a corner.
+
+1.38 A bench without its figure on a loaded machine
+---------------------------------------------------
+
+The CI run of aaed3ea (2026-12-25) ended SIGNOFF FAIL after 6,973 s: the
+planted fault ``gate_short_clear_delay`` could catch nothing, because
+``spec:inl_slope`` had already failed without it in the spec stage. Run
+alone with ``signoff sim`` at each corner on a fresh clone of that commit,
+the ``model`` bench read ``inl_slope`` 0.167, 0.824 and 0.749 LSB at tt,
+ss_cold and ff_hot, the figures of the CI run of 3b9881f, so the bench lost
+its figure to its run, not to the circuit. The part of that CI's output
+that was kept begins after the spec stage, so its error line was not read.
+
+Cause, as inferred: that commit started ngspice at nice 5 in every
+converter bench but ``supply`` (note 1.37), while the sign-off's own block
+decks run at nice 0. With more runs than cores, a run at nice 5 gets about
+a third of the share of one at nice 0, so one of the model bench's block
+runs could pass its 30-minute time-out. The CI run of 3b9881f, without the
+nice, gave every figure of the bench. Fix: ngspice starts at its bench's
+priority again.
+
+A failed conversion now also ends the others of its group, since a bench
+uses a group's figures together. At ff_hot the trimmed bench's first
+offset anchor at trim 20 cannot take a first step (note 1.31). In the CI
+run of 3b9881f its four partner runs went on for some 86 minutes of run
+time after it had failed; alone with ``signoff sim`` (2026-12-25), the
+group ended 86 s after it began, and the whole bench
+took 12 min 42 s of wall time and 2,443 s of user CPU.
+
+The CI run of 3b29aea (2026-12-25, stopped in its fault stage to leave
+time for the next) ended its spec stage after 6,587 s, SIGNOFF OPEN, with
+every figure of the model bench and every failing row on the pending
+list. The same conversions took 30 to 40 % longer than in the CI run of
+3b9881f (the trimmed bench's gain runs at tt 23 to 45 minutes against 16
+to 36), with the same 22 run slots, which points to a slower machine
+that day; the cause was not measured.
+The ``supply`` bench started only 71 minutes into the stage: each
+converter bench holds one of sign-off's run tokens while its conversions
+run side by side in the slots, and the sign-off starts its rows' runs in
+the order of the rows, so the 33 runs of ``slave_match`` and the three of
+``followers`` took the tokens that the first wave freed, and the supply
+bench's conversion and gate-level run followed them and ended the stage.
+
+Giving that sign-off half as many tokens again as cores (``signoff run
+-j 12``) was tried in the CI run of b06caf1 and taken out again. The
+supply bench then started 27 minutes into the stage, but with some 25
+runs on 8 cores the model bench's block runs passed their 30-minute
+time-out at tt and ss_cold and the trimmed bench its 100 minutes at tt
+and ss_cold, so the stage lost those rows' figures. The CI time is bound by the
+user CPU, not by the order of the runs.
+
 2 Simulation cost
 =================
 
@@ -858,9 +1094,10 @@ About six Newton iterations are taken a point, and one iteration costs 5 to
 depending on the load of the machine. Only the reltol of 1e-4 keeps the
 step within 0.5 % of the reference, so no tolerance was eased. abstol and
 vntol alone change nothing, and bridging raw and code back to analog nodes
-costs nothing measurable. KLU takes the same steps as the default solver
+costs nothing measurable. KLU took the same steps as the default solver
 and was 14 % faster in a side-by-side run of 100 ns (91.5 s against
-78.6 s), so every conversion deck now uses it.
+78.6 s) on the bare kit cells; on the extracted ones it failed to converge
+at ss_cold (note 1.36), and only decks on the bare cells use it (note 1.37).
 
 With the drawn array extracted (capacitance only), a zero-interval
 conversion at tt took 150 s for 98 ns with the array's schematic and about
@@ -946,8 +1183,36 @@ the machine fully loaded. The CI time stays listed.
 
 No block is self-biased. Every bias current is a copy of ``iref`` through
 ``fusvern_bias``, and the followers, comparator and pulse generator take
-their tails from vbn and vbp units. There is therefore no start-up bench and
-no start-up row.
+their tails from vbn and vbp units, so there is no start-up row. The bias
+does take time to settle after power-up: ``iref`` charges the mirror gates
+of both pumps, and the slave reference ``ibs`` and the slave's NMOS cascode
+bias ``vcns`` come last.
+
+The ``startup`` bench (``make startup``, outside CI; no row reads it)
+raises vdd and ``iref`` together from zero in 10 ns, with the controller's
+pins held as in reset (``pre`` high, the clock still, trim 32), and saves
+the bias block's outputs and the four cascode biases of the pumps for
+40 us. A node has settled once it stays within 0.1 mV of its final value,
+and the run fails unless each node moves less than 0.1 mV over its last
+10 us. ``signoff sim signoff/fusvern.toml startup`` on the extracted kit
+cells and array (2026-12-25) gave:
+
+=========  ==========  ==========  ==========
+Corner     ``ibs``     ``vcns``    slowest
+=========  ==========  ==========  ==========
+tt         6.08 us     6.39 us     6.39 us
+ss_cold    6.27 us     6.55 us     6.55 us
+ff_hot     6.10 us     6.43 us     6.43 us
+=========  ==========  ==========  ==========
+
+The waveforms at all three corners show ``ibs`` slewing from vdd down to
+its level over about 3 us, the current of ``iref``'s copy charging the
+slave mirror's gates, and ``vcns`` rising only once ``ibs`` is near its
+level, then both settling without ringing. Every other node is within
+0.1 mV by 5.3 us. The datasheet therefore asks for 10 us from power-up to
+the first ``arm``. The run holds the clock still; with it running, the
+pulse generator draws its ramp currents from vbn and vbp units on every
+edge, which this run does not show.
 
 4 Pump array layout
 ===================

@@ -117,7 +117,7 @@ the test or run that covers it.
        interval. The next opening edge starts a whole phase.
      - ``gate_tb.sp`` (``ready`` phase swept, ``test_phase_error_ps``)
    * - C2
-     - The PMOS mirror of an NMOS-input OTA sits at VDD - |Vgs,p|, about
+     - The PMOS mirror of an NMOS-input OTA sits at VDD - \|Vgs,p\|, about
        0.52 V at ss_cold, below the pair's source with 1.26 V in, so the
        followers and the comparator input stage lose their gain at the top
        of the range.
@@ -270,3 +270,17 @@ plan. A finding whose fix is not in place yet keeps its row open in
      - ``start`` held from the end of the converted phase until ``done``
        (datasheet 3.2, notes 1.35).
      - ``trimmed`` (row ``tester_clock_free``)
+   * - Z3
+     - On kit cells as extracted, with the tick's buffers counted, the
+       supply read 1.247 mA at tt against 0.9 mA; the controller clocked
+       79 flip-flops on every tick.
+     - high
+     - Clock gates per register group, a two-bit step history (notes 1.36).
+     - ``supply`` (row ``supply_current``)
+   * - Z4
+     - A conversion armed soon after power-up read a wrong code: ``ibs``
+       and ``vcns`` settle last, 6.4 to 6.6 us after vdd and ``iref`` rise.
+     - medium
+     - The datasheet asks for 10 us before the first ``arm`` (notes,
+       section 3).
+     - ``startup`` (``make startup``)

@@ -63,9 +63,14 @@ def trim_code(mean_short, mean_long, step=DAC_STEP):
 
 
 def offset_code(anchor_codes):
-    """Offset that puts the mean of the four anchor conversions at 80, the code of 2 ns."""
-    if len(anchor_codes) != 4:
-        raise ProcedureError(f"the offset needs four anchor codes, not {len(anchor_codes)}")
+    """Offset that puts the mean of the two anchor conversions at 80, the code of 2 ns.
+
+    The anchors are 1 ns as a high phase and 3 ns as a low phase, so the
+    pin's rise against fall skew lengthens one as much as it shortens the
+    other, and their mean stands at 2 ns.
+    """
+    if len(anchor_codes) != 2:
+        raise ProcedureError(f"the offset needs two anchor codes, not {len(anchor_codes)}")
     return round(statistics.fmean(anchor_codes)) - round((SHORT_PS + LONG_PS) / 2 / 25.0)
 
 
@@ -75,8 +80,8 @@ def gain_plan():
 
 
 def anchor_plan(trim):
-    """The conversions of the last step at the new trim."""
-    return [(width, trim, polarity) for polarity in ("high", "low") for width in (SHORT_PS, LONG_PS)]
+    """The conversions of the last step at the new trim: 1 ns high, then 3 ns low."""
+    return [(SHORT_PS, trim, "high"), (LONG_PS, trim, "low")]
 
 
 def gain_means(codes):

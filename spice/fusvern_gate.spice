@@ -44,9 +44,9 @@ Xclear_merge       clear_normal_n clear_test_n    vss vss vdd vdd clear_early   
 Xstop_load1 stop vss vss vss vdd vdd stop_load1 sky130_fd_sc_hd__xor2_1
 Xstop_load2 stop vss vss vss vdd vdd stop_load2 sky130_fd_sc_hd__xor2_1
 
-* Fixed clear delay of about 0.6 ns (0.15 ns a cell at tt). The master's
-* steering edges need about 0.6 ns of charge pulse to settle, and with 0.3 ns
-* the first 0.3 ns of interval gave 1.4 to 3 times the charge of later ones.
+* Fixed clear delay of four cells: 0.87 ns at tt as extracted, 0.50 ns on bare
+* netlists. The master's steering edges need about 0.6 ns of charge pulse: with
+* 0.3 ns, the first 0.3 ns of interval gave 1.4 to 3 times the charge of later ones.
 * The delay adds a constant to every code, which the stored offset removes.
 * The chain only carries a rising edge at the active transition.
 Xdelay1 clear_early  vss vss vdd vdd clear_middle sky130_fd_sc_hd__dlygate4sd1_1

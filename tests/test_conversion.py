@@ -3,6 +3,7 @@
 # ============================================================================
 
 import pathlib
+import time
 
 import pytest
 
@@ -159,14 +160,16 @@ def run_failing(tmp_path, monkeypatch, error, passes, decks):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd = 1.8\n")
 
-    def fake_run(text, folder, minutes):
+    def fake_run(text, folder, minutes, stop=None):
         decks.append(text)
         if not passes(text):
             raise spicerun.SimulationError(f"ngspice failed in {folder}: {error}")
         return log("conversion_done.log")
 
     monkeypatch.setattr(spicerun, "run", fake_run)
-    return conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, "cells.spice")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no kit cell\n")
+    return conversion.run(conversion.Conversion(2000.0), tmp_path / "one", header, netlist)
 
 
 def test_stuck_start_is_retried_until_gear(tmp_path, monkeypatch):
@@ -196,3 +199,25 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     with pytest.raises(spicerun.SimulationError, match="exit -9"):
         run_failing(tmp_path, monkeypatch, "exit -9", lambda text: False, decks)
     assert len(decks) == 1
+
+
+def test_failed_conversion_ends_its_group(tmp_path, monkeypatch):
+    """The first conversion of a group that fails stops the others, and its own error is raised."""
+    ended = []
+
+    def fake_run(one, folder, header, netlist, stop=None):
+        if one.interval_ps == 1000.0:
+            time.sleep(0.5)
+            raise spicerun.SimulationError("ngspice failed: Timestep too small")
+        if stop.wait(60):
+            ended.append(one.interval_ps)
+            raise spicerun.Stopped("stopped")
+        return {"raw": 1}
+
+    monkeypatch.setattr(conversion, "run", fake_run)
+    began = time.monotonic()
+    with pytest.raises(spicerun.SimulationError, match="Timestep too small"):
+        conversion.run_many([conversion.Conversion(interval) for interval in (500.0, 1000.0, 3000.0)],
+                            tmp_path, None, None, workers=3)
+    assert time.monotonic() - began < 10
+    assert sorted(ended) == [500.0, 3000.0]

@@ -44,6 +44,12 @@ done_3ns_ns = 768.271
 """
 
 
+def write_convert_logs(spec, corners, text):
+    for corner in corners:
+        (spec / "convert" / corner).mkdir(parents=True)
+        (spec / "convert" / corner / "command.log").write_text(text)
+
+
 @pytest.fixture
 def run(tmp_path):
     rows, corners = datasheet.configuration()
@@ -54,9 +60,7 @@ def run(tmp_path):
     for name, limit, worst, unit, where, status in TABLE_ROWS:
         lines.append(f"| {rows[name].about} | {limit} | {worst} | {unit} | {where} |  |  | {status} |")
     (spec / "table.md").write_text("\n".join(lines) + "\n")
-    for corner in corners:
-        (spec / "convert" / corner).mkdir(parents=True)
-        (spec / "convert" / corner / "command.log").write_text(CONVERT_LOG)
+    write_convert_logs(spec, corners, CONVERT_LOG)
     (spec / "model/tt").mkdir(parents=True)
     intervals = np.linspace(0.0, 4e-9, 801)
     codes = np.floor(18 + intervals / 25e-12).astype(int)
@@ -140,3 +144,60 @@ def test_garbled_curves_fail(run):
     (run / "spec/model/tt/model_curves.npz").write_bytes(b"not an archive")
     with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
         datasheet.build(run)
+
+
+# Figures of make extracted
+
+EXTRACTED_CONVERT_LOG = CONVERT_LOG + """clear_delay_ns = 0.873
+error_lsb = -4
+step_0_25ps = 1
+start_delay_lsb = 0
+trim_estimate = 39
+"""
+TRIMMED_LOG = """trim = 38
+offset = 30
+error_0p5ns_lsb = -1
+error_2ns_lsb = 0
+error_3p5ns_lsb = 1
+"""
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    _, corners = datasheet.configuration()
+    folder = tmp_path / "extracted"
+    write_convert_logs(folder / "spec", corners, EXTRACTED_CONVERT_LOG)
+    (folder / "spec/trimmed/tt").mkdir(parents=True)
+    (folder / "spec/trimmed/tt/command.log").write_text(TRIMMED_LOG)
+    return folder
+
+
+def test_extracted_figures(run, extracted):
+    text, _ = datasheet.build(run, [extracted])
+    block = text.split(datasheet.markers("extracted")[0])[1].split(datasheet.markers("extracted")[1])[0]
+    tt = next(line for line in block.splitlines() if line.startswith("tt ") and "0.87" in line)
+    assert tt.split()[:7] == ["tt", "0.87", "-4", "1", "0", "39", "38"]
+    assert "-1, 0, 1" in tt
+    ss = next(line for line in block.splitlines() if line.startswith("ss_cold") and "0.87" in line)
+    assert "not run" in ss
+
+
+def test_extracted_without_clear_delay_fails(run, extracted):
+    path = extracted / "spec/convert/ff_hot/command.log"
+    path.write_text(path.read_text().replace("clear_delay_ns = 0.873\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="clear_delay_ns"):
+        datasheet.build(run, [extracted])
+
+
+def test_extracted_without_convert_fails(run, extracted):
+    (extracted / "spec/convert/ss_cold/command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="convert bench did not run"):
+        datasheet.build(run, [extracted])
+
+
+def test_extracted_from_two_folders(run, extracted):
+    other = extracted.parent / "trimmed_run"
+    (other / "spec/trimmed").mkdir(parents=True)
+    (extracted / "spec/trimmed/tt").rename(other / "spec/trimmed/tt")
+    text, _ = datasheet.build(run, [extracted, other])
+    assert "-1, 0, 1" in text.split(datasheet.markers("extracted")[0])[1]

@@ -91,13 +91,15 @@ def test_wrong_number_of_codes_fails():
     with pytest.raises(procedure.ProcedureError):
         procedure.gain_means([40, 41, 120])
     with pytest.raises(procedure.ProcedureError):
-        procedure.offset_code([92, 93])
+        procedure.offset_code([92, 93, 94, 95])
+    with pytest.raises(procedure.ProcedureError):
+        procedure.offset_code([92])
 
 
 def test_plans_are_ordered():
     widths = [step[0] for step in procedure.gain_plan()]
     assert widths == [993.75, 1006.25, 2993.75, 3006.25]
-    assert [step[2] for step in procedure.anchor_plan(40)] == ["high", "high", "low", "low"]
+    assert procedure.anchor_plan(40) == [(1000.0, 40, "high"), (3000.0, 40, "low")]
 
 
 # Line residual of short conversions

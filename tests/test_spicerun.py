@@ -2,6 +2,7 @@
 # test_spicerun.py  run slots shared between processes
 # ============================================================================
 
+import os
 import threading
 import time
 
@@ -34,13 +35,40 @@ def test_slot_count_from_memory(monkeypatch):
     assert spicerun.slot_count() >= 2
 
 
-def test_error_names_the_whole_line(tmp_path, monkeypatch):
-    class Done:
-        returncode = 0
-        stdout = "Note: Starting true gmin stepping\nError: Transient op failed, timestep too small\n"
-        stderr = ""
-
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on PATH that runs the given shell lines."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path / "slots"))
-    monkeypatch.setattr(spicerun.subprocess, "run", lambda *args, **kwargs: Done())
+
+
+def test_stop_ends_a_running_deck(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo started\nexec sleep 60\n")
+    stop = threading.Event()
+    threading.Timer(0.5, stop.set).start()
+    began = time.monotonic()
+    with pytest.raises(spicerun.Stopped, match="another run of its group failed"):
+        spicerun.run("* deck\n.end\n", tmp_path / "run", stop=stop)
+    assert time.monotonic() - began < 10
+    assert "started" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_deck_past_its_minutes_times_out(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exec sleep 60\n")
+    with pytest.raises(spicerun.subprocess.TimeoutExpired):
+        spicerun.run("* deck\n.end\n", tmp_path / "run", minutes=0.05)
+
+
+def test_deck_that_ends_returns_its_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo done\n")
+    assert spicerun.run("* deck\n.end\n", tmp_path / "run", stop=threading.Event()) == "done\n"
+
+
+def test_error_names_the_whole_line(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Starting true gmin stepping'\n"
+                                        "echo 'Error: Transient op failed, timestep too small'\n")
     with pytest.raises(spicerun.SimulationError, match="Transient op failed, timestep too small$"):
         spicerun.run("* deck\n.end\n", tmp_path / "run")

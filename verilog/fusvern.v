@@ -4,15 +4,17 @@
 
 `timescale 1ns/1ps
 
-// LSB_PS and LEAD_NS are the straight line through the model's transitions
-// from 0.5 to 3.5 ns at tt and trim 32 (model bench, line_lsb_ps and
-// line_lead_ps, commit 79bd26b). LEAD_NS is the charge time that the
-// converter adds to the interval: the 0.6 ns clear delay less the master's
-// make time, with the offsets of the precharge and the trip point.
+// LSB_PS and LEAD_NS are the least-squares line through the mid-points of
+// five transistor conversions at tt and trim 32 with every kit cell as
+// extracted (raw 32, 33, 70, 108 and 146 at 0 ps, 25 ps, 1, 2 and 3 ns;
+// design notes 1.36), which the view reads exactly. LEAD_NS is the charge
+// time that the converter adds to the interval: the gate's clear delay less
+// the master's make time, with the offsets of the precharge and the trip
+// point.
 module fusvern #(
-    parameter real LSB_PS    = 24.92,
+    parameter real LSB_PS    = 26.32,
     parameter real TRIM_STEP = 0.00794,
-    parameter real LEAD_NS   = 0.429
+    parameter real LEAD_NS   = 0.830
 ) (
 `ifdef USE_POWER_PINS
     inout  wire       vdd,

@@ -20,7 +20,7 @@ from simulation import conversion, spicerun
 
 ROOT = conversion.ROOT
 LEVELS_V = np.round(np.arange(0.74, 1.2601, 0.02), 3)
-OPTIONS = ".option reltol=1e-4 klu rshunt=1e11"
+OPTIONS = ".option reltol=1e-4 rshunt=1e11"
 PRE_END_NS = 45.0
 READY_NS = 46.0
 START_NS = 60.37
@@ -46,7 +46,7 @@ class BlockError(RuntimeError):
 
 
 def _includes(header, netlist, core=True):
-    lines = [f'.include "{header}"', f'.include "{netlist}"', spicerun.kit_cells(),
+    lines = [f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{ROOT / "spice/fusvern_pumps.spice"}"']
     if core:
         lines.append(f'.include "{ROOT / "spice/fusvern_core.spice"}"')
@@ -90,7 +90,7 @@ def front_deck(header, netlist, interval_ps, trim=32):
     lines += conversion._driven("ready", [(0, 0), *conversion._edge(READY_NS, 0, "vdd")])
     lines += conversion._driven("start", [(0, 0), *conversion._edge(START_NS, 0, "vdd")])
     lines += conversion._driven("stop", [(0, 0), *conversion._edge(START_NS + interval_ps / 1000, 0, "vdd")])
-    control = [OPTIONS, ".control", "set num_threads=1", "save v(vm) v(vs) v(vpre)",
+    control = [OPTIONS, *spicerun.solver_lines(netlist), ".control", "set num_threads=1", "save v(vm) v(vs) v(vpre)",
                f"tran 100p {stop:.3f}n",
                f"meas tran vm_end avg v(vm) from={stop - 1:.3f}n to={stop:.3f}n",
                f"meas tran vm_before avg v(vm) from={START_NS - 2:.3f}n to={START_NS - 1:.3f}n",
@@ -133,7 +133,8 @@ def staircase_deck(header, netlist, vpre=None, interval_ps=None, trim=32):
         enable, steps = TRIP_ENABLE_NS, TRIP_STEPS
     lines += conversion._driven("pulse_en", [(0, 0), *conversion._edge(enable, 0, "vdd")])
     stop = enable + (steps + 1) * conversion.STEP_NS + 2.5
-    control = [OPTIONS, ".control", "set num_threads=1", "save v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp) v(tick)",
+    control = [OPTIONS, *spicerun.solver_lines(netlist), ".control", "set num_threads=1",
+               "save v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp) v(tick)",
                f"tran 100p {stop:.3f}n", "wrdata staircase.txt v(vs) v(xcore.up) v(xcore.dn) v(clk) v(vm) v(cmp) v(tick)",
                ".endc", ".end"]
     what = "from vpre" if vpre is None else f"from {vpre:g} V"
@@ -271,7 +272,8 @@ def currents_deck(header, netlist, trim=32):
              "xbpre pre_src 0 0 vdd vdd pre sky130_fd_sc_hd__buf_2",
              "xpumps vdd 0 ibm ibs vbn charge up dn pre vpre vm vs fusvern_pumps",
              "vvm vm 0 1.0", "vvs vs 0 1.0"]
-    control = [OPTIONS, ".control", "set num_threads=1", "op", "let supply = v(vdd)", "set high = $&supply",
+    control = [OPTIONS, *spicerun.solver_lines(netlist), ".control", "set num_threads=1", "op", "let supply = v(vdd)",
+               "set high = $&supply",
                "alter vcharge dc = $high", "alter vup dc = $high", "alter vdn dc = 0",
                f"dc vvm {sweep}", "let master = i(vvm)",
                f"dc vvs {sweep}", "let up = i(vvs)",
@@ -305,7 +307,7 @@ def capacitance_deck(header, netlist):
              f"rlm lm vm {CAP_SERIES_OHM:g}", f"rls ls vs {CAP_SERIES_OHM:g}",
              "iacm 0 vm dc 0 ac 1", "iacs 0 vs dc 0 ac 0"]
     # Every AC plot otherwise keeps every node, some 3 GB over the sweep
-    control = [OPTIONS, ".control", "set num_threads=1", "save v(vm) v(vs)"]
+    control = [OPTIONS, *spicerun.solver_lines(netlist), ".control", "set num_threads=1", "save v(vm) v(vs)"]
     for index, level in enumerate(LEVELS_V):
         for node, source_on, source_off in (("vm", "iacm", "iacs"), ("vs", "iacs", "iacm")):
             control += [f"alter vlm dc = {level:g}", f"alter vls dc = {level:g}",
@@ -342,8 +344,7 @@ def comparator_deck(header, netlist):
              f"vcm cm 0 {COMPARATOR_LEVELS_V[0]:g}", "rinn cm inn 1k", "vdiff inp_src cm dc 0 ac 1", "rinp inp_src inp 1k",
              "xdut vdd 0 vbn vbp inp inn out fusvern_comparator",
              "xload out 0 0 vdd vdd out_buf sky130_fd_sc_hd__buf_2"]
-    # KLU does not serve .noise
-    control = [OPTIONS.replace(" klu", "").replace("rshunt=1e11", "rshunt=1e12"), ".control", "set num_threads=1", "op",
+    control = [OPTIONS.replace("rshunt=1e11", "rshunt=1e12"), ".control", "set num_threads=1", "op",
                "let half = v(vdd)/2", "set threshold = \"$&half\""]
     for index, level in enumerate(COMPARATOR_LEVELS_V):
         control += [f"alter vcm dc = {level:g}", "dc vdiff -50m 50m 1m",
@@ -398,7 +399,7 @@ def noise_deck(header, netlist, pump):
              f"vhold hold 0 dc {NOISE_LEVEL_V:g} ac 1", f"rsense {node} hold {NOISE_SENSE_OHM:g} noisy=0"]
     other = "vs" if node == "vm" else "vm"
     lines.append(f"v{other} {other} 0 {NOISE_LEVEL_V:g}")
-    control = [OPTIONS.replace(" klu", ""), ".control", "set num_threads=1",
+    control = [OPTIONS, ".control", "set num_threads=1",
                f"noise v({node}, hold) vhold dec 10 1k 20g", "setplot noise1",
                "wrdata noise.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join([f"* fusvern model block: {pump} current noise", *_includes(header, netlist, core=False),

@@ -13,6 +13,7 @@ import math
 import os
 import pathlib
 import re
+import threading
 
 from simulation import spicerun
 
@@ -24,7 +25,7 @@ READY_NS = 73.2          # rise of ready, eight ticks of precharge after arm
 START_NS = 101.37        # normal-mode opening unless a lead is given
 TESTER_PERIOD_NS = 11.0
 TESTER_SETUP_NS = 2.0    # closing edge of the tester phase that takes up ready
-FIGURES = ("raw", "code", "done_ns", "ready_ns", "overflow", "timeout")
+FIGURES = ("raw", "code", "done_ns", "ready_ns", "overflow", "timeout", "charge_ns")
 SLOPE_FIGURES = ("vm_slope_mv_ns", "vs_step_mv", "lsb_ps")
 RECORDED = ("tick", "rst_n", "arm", "ended", "cmp", "stepping")
 VVP = "./fusvern_ctrl.vvp"
@@ -111,7 +112,7 @@ SETTLE_STEPS = 10
 WINDOW_STEPS = 40
 FIRST_UP_NS = 30.0
 UP_TO_SAMPLE_NS = 3.5   # from an up pulse's rise to a settled Vs
-OPTIONS = ".option xtrtol=7 reltol=1e-4 klu rshunt=1e11"
+OPTIONS = ".option xtrtol=7 reltol=1e-4 rshunt=1e11"
 RETRIES = (OPTIONS, OPTIONS + " gminsteps=50", OPTIONS + " method=gear", OPTIONS.replace("rshunt=1e11", "rshunt=1e10"))
 STUCK = re.compile(r"timestep too small", re.I)
 
@@ -178,6 +179,11 @@ def supply_of(header):
     return float(found[-1])
 
 
+def bus_value(name, width, half):
+    """An ngspice expression for the unsigned value of bits name0 to name{width-1} at the run's last point."""
+    return " + ".join(f"{1 << bit}*(v({name}{bit})[last] gt {half})" for bit in range(width))
+
+
 def deck(conversion, header, netlist):
     """The whole deck of one conversion. header and netlist are files to include."""
     lines, opening, static = stimulus(conversion)
@@ -191,18 +197,19 @@ def deck(conversion, header, netlist):
     core, harness = (" ".join(static.get(node, node) for node in line.split()) for line in (core, harness))
     harness_text = (ROOT / "benches/include/ctrl_cosim.spice").read_text().replace("$ROOT/build/fusvern_ctrl.vvp", VVP)
     stop = stop_time_ns(conversion)
-    raw = " + ".join(f"{1 << bit}*(v(raw{bit})[last] gt {half})" for bit in range(8))
-    code = " + ".join(f"{1 << bit}*(v(code{bit})[last] gt {half})" for bit in range(8)) + f" - 256*(v(code8)[last] gt {half})"
+    raw = bus_value("raw", 8, half)
+    code = bus_value("code", 8, half) + f" - 256*(v(code8)[last] gt {half})"
     control = [
         # XSPICE otherwise cuts trtol to 1 for the whole circuit, which triples the time points.
-        # At the default reltol of 1e-3 the slave step came out 10 % large. KLU takes the
-        # same steps as the default solver about 14 % faster. rshunt ties every node to
+        # At the default reltol of 1e-3 the slave step came out 10 % large. KLU only
+        # on the kit's bare cells (spicerun.solver_lines). rshunt ties every node to
         # ground through 10 pA at 1 V (about 10 uV of Vm over a conversion, 0.004 LSB);
         # without it a zero interval on the extracted array ran more than 2.5 times as
         # long, and at 1e12 ohm the operating point of the extracted array failed gmin
         # and source stepping and fell back to a transient operating point of more
         # than 14 minutes.
         OPTIONS,
+        *spicerun.solver_lines(netlist),
         ".control",
         "set num_threads=1",
         "save v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(code0) v(code1) v(code2) v(code3)"
@@ -212,6 +219,9 @@ def deck(conversion, header, netlist):
         f"tran 100p {stop:.1f}n",
         f"meas tran ready_s when v(ready)={half} rise=1",
         "let ready_ns = ready_s * 1e9",
+        # the master's charge pulse: the interval plus the gate's clear delay
+        f"meas tran charge_s trig v(xcore.charge) val={half} rise=1 targ v(xcore.charge) val={half} fall=1",
+        "let charge_ns = charge_s * 1e9",
         "let last = length(time) - 1",
         "let done_s = time[last]",
         "let done_ns = done_s * 1e9",
@@ -220,7 +230,7 @@ def deck(conversion, header, netlist):
         f"let code = {code}",
         f"let overflow = v(overflow)[last] gt {half}",
         f"let timeout = v(timeout)[last] gt {half}",
-        "print finished raw code done_ns ready_ns overflow timeout",
+        "print finished raw code done_ns ready_ns overflow timeout charge_ns",
     ]
     if conversion.slope:
         control += _slope_lines(conversion, opening, half)
@@ -229,7 +239,7 @@ def deck(conversion, header, netlist):
                     "print idd_ua", "wrdata record.txt " + " ".join(f"v({name})" for name in RECORDED)]
     control += [".endc"]
     return "\n".join([f"* fusvern conversion {conversion.name()}", f'.include "{header}"', f'.include "{netlist}"',
-                      spicerun.kit_cells(), f'.include "{ROOT / "spice/fusvern_pumps.spice"}"',
+                      f'.include "{ROOT / "spice/fusvern_pumps.spice"}"',
                       f'.include "{ROOT / "spice/fusvern_core.spice"}"', harness_text,
                       *lines, core, harness, *control, ".end", ""])
 
@@ -272,9 +282,9 @@ def read(log, slope=False, record=False, window_only=False):
     if window_only:
         if not slope:
             raise ConversionError("a window-only run gives slope figures only")
-        return _figures(log, ("done_ns", "ready_ns") + SLOPE_FIGURES)
+        return figures(log, ("done_ns", "ready_ns") + SLOPE_FIGURES)
     wanted = ("finished",) + FIGURES + (SLOPE_FIGURES if slope else ()) + (("idd_ua",) if record else ())
-    found = _figures(log, wanted)
+    found = figures(log, wanted)
     if found.pop("finished") != 1:
         raise ConversionError(f"the conversion never raised done (the run ended at {found['done_ns']:.1f} ns)")
     for name in ("raw", "code", "overflow", "timeout"):
@@ -284,7 +294,7 @@ def read(log, slope=False, record=False, window_only=False):
     return found
 
 
-def _figures(log, wanted):
+def figures(log, wanted):
     found = {}
     for name in wanted:
         values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
@@ -296,7 +306,7 @@ def _figures(log, wanted):
     return found
 
 
-def run(conversion, folder, header, netlist, minutes=60):
+def run(conversion, folder, header, netlist, minutes=60, stop=None):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / pathlib.Path(VVP).name
@@ -312,10 +322,10 @@ def run(conversion, folder, header, netlist, minutes=60):
     # test-mode conversions).
     for options in RETRIES:
         try:
-            log = spicerun.run(text.replace(OPTIONS, options), folder, minutes)
+            log = spicerun.run(text.replace(OPTIONS, options), folder, minutes, stop)
             break
         except spicerun.SimulationError as error:
-            if not STUCK.search(str(error)) or options == RETRIES[-1]:
+            if isinstance(error, spicerun.Stopped) or not STUCK.search(str(error)) or options == RETRIES[-1]:
                 raise
     try:
         found = read(log, conversion.slope, conversion.record, conversion.window_only)
@@ -326,9 +336,21 @@ def run(conversion, folder, header, netlist, minutes=60):
 
 
 def run_many(conversions, folder, header, netlist, workers=None):
-    """Run conversions side by side, one thread each, and return their figures in order."""
+    """Run conversions side by side, one thread each, and return their figures in order.
+
+    The benches use a group's figures together, so the first conversion that
+    fails ends the others, and its error is raised.
+    """
     workers = workers or max(1, min(len(conversions), int(os.environ.get("FUSVERN_WORKERS", max(1, (os.cpu_count() or 2) // 2)))))
     folder = pathlib.Path(folder)
+    stop = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(run, one, folder / f"{index:02d}_{one.name()}", header, netlist) for index, one in enumerate(conversions)]
-        return [job.result() for job in jobs]
+        jobs = [pool.submit(run, one, folder / f"{index:02d}_{one.name()}", header, netlist, stop=stop)
+                for index, one in enumerate(conversions)]
+        done, _ = concurrent.futures.wait(jobs, return_when=concurrent.futures.FIRST_EXCEPTION)
+        first = next((job for job in jobs if job in done and job.exception() is not None), None)
+        if first is not None:
+            stop.set()
+    if first is not None:
+        raise first.exception()
+    return [job.result() for job in jobs]

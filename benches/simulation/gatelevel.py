@@ -11,14 +11,18 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LIBERTY = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-CELLS = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
-SCRIPT = """read_verilog -sv {rtl}
+# A tie cell from hilomap drives one of its two outputs; the other is left open.
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": ("HI", "LO")}
+SCRIPT = """read_liberty -lib {liberty}
+read_verilog -sv {rtl}
+read_verilog -sv -overwrite {clock_gate}
 synth -top fusvern_ctrl -flatten
 dfflibmap -liberty {liberty}
 abc -liberty {liberty} -dont_use sky130_fd_sc_hd__lpflow_*
 opt_clean
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+delete t:$scopeinfo
 opt_clean
 stat -liberty {liberty}
 write_json {json}
@@ -34,7 +38,7 @@ def synthesise(folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "synth.ys"
-    script.write_text(SCRIPT.format(rtl=ROOT / "rtl/fusvern_ctrl.sv", liberty=LIBERTY.format(root=root), json=folder / "ctrl.json"))
+    script.write_text(SCRIPT.format(rtl=ROOT / "rtl/fusvern_ctrl.sv", clock_gate=ROOT / "rtl/fusvern_clock_gate_sky130.sv", liberty=LIBERTY.format(root=root), json=folder / "ctrl.json"))
     done = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), str(script)], capture_output=True, text=True,
                           env=dict(os.environ, TMPDIR="/tmp"), timeout=600)
     if done.returncode != 0 or not (folder / "ctrl.json").is_file():
@@ -43,7 +47,11 @@ def synthesise(folder):
 
 
 def pin_orders(text):
-    return {name: pins.split() for name, pins in re.findall(r"(?m)^\.subckt (sky130_fd_sc_hd__\w+) (.*)$", text)}
+    """Pin order of each kit cell's first definition, the one that ngspice keeps."""
+    orders = {}
+    for name, pins in re.findall(r"(?m)^\.subckt (sky130_fd_sc_hd__\w+) (.*)$", text):
+        orders.setdefault(name, pins.split())
+    return orders
 
 
 def subcircuit(design, orders, name="fusvern_ctrl_gates"):
@@ -62,7 +70,7 @@ def subcircuit(design, orders, name="fusvern_ctrl_gates"):
     for index, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in orders:
-            raise SynthesisError(f"{kind} has no SPICE subcircuit in the kit")
+            raise SynthesisError(f"{kind} has no subcircuit in the bench's netlist: list it in the bench's cells")
         connections = {pin: bits[0] for pin, bits in cell["connections"].items()}
         nodes = []
         for pin in orders[kind]:
@@ -70,6 +78,8 @@ def subcircuit(design, orders, name="fusvern_ctrl_gates"):
                 nodes.append(SUPPLIES[pin])
             elif pin in connections:
                 nodes.append(nets.setdefault(connections[pin], f"n{connections[pin]}"))
+            elif pin in TIE_OUTPUTS.get(kind, ()):
+                nodes.append(f"unused{index}_{pin}")
             else:
                 raise SynthesisError(f"{instance} ({kind}) leaves pin {pin} unconnected")
         lines.append(f"x{index} " + " ".join(nodes) + f" {kind}")
@@ -77,10 +87,10 @@ def subcircuit(design, orders, name="fusvern_ctrl_gates"):
     return "\n".join(lines) + "\n", ports
 
 
-def write(folder):
-    """Synthesise and write folder/ctrl_gates.spice; return its path and port list."""
+def write(folder, netlist):
+    """Synthesise and write folder/ctrl_gates.spice on the cells of netlist; return its path and port list."""
     design = synthesise(folder)
-    orders = pin_orders(pathlib.Path(CELLS.format(root=os.environ.get("PDK_ROOT", ""))).read_text())
+    orders = pin_orders(pathlib.Path(netlist).read_text())
     text, ports = subcircuit(design, orders)
     path = pathlib.Path(folder) / "ctrl_gates.spice"
     path.write_text("* fusvern_ctrl synthesised by benches/simulation/gatelevel.py\n" + text)

@@ -15,7 +15,8 @@ import time
 import numpy as np
 
 KIT_LIB = "{root}/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = "{root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.I)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", re.M)
 SLOT_FOLDER = "/tmp/fusvern-ngspice-slots"
 RUN_GB = 0.8
@@ -37,8 +38,90 @@ def kit_lib(corner):
     return f".lib {KIT_LIB.format(root=pdk_root())} {corner}"
 
 
-def kit_cells():
-    return f".include {CELLS.format(root=pdk_root())}"
+# ----------------------------------------------------------------------------
+# Kit cells as extracted
+# ----------------------------------------------------------------------------
+
+# A kit cell as Magic extracts it from the kit's own layout carries its
+# junction areas and wiring capacitance; the kit's bare cell netlists carry
+# neither. Sign-off writes a bench's listed cells first in its netlist, and
+# ngspice keeps the first definition of a subcircuit, so the extracted cell
+# stands wherever the netlist also repeats a block's bare copy. A bench runs
+# all its kit cells one way: as extracted, unless its command in
+# signoff/fusvern.toml sets FUSVERN_KIT_CELLS=bare (the converter benches
+# whose conversions would not fit CI's time as extracted, design notes 1.37).
+
+EXTRACTED_MARK = ", extracted by Magic"   # sign-off's comment line above an extracted cell
+KIT_CELLS_ENV = "FUSVERN_KIT_CELLS"
+KIT_CELL_WAYS = ("extracted", "bare")
+
+def kit_definitions(deck_text, folder="."):
+    """{kit cell: True if its first definition is Magic's extraction} and the kit cells instantiated."""
+    first, used, seen = {}, set(), set()
+
+    def walk(text, here):
+        previous = ""
+        for line in text.splitlines():
+            stripped = line.strip()
+            found = INCLUDE.match(stripped)
+            if found:
+                path = pathlib.Path(found.group(1))
+                path = path if path.is_absolute() else pathlib.Path(here) / path
+                if "libs.tech" not in path.parts and path.resolve() not in seen:
+                    if not path.is_file():
+                        raise SimulationError(f"{path} does not exist")
+                    seen.add(path.resolve())
+                    walk(path.read_text(), path.parent)
+            elif stripped.lower().startswith(".subckt"):
+                name = stripped.split()[1]
+                if KIT_CELL.fullmatch(name) and name not in first:
+                    first[name] = previous == f"* {name}{EXTRACTED_MARK}"
+            elif stripped and not stripped.startswith("*") and not stripped.lower().startswith(".ends"):
+                used.update(KIT_CELL.findall(stripped))
+            if stripped:
+                previous = stripped
+
+    walk(deck_text, folder)
+    return first, used
+
+
+def kit_cells_expected():
+    """How the bench declares its kit cells: "extracted" (the default) or "bare"."""
+    way = os.environ.get(KIT_CELLS_ENV, "extracted")
+    if way not in KIT_CELL_WAYS:
+        raise SimulationError(f"{KIT_CELLS_ENV} is {way!r}, not one of {', '.join(KIT_CELL_WAYS)}")
+    return way
+
+
+def check_kit_cells(deck_text, folder=".", expected=None):
+    """Fail unless every kit cell that the deck instantiates is first defined the way the bench declares."""
+    expected = expected or kit_cells_expected()
+    first, used = kit_definitions(deck_text, folder)
+    undefined = sorted(name for name in used if name not in first)
+    if undefined:
+        raise SimulationError(f"kit cells with no definition: {', '.join(undefined)}")
+    if expected == "extracted":
+        bare = sorted(name for name in used if not first[name])
+        if bare:
+            raise SimulationError(f"kit cells not simulated as extracted: {', '.join(bare)}; list them in the bench's "
+                                  "cells in signoff/fusvern.toml")
+    else:
+        extracted = sorted(name for name in used if first[name])
+        if extracted:
+            raise SimulationError(f"kit cells simulated as extracted in a bench that declares them bare: "
+                                  f"{', '.join(extracted)}; take them out of the bench's cells in signoff/fusvern.toml")
+
+
+def bare_kit_cells(netlist):
+    """True if the netlist holds no kit cell as Magic extracted it."""
+    return not re.search(rf"(?m)^\* {KIT_CELL.pattern}{re.escape(EXTRACTED_MARK)}\s*$", pathlib.Path(netlist).read_text())
+
+
+def solver_lines(netlist):
+    """KLU on the kit's bare cells. On the cells as extracted, its solutions at
+    ss_cold took some 20 Newton iterations a time point against 4 with the
+    default solver (design notes 1.36), so those decks keep the default."""
+    return [".option klu"] if bare_kit_cells(netlist) else []
 
 
 # ----------------------------------------------------------------------------
@@ -87,21 +170,48 @@ def slot():
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(deck_text, folder, minutes=30):
-    """Run one deck in its folder and return the log text. Any ngspice error raises."""
+class Stopped(SimulationError):
+    """A run ended because another run of its group failed."""
+
+
+def run(deck_text, folder, minutes=30, stop=None):
+    """Run one deck in its folder and return the log text. Any ngspice error raises.
+
+    stop is a threading.Event shared by a group of runs whose figures are
+    worth nothing without each other: once it is set, the run is ended and
+    raises Stopped, so that a failed conversion frees the machine at once.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
+    check_kit_cells(deck_text, folder)
     with slot():
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = done.stdout + done.stderr
+        if stop is not None and stop.is_set():
+            raise Stopped(f"ngspice not started in {folder}: another run of its group failed")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.PIPE, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            try:
+                stdout, stderr = process.communicate(timeout=2)
+                break
+            except subprocess.TimeoutExpired:
+                stopped = stop is not None and stop.is_set()
+                if not stopped and time.monotonic() < deadline:
+                    continue
+                process.kill()   # ngspice runs the controller's vvp in its own process
+                stdout, stderr = process.communicate()
+                (folder / "run.log").write_text(stdout + stderr)
+                if stopped:
+                    raise Stopped(f"ngspice stopped in {folder}: another run of its group failed") from None
+                raise subprocess.TimeoutExpired(process.args, minutes * 60) from None
+    log = stdout + stderr
     (folder / "run.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
+    if process.returncode != 0 or ERROR.search(log):
         found = ERROR.search(log)
-        line = log[log.rfind("\n", 0, found.start()) + 1:].splitlines()[0].strip() if found else f"exit {done.returncode}"
+        line = log[log.rfind("\n", 0, found.start()) + 1:].splitlines()[0].strip() if found else f"exit {process.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {line}")
     return log
 

@@ -11,8 +11,8 @@ module tb_fusvern_behavioural;
     // ------------------------------------------------------------------------
 
     localparam real CLK_HALF_NS    = 5.0;     // 100 MHz
-    localparam real LEAD_NS        = 0.429;
-    localparam real LSB_PS         = 24.92;
+    localparam real LEAD_NS        = 0.830;
+    localparam real LSB_PS         = 26.32;
     localparam real TRIM_STEP      = 0.00794;
     localparam real UP_END_NS      = 1.3;
     localparam real COMPARE_NS     = 3.0;
@@ -338,7 +338,7 @@ module tb_fusvern_behavioural;
         convert("normal_4ns_top_trim",   4.0,    63, 8'hf6,  result);
         convert("normal_zero_low_trim",  0.0,    0,  8'd5,   result);
         convert("normal_short_trim_45",  0.7375, 45, 8'd3,   result);
-        convert("below_overflow",        5.6,    32, 8'd0,   result);
+        convert("below_overflow",        5.3,    32, 8'd0,   result);
         convert("overflow",              6.2,    32, 8'd0,   result);
         convert("overflow_long",         12.0,   20, 8'h80,  result);
         convert("saturate_high",         4.0,    32, 8'h9c,  result);
@@ -419,21 +419,21 @@ module tb_fusvern_behavioural;
         // Transistor results
         // --------------------------------------------------------------------
 
-        // Extracted pump array, every other block as its schematic, typical
-        // corner, trim 32: signoff sim of the convert bench (0 ps, 25 ps,
-        // 1 ns, 3 ns) on commit dea11a2 and of the agreement bench (2 ns) on
-        // commit 79bd26b, 2026-12-23.
+        // Extracted pump array and kit cells, every other block as its
+        // schematic, typical corner, trim 32: the convert bench (0 ps, 25 ps,
+        // 1 ns, 3 ns) in the CI run of d00cb27 and the supply bench (2 ns,
+        // signoff sim), 2026-12-25.
         convert("transistor_1ns", 1.0, 32, 8'd0, short_code);
         convert("transistor_3ns", 3.0, 32, 8'd0, long_code);
-        check("transistor_span_trim_32", long_code - short_code - 80 <= TRANSISTOR_LSB &&
-                                         long_code - short_code - 80 >= -TRANSISTOR_LSB,
-              $sformatf("3 ns less 1 ns reads %0d, transistors 80", long_code - short_code));
+        check("transistor_span_trim_32", long_code - short_code - 76 <= TRANSISTOR_LSB &&
+                                         long_code - short_code - 76 >= -TRANSISTOR_LSB,
+              $sformatf("3 ns less 1 ns reads %0d, transistors 76", long_code - short_code));
 
-        against_transistor("transistor_0ps_trim_32",    0.0,   32, 18);
-        against_transistor("transistor_25ps_trim_32",   0.025, 32, 20);
-        against_transistor("transistor_1000ps_trim_32", 1.0,   32, 58);
-        against_transistor("transistor_2000ps_trim_32", 2.0,   32, 98);
-        against_transistor("transistor_3000ps_trim_32", 3.0,   32, 138);
+        against_transistor("transistor_0ps_trim_32",    0.0,   32, 32);
+        against_transistor("transistor_25ps_trim_32",   0.025, 32, 33);
+        against_transistor("transistor_1000ps_trim_32", 1.0,   32, 70);
+        against_transistor("transistor_2000ps_trim_32", 2.0,   32, 108);
+        against_transistor("transistor_3000ps_trim_32", 3.0,   32, 146);
 
         $display("checks = %0d, ticks against the RTL = %0d", checks, ticks_compared);
         $display("behavioural_mismatches = %0d", behavioural_mismatches);

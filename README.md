@@ -39,9 +39,16 @@ that sign-off leaves under `build/signoff/` (`make results` after a whole
 `doc/datasheet.rst`, describes the converter for its users, and its tables
 and plots are written by `make datasheet` from the same run.
 
+The `supply` and `trip_point` benches simulate every kit cell as Magic
+extracts it from the kit's layout, with its junction areas and wiring.
+The `convert`, `trimmed`, `lsb_temp` and `model` benches take the kit's
+bare cell netlists: with the extracted cells in every converter bench the
+sign-off would not end within CI's time (design notes 1.37, pending row
+`extracted_kit_cells`).
+
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 2e85bf9):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 3b9881f):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,7 +63,7 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.3403 | % | tt, 3sigma of 30 samples | -0.96107 | 1.3403 | met on the schematic |
 | Phase margin of the master pump's follower | at least 60 | 92.781 | deg | ff_hot | 92.781 | 94.769 | met on the schematic |
 | Phase margin of the slave pump's follower | at least 60 | 89.117 | deg | ff_hot | 89.117 | 89.331 | met on the schematic |
-| Average supply current while converting | at most 0.9 | 0.89032 | mA | tt | 0.89032 | 0.89032 | met on the schematic |
+| Average supply current while converting | at most 0.9 | 0.87549 | mA | tt | 0.87549 | 0.87549 | met on the schematic |
 | Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.33119 | LSB | ss_cold | 0.078065 | 0.33119 | met on the schematic |
 | Largest INL over 4 ns after trim, by code density | at most 2 | 0.82993 | LSB | ss_cold | 0.20222 | 0.82993 | met on the schematic |
 | Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.39654 | LSB | ss_cold | 0.13632 | 0.39654 | met on the schematic |
@@ -73,23 +80,23 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | ss_cold | 1 | 2 | met on the schematic |
 | Code of a 1 ns interval opened 10 or 300 ns after ready, less that of one opened 28 ns after it | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Code of the tester procedure's first 3 ns high phase at mid trim with an 11 ns tester clock running until done, less that with start held after the phase; printed only, as the procedure forbids edges during the count | no limit |  | LSB |  |  |  | not measured (stretch) |
-| T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.548 | ps | ff_hot | -0.548 | -0.526 | met on the schematic |
-| T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5711 | ns | ss_cold | 0.69553 | 1.5711 | missed on the schematic |
-| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 1.4575 | mV | ss_cold | 1.1364 | 1.4575 | missed on the schematic |
-| Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 25.245 | ps | ss_cold | 25.07 | 25.245 | met on the schematic |
-| Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 9.603 | ps | ss_cold | 4.671 | 9.603 | met on the schematic |
+| Code of the tester procedure's first 3 ns high phase at mid trim with an 11 ns tester clock running until done, less that with start held after the phase; printed only, as the procedure forbids edges during the count | no limit | 0 | LSB | tt | 0 | 0 | measured on the schematic (stretch) |
+| T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.546 | ps | ff_hot | -0.546 | -0.5 | met on the schematic |
+| T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5633 | ns | ss_cold | 0.69207 | 1.5633 | missed on the schematic |
+| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 1.0104 | mV | tt | 0 | 1.0104 | missed on the schematic |
+| Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 24.422 | ps | ss_cold | 24.422 | 25.209 | met on the schematic |
+| Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 11.82 | ps | ss_cold | 5.411 | 11.82 | met on the schematic |
 | Charge pulses after one arming with a free-running tester clock | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 4 |  | ss_cold | 1 | 4 | missed on the schematic |
+| Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 5 |  | ss_cold | 1 | 5 | missed on the schematic |
 | Codes of 0.25 to 1.25 ns after trim, largest distance from their line | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Trim code that the tester procedure finds | at least 3, at most 60 |  |  |  |  |  | not measured |
-| T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.242 | % | ss_cold | -12.518 | 22.242 | missed on the schematic |
-| T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 4.7701 | % | tt temp=-40 | -3.8389 | 4.7701 | missed on the schematic |
-| Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.3035 | LSB | ss_cold | 4.5706 | 7.3035 | missed on the schematic |
-| Slave step edge term from -40 to 85 C, in percent of the step | at most 1 | 7.7939 | % | ff_hot | 4.0964 | 7.7939 | missed on the schematic |
+| T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.683 | % | ss_cold | -11.145 | 22.683 | missed on the schematic |
+| T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 5.1707 | % | tt temp=-40 | -2.6059 | 5.1707 | missed on the schematic |
+| Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.515 | LSB | ss_cold | 4.5245 | 7.515 | missed on the schematic |
+| Slave step edge term from -40 to 85 C, in percent of the step | at most 1 | 7.9985 | % | ff_hot | 3.7626 | 7.9985 | missed on the schematic |
 | Capacitance of the up steering pair's source node | at most 15 | 55.922 | fF | ss_cold | 36.2 | 55.922 | missed on the schematic |
 | Capacitance of the down steering pair's source node | at most 15 | 119.91 | fF | ff_hot | 26.984 | 119.91 | missed on the schematic |
-| Slave step charge from the pulse generator over mismatch, sigma over mean | at most 0.04 | 0.099692 |  | tt, sigma/mean of 30 samples | 0.099692 | 0.099692 | missed on the schematic |
+| Slave step charge from the pulse generator over mismatch, sigma over mean | at most 0.04 | 0.10008 |  | tt, sigma/mean of 30 samples | 0.10008 | 0.10008 | missed on the schematic |
 | Steps made less steps counted, enable swept across the retiming edge | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
 | First-step moves in the enable sweep, which show that it crosses the retiming edge | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Comparator static offset over mismatch, 3 sigma about the mean | at least -15, at most 15 | -10.774 | mV | tt, 3sigma of 30 samples | -10.774 | 8.8347 | met on the schematic |
@@ -97,7 +104,7 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 2e85bf9):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 3b9881f):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -161,7 +168,7 @@ The ports of the converter are listed below.
 | `vpre` | in | 0.75 V | precharge level |
 | `clk` | in | 100 MHz | step clock |
 | `rst_n` | in | 1 | asynchronous reset, active low |
-| `arm` | in | 1 | starts a conversion: 40 ns more of precharge, then waits for the interval |
+| `arm` | in | 1 | starts a conversion: 40 ns more of precharge, then waits for the interval. After vdd and iref are applied, the first arm must wait 10 us, the time that the bias takes to settle, or the code is wrong |
 | `start`, `stop` | in | 1 each | interval edges; `start` is the tester clock in test mode |
 | `test_mode`, `test_low` | in | 1 each | the interval is the high or the low phase of `start` |
 | `trim[5:0]` | in | 6 | N·I trim, 32 nominal |
@@ -174,14 +181,17 @@ The ports of the converter are listed below.
 The procedure (`fusvern/procedure.py`) runs in test mode, where the interval is
 one phase of the tester clock on `start`. In test mode, `start` must not change
 from the end of the converted phase until `done`. Edges during the count move
-the code: with an 11 ns tester clock running on, the 3 ns phase at trim 32 reads
-one code more at ss_cold (none at tt and ff_hot), and the trim comes out wrong.
+the code: with an 11 ns tester clock running on, the 3 ns phase at trim 32 read
+one code more at ss_cold and none at tt and ff_hot (CI run of 2e85bf9; the
+sign-off now converts that twin at tt only, where it reads none), and the trim
+comes out wrong.
 
 1. At trim 32, convert 1 ns and 3 ns high phases, each at two widths 12.5 ps
    (half an LSB) apart. m1 and m3 are the mean codes.
 2. Set trim k = 32 + round((80/(m3 − m1) − 1)/0.00794).
-3. Convert 1 ns and 3 ns once as a high phase and once as a low phase. The
-   offset code is round(mean of the four) − 80.
+3. At trim k, convert 1 ns as a high phase and 3 ns as a low phase. The
+   offset code is round((c1 + c3)/2) − 80, which anchors it at 2 ns and
+   cancels the pin's rise against fall skew.
 
 The part then converts in normal mode with that trim and offset.
 
@@ -201,12 +211,11 @@ make convert
 ```
 
 `make convert` simulates every block as its schematic, the pump array
-included, because it needs no extraction. The drawn array's wiring slows
-the slave's steering gates and changes the LSB: at trim 32 the 2 ns
-conversion reads raw 121 on the schematic and raw 98 on the extracted
-array, which is the netlist that sign-off judges (`make convert` and the
-agreement bench in the CI run on a clean clone of b2375d9, 2026-12-23). Run `signoff sim` (below) for the extracted
-array.
+included, and the kit cells as `signoff extract` writes them from the
+kit's layouts. The drawn array's wiring slows the slave's steering gates
+and changes the LSB, so its codes differ from those of the extracted
+array, which is the netlist that sign-off judges. Run `signoff sim`
+(below) for the extracted array.
 
 Any bench at one corner, printing every figure and the rows that it feeds
 (`--samples 0` leaves out the mismatch samples, `--at temp=-40,85` adds
@@ -233,11 +242,12 @@ ports of section 3 for top-level digital simulation, with `vdd` and `vss`
 under `USE_POWER_PINS`. It follows the controller's sequence clock edge for
 clock edge. Its raw code counts steps of LSB_PS/(1 + (trim − 32)·0.00794)
 until they cover the interval plus LEAD_NS, and its code is raw − offset,
-saturated as in the RTL. LSB_PS (24.92 ps) and LEAD_NS (0.429 ns) default to
-the straight line through the model's transitions at tt and trim 32.
-`make logic` checks the view against the RTL controller and against five
-transistor conversions at tt and trim 32 (0 ps to 3 ns, `signoff sim` runs of
-2026-12-23), which it reads within one code.
+saturated as in the RTL. LSB_PS (26.32 ps) and LEAD_NS (0.830 ns) default to
+the least-squares line through five transistor conversions at tt and trim 32
+with every kit cell as extracted (raw 32, 33, 70, 108 and 146 at 0 ps, 25 ps,
+1, 2 and 3 ns; the CI run of d00cb27 and a `signoff sim` of the supply
+bench, 2026-12-25). `make logic` checks the view against the RTL controller
+and against those five conversions, which it reads exactly.
 
 The behavioural model (`fusvern/model.py`) takes its parameters from block
 runs that the `model` bench makes at each corner: the pump currents and the
@@ -261,7 +271,12 @@ bench. The figures of the last run are in the design notes (note 1.32).
 
 `make crossings` runs the shortest bench of each block at the crossings of
 the specification's ranges (`crossings/fusvern_crossings.toml`), and
-`make results` rewrites section 1 from the last sign-off run.
+`make results` rewrites section 1 from the last sign-off run. Outside CI,
+`make extracted` runs the `convert` bench at every corner and the tester
+procedure at ss_cold with every kit cell as extracted
+(`signoff/fusvern_extracted.toml`), and `make datasheet` then adds their
+figures to the datasheet; `make startup` runs the bias after power-up at
+the three corners (design notes, section 3).
 
 The folders of the project are listed below.
 
