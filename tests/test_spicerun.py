@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import subprocess
 import threading
 import time
 
@@ -20,8 +21,7 @@ def test_slot_waits_for_a_free_one(tmp_path, monkeypatch):
         with spicerun.slot():
             order.append("second")
 
-    with spicerun.slot() as index:
-        assert index == 0
+    with spicerun.slot():
         waiting = threading.Thread(target=second)
         waiting.start()
         time.sleep(1.5)
@@ -30,9 +30,66 @@ def test_slot_waits_for_a_free_one(tmp_path, monkeypatch):
     assert order == ["first done", "second"]
 
 
-def test_slot_count_from_memory(monkeypatch):
+def test_slot_goes_to_the_bench_that_started_first(tmp_path, monkeypatch):
+    # a run of a bench that started before this one waits in the queue
+    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    earlier = queue / f"{spicerun.STARTED_NS - 1:020d}-{1:020d}-{os.getpid()}-1"
+    earlier.touch()
+    entered = threading.Event()
+
+    def later():
+        with spicerun.slot():
+            entered.set()
+
+    waiting = threading.Thread(target=later)
+    waiting.start()
+    assert not entered.wait(1.5)
+    earlier.unlink()
+    assert entered.wait(10)
+    waiting.join(timeout=10)
+
+
+def test_ticket_of_an_ended_process_is_dropped(tmp_path, monkeypatch):
+    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    ended = subprocess.run(["sh", "-c", "echo $$"], capture_output=True, text=True, check=True)
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    stale = queue / f"{1:020d}-{1:020d}-{int(ended.stdout)}-1"
+    stale.touch()
+    with spicerun.slot():
+        assert not stale.exists()
+
+
+def test_waiting_run_of_a_failed_group_leaves_the_queue(tmp_path, monkeypatch):
+    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    stop = threading.Event()
+    raised = []
+
+    def waiting():
+        try:
+            with spicerun.slot(stop):
+                raised.append("ran")
+        except spicerun.Stopped:
+            raised.append("stopped")
+
+    with spicerun.slot():
+        thread = threading.Thread(target=waiting)
+        thread.start()
+        time.sleep(1)
+        stop.set()
+        thread.join(timeout=10)
+        assert raised == ["stopped"]
+    assert list((tmp_path / "queue").iterdir()) == []
+
+
+def test_slot_count_within_cores_and_memory(monkeypatch):
     monkeypatch.delenv("FUSVERN_SPICE_SLOTS", raising=False)
-    assert spicerun.slot_count() >= 2
+    assert 1 <= spicerun.slot_count() <= len(os.sched_getaffinity(0))
 
 
 def fake_ngspice(tmp_path, monkeypatch, script):

@@ -10,6 +10,7 @@ import pathlib
 import random
 import re
 import subprocess
+import threading
 import time
 
 import numpy as np
@@ -25,6 +26,10 @@ MEMORY_SHARE = 0.75
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Stopped(SimulationError):
+    """A run ended because another run of its group failed."""
 
 
 def pdk_root():
@@ -128,12 +133,19 @@ def solver_lines(netlist):
 # Run slots
 # ----------------------------------------------------------------------------
 
-# Every ngspice run holds about 0.75 GB once the kit's models are read,
-# whatever its length, and the benches of one sign-off run together start
-# more runs than the machine has memory for. Runs therefore take one of a
-# fixed number of slots shared by every process on the machine, which keeps
-# them within three quarters of the memory, leaving the rest to the decks
-# that sign-off runs itself and to the flow.
+# The benches of one sign-off start far more runs than the machine has cores:
+# with some 35 runs on 8 cores every run, and so every chain of runs that a
+# bench makes one after another, took four times its own CPU time, runs passed
+# their time-outs, and the last chains to start ended the sign-off alone
+# (design notes 1.39). Runs therefore take one of a fixed number of slots
+# shared by every process on the machine, one a core and within three quarters
+# of the memory (a run holds about 0.75 GB once the kit's models are read). A
+# free slot goes to the waiting run of the bench that started first, so the
+# benches that sign-off starts first, those with the longest chains, are not
+# held up by the runs of later ones; a run's time-out counts from its slot.
+
+STARTED_NS = time.time_ns()   # the bench's start, its runs' place in the queue
+
 
 def slot_count():
     configured = os.environ.get("FUSVERN_SPICE_SLOTS")
@@ -142,37 +154,75 @@ def slot_count():
     found = re.search(r"^MemTotal:\s+(\d+) kB", pathlib.Path("/proc/meminfo").read_text(), re.M)
     if not found:
         raise SimulationError("/proc/meminfo gives no MemTotal")
-    return max(2, int(int(found.group(1)) / 1e6 * MEMORY_SHARE / RUN_GB))
+    memory = max(2, int(int(found.group(1)) / 1e6 * MEMORY_SHARE / RUN_GB))
+    return min(memory, max(1, len(os.sched_getaffinity(0))))
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _first_waiting(queue, ticket):
+    """True if ticket is the first live ticket in the queue; tickets of ended processes are removed."""
+    live = []
+    for path in queue.iterdir():
+        parts = path.name.split("-")
+        if len(parts) != 4 or not all(part.isdigit() for part in parts):
+            continue
+        if not _alive(int(parts[2])):
+            path.unlink(missing_ok=True)
+            continue
+        live.append(path.name)
+    return bool(live) and min(live) == ticket.name
+
+
+def _take(folder, count):
+    """The lock file handle of a free slot, or None."""
+    for index in range(count):
+        handle = open(folder / f"slot{index}.lock", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
 
 
 @contextlib.contextmanager
-def slot():
+def slot(stop=None):
+    """Hold a run slot; a run whose group has failed (stop is set) leaves the queue and raises Stopped."""
     folder = pathlib.Path(os.environ.get("FUSVERN_SLOT_FOLDER", SLOT_FOLDER))
-    folder.mkdir(parents=True, exist_ok=True)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
     count = slot_count()
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}.lock", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                handle.close()
-            return
-        time.sleep(1 + random.random())
+    ticket = queue / f"{STARTED_NS:020d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
+    ticket.touch()
+    try:
+        while True:
+            if stop is not None and stop.is_set():
+                raise Stopped("ngspice not started: another run of its group failed")
+            handle = _take(folder, count) if _first_waiting(queue, ticket) else None
+            if handle is not None:
+                break
+            time.sleep(0.2 + 0.2 * random.random())
+    finally:
+        ticket.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        handle.close()
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-class Stopped(SimulationError):
-    """A run ended because another run of its group failed."""
-
 
 def run(deck_text, folder, minutes=30, stop=None):
     """Run one deck in its folder and return the log text. Any ngspice error raises.
@@ -187,9 +237,7 @@ def run(deck_text, folder, minutes=30, stop=None):
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
     check_kit_cells(deck_text, folder)
-    with slot():
-        if stop is not None and stop.is_set():
-            raise Stopped(f"ngspice not started in {folder}: another run of its group failed")
+    with slot(stop):
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.PIPE, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
         deadline = time.monotonic() + minutes * 60
