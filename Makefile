@@ -53,9 +53,13 @@ test: rtl
 convert: rtl
 	$(PYTHON) benches/convert_once.py --interval-ps 2000 --corner tt
 
+# Sign-off holds one run token a bench while the bench's own ngspice runs
+# wait for slots, one a core; twice as many tokens as cores let every bench
+# start at once, and the slots keep the machine from being overloaded
+# (design notes 1.39).
 signoff: rtl layout
 	signoff run signoff/pumps.toml
-	signoff run signoff/fusvern.toml
+	signoff run -j $$(( 2 * $$(nproc) )) signoff/fusvern.toml
 
 check: test signoff
 

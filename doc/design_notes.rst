@@ -1060,6 +1060,77 @@ time-out at tt and ss_cold and the trimmed bench its 100 minutes at tt
 and ss_cold, so the stage lost those rows' figures. The CI time is bound by the
 user CPU, not by the order of the runs.
 
+1.39 Run slots one a core, and the order of the benches
+-------------------------------------------------------
+
+The CI run of 444b9f1 did not end within CI's 120 minutes; the part of its
+output that was kept ends in the sign-off of ``signoff/fusvern.toml``.
+With 22 run slots (note 1.33) some 35 ngspice runs shared the 8 cores
+at the start of a sign-off, so every run took several times its own CPU
+time: a chain of runs that a bench makes one after another (the supply
+bench's conversion and its gate-level run, the trimmed bench's two groups)
+took as many times longer, the model bench's runs came near their
+30-minute time-outs (note 1.38), and the benches that sign-off starts last
+ended the stage alone on a machine that was otherwise idle.
+
+The runs now take one slot a core (and no more than three quarters of the
+memory hold), so no run shares a core with another of the project's runs.
+A free slot goes to the waiting run of the lowest priority number, then
+to that of the bench that started first, so a bench's later runs are not
+held up by the runs of benches started after it. A run's time-out counts
+from its slot, and a waiting run whose group has failed leaves the queue.
+Sign-off starts a row's runs in the order of the rows, the rows of the
+specification's limits first, whatever the order of the included files
+and of the benches (a scratch configuration of five one-line decks,
+2026-12-26), and a bench holds its run token while its runs wait for
+slots. A CI run of 99ce1f7 with the slots and that order alone showed
+both at work: 50 minutes into the sign-off the trimmed bench's first group
+at ss_cold had only just begun, because the convert, trimmed and
+lsb_temp benches at the other corners had started a few milliseconds
+before it and took every slot first, and the supply and model benches had
+started but not yet run, behind the 33 runs of ``slave_match`` that held
+the free tokens; it was stopped there. The benches whose runs follow one
+another in the longest chains now take the lowest priority numbers in
+their commands (trimmed and supply 1; convert, lsb_temp and model 2), and
+the sign-off has twice as many tokens as cores, so that every bench starts
+at once while the slots keep the ngspice runs to one a core.
+
+Three printed rows show figures that the notes and the datasheet quote:
+``supply_analog`` and ``supply_logic``, the analog and logic parts of
+``supply_current``, and ``staircase_trip``, the comparator's trip
+overdrive on the real staircase that the model takes.
+
+Benches alone at tt with ``signoff sim`` (2026-12-26, user CPU of the whole
+command, up to four other benches on the machine):
+
+====================  ====  =========  =======================================
+Bench                 Runs  CPU s      Note
+====================  ====  =========  =======================================
+model                 23    2,464      11 min 25 s of wall time; each trip
+                                       staircase 580 to 590 s, the 2 ns
+                                       conversion 679 s
+slave_match           31    1,603      52 s a run, see below
+step_mismatch         31    1,035
+trip_point            1     404        kit cells as extracted
+gate                  1     267
+pulse_en_sweep        1     214
+flow                  1     189        2 min 41 s of wall time
+pump_charge           1     140
+comparator_offset     31    122
+comparator            1     105
+pulse_gen             1     97
+tail_cap              1     13
+followers             1     7
+====================  ====  =========  =======================================
+
+A ``dc`` sweep in ngspice's HSPICE mode (``ngbehavior=hsa``, as the kit's
+set-up and sign-off select) finds a whole operating point, gmin stepping
+included, at every point, where the default mode starts each point from the
+last. A ``slave_match`` run at tt without mismatch took 32 s, against 4 s
+in the default mode, with the same currents to seven digits (scratch runs,
+2026-12-26); a mismatch sample took 51 s. The capacitance deck of the model, one ``ac`` a level, pays the
+same (139 s at tt).
+
 2 Simulation cost
 =================
 

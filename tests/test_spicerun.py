@@ -36,7 +36,7 @@ def test_slot_goes_to_the_bench_that_started_first(tmp_path, monkeypatch):
     monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
     queue = tmp_path / "queue"
     queue.mkdir()
-    earlier = queue / f"{spicerun.STARTED_NS - 1:020d}-{1:020d}-{os.getpid()}-1"
+    earlier = queue / f"{spicerun.DEFAULT_PRIORITY}{spicerun.STARTED_NS - 1:020d}-{1:020d}-{os.getpid()}-1"
     earlier.touch()
     entered = threading.Event()
 
@@ -52,13 +52,32 @@ def test_slot_goes_to_the_bench_that_started_first(tmp_path, monkeypatch):
     waiting.join(timeout=10)
 
 
+def test_lower_priority_number_goes_first(tmp_path, monkeypatch):
+    # a bench that started later but sets priority 1 passes a run of priority 5
+    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    monkeypatch.setenv(spicerun.PRIORITY_ENV, "1")
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    earlier = queue / f"5{spicerun.STARTED_NS - 10**9:020d}-{1:020d}-{os.getpid()}-1"
+    earlier.touch()
+    with spicerun.slot():
+        assert earlier.exists()
+
+
+def test_priority_is_one_digit(monkeypatch):
+    monkeypatch.setenv(spicerun.PRIORITY_ENV, "high")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run_priority()
+
+
 def test_ticket_of_an_ended_process_is_dropped(tmp_path, monkeypatch):
     monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
     monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
     ended = subprocess.run(["sh", "-c", "echo $$"], capture_output=True, text=True, check=True)
     queue = tmp_path / "queue"
     queue.mkdir()
-    stale = queue / f"{1:020d}-{1:020d}-{int(ended.stdout)}-1"
+    stale = queue / f"0{1:020d}-{1:020d}-{int(ended.stdout)}-1"
     stale.touch()
     with spicerun.slot():
         assert not stale.exists()

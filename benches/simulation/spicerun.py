@@ -137,14 +137,24 @@ def solver_lines(netlist):
 # with some 35 runs on 8 cores every run, and so every chain of runs that a
 # bench makes one after another, took four times its own CPU time, runs passed
 # their time-outs, and the last chains to start ended the sign-off alone
-# (design notes 1.39). Runs therefore take one of a fixed number of slots
-# shared by every process on the machine, one a core and within three quarters
-# of the memory (a run holds about 0.75 GB once the kit's models are read). A
-# free slot goes to the waiting run of the bench that started first, so the
-# benches that sign-off starts first, those with the longest chains, are not
-# held up by the runs of later ones; a run's time-out counts from its slot.
+# (design notes 1.38 and 1.39). Runs therefore take one of a fixed number of
+# slots shared by every process on the machine, one a core and within three
+# quarters of the memory (a run holds about 0.75 GB once the kit's models are
+# read). A free slot goes to the waiting run of the lowest priority number
+# (FUSVERN_RUN_PRIORITY, 0 to 9, 5 unless a bench's command sets it), and
+# among those to the run of the bench that started first. A run's time-out
+# counts from its slot.
 
+PRIORITY_ENV = "FUSVERN_RUN_PRIORITY"
+DEFAULT_PRIORITY = 5
 STARTED_NS = time.time_ns()   # the bench's start, its runs' place in the queue
+
+
+def run_priority():
+    value = os.environ.get(PRIORITY_ENV, str(DEFAULT_PRIORITY))
+    if not (len(value) == 1 and value.isdigit()):
+        raise SimulationError(f"{PRIORITY_ENV} is {value!r}, not one digit")
+    return int(value)
 
 
 def slot_count():
@@ -202,7 +212,7 @@ def slot(stop=None):
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     count = slot_count()
-    ticket = queue / f"{STARTED_NS:020d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
+    ticket = queue / f"{run_priority()}{STARTED_NS:020d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
     ticket.touch()
     try:
         while True:

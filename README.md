@@ -233,9 +233,12 @@ this):
 make check
 ```
 
-Every ngspice run that the benches start holds about 0.75 GB, so the runs
-share a fixed number of slots across the machine, enough for three
-quarters of its memory. `FUSVERN_SPICE_SLOTS` sets another number.
+The ngspice runs that the benches start share a fixed number of slots
+across the machine: one a core, and no more than three quarters of the
+memory hold (a run holds about 0.75 GB). A free slot goes to the waiting
+run of the lowest `FUSVERN_RUN_PRIORITY` (5 unless a bench's command in
+`signoff/fusvern.toml` sets it), then of the bench that started first.
+`FUSVERN_SPICE_SLOTS` sets another number of slots.
 
 The behavioural view `verilog/fusvern.v` models the whole converter at the
 ports of section 3 for top-level digital simulation, with `vdd` and `vss`
