@@ -1093,7 +1093,12 @@ the free tokens; it was stopped there. The benches whose runs follow one
 another in the longest chains now take the lowest priority numbers in
 their commands (trimmed and supply 1; convert, lsb_temp and model 2), and
 the sign-off has twice as many tokens as cores, so that every bench starts
-at once while the slots keep the ngspice runs to one a core.
+at once while the slots keep the ngspice runs to one a core. A CI run of
+83ce23d with these ran the trimmed and supply benches' runs first, but the
+``trip_point`` bench, which sign-off starts some 14 minutes in and gives
+60 minutes, had none of its runs started 37 minutes in, behind some 40
+waiting runs of priority 1 and 2, and was stopped there. It now takes
+priority 1, as a short bench that starts late.
 
 Three printed rows show figures that the notes and the datasheet quote:
 ``supply_analog`` and ``supply_logic``, the analog and logic parts of
