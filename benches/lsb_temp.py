@@ -26,9 +26,13 @@ def main():
                                   folder / "trim_27C", bench.at_temperature(header, TRIM_TEMP, folder), netlist)
     trim = procedure.trim_code(0.0, procedure.IDEAL_SPAN * 25.0 / at_trim_temp["lsb_ps"])
 
-    # LSB trimmed (a whole conversion, for the overflow margin) and at mid trim
+    # LSB trimmed and at mid trim. The overflow margin is judged below the trim
+    # temperature, where the LSB is longest, so only there does the trimmed run
+    # convert the whole 4 ns; above it, it stops after its window like the
+    # others, with the same time points up to there.
+    whole = temp < TRIM_TEMP
     trimmed, untrimmed = conversion.run_many(
-        [conversion.Conversion(LONG_PS, trim, slope=True),
+        [conversion.Conversion(LONG_PS, trim, slope=True, window_only=not whole),
          conversion.Conversion(LONG_PS, procedure.TRIM_MID, slope=True, window_only=True)],
         folder / "lsb", header, netlist)
 
@@ -39,9 +43,10 @@ def main():
     bench.show("lsb_error_pct", (trimmed["lsb_ps"] / 25.0 - 1) * 100)
     bench.show("untrimmed_lsb_ps", untrimmed["lsb_ps"])
     bench.show("untrimmed_lsb_error_pct", (untrimmed["lsb_ps"] / 25.0 - 1) * 100)
-    bench.show("raw_4ns", trimmed["raw"])
-    bench.show("overflow_4ns", trimmed["overflow"])
-    bench.show("overflow_margin_steps", RAW_LIMIT - trimmed["raw"])
+    if whole:
+        bench.show("raw_4ns", trimmed["raw"])
+        bench.show("overflow_4ns", trimmed["overflow"])
+        bench.show("overflow_margin_steps", RAW_LIMIT - trimmed["raw"])
     return 0
 
 

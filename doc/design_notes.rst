@@ -1100,6 +1100,37 @@ at once while the slots keep the ngspice runs to one a core. A CI run of
 waiting runs of priority 1 and 2, and was stopped there. It now takes
 priority 1, as a short bench that starts late.
 
+A whole ``.ci/run`` on a clean clone of e58becd with an empty HOME
+(2026-12-26, 8 cores) took 7,632 s of wall time and 904 min of user CPU,
+and ended with ``signoff/pumps.toml`` SIGNOFF PASS and
+``signoff/fusvern.toml`` SIGNOFF OPEN: 26 of 47 items passed, every failing
+row on the pending list, and the three planted faults caught. Its spec
+stage took 6,162 s and its fault stage 1,389 s; one ``lsb_temp`` run of 16
+minutes at 85 C (below) shared the machine from 97 to 113 minutes into
+the run. The runs held one a core, with two to four of sign-off's own decks
+beside them, so the CPU time is the work itself; it is 29 % more than the
+702 min of the CI run of 3b9881f on the same netlists, for a cause not
+measured (note 1.38 records a day on which the same conversions took 30 to
+40 % longer). The last chain was ``lsb_temp``: its first runs (priority 2)
+waited 75 minutes behind the ``convert`` bench's, which started a few
+milliseconds earlier, and its whole 4 ns conversion at -40 C, 19 minutes of
+one core, ended the stage beside the model bench's last staircases.
+
+Three changes follow, not yet measured in a whole CI run:
+
+- ``lsb_temp`` takes priority 1, as a bench whose runs follow one another.
+- At 85 C the trimmed 4 ns run of ``lsb_temp`` stops after its slope
+  window, as the others do; the overflow margin is judged at -40 C only,
+  where the LSB is longest. Up to the window the run takes the same time
+  points (the largest step is the 100 ps of ``tran``), and ``signoff sim``
+  at 85 C read ``lsb_ps`` 24.0429, as the whole run of the CI did.
+- A run takes a slot no sooner than 2 s after it joins the queue, so that
+  the runs of benches started at the same moment have all joined it and
+  the first slots go by priority, not to the first comers.
+
+The sign-off stays bound by its user CPU: at 904 min it needs some 113
+minutes on 8 cores however its runs are ordered, against CI's 120.
+
 Three printed rows show figures that the notes and the datasheet quote:
 ``supply_analog`` and ``supply_logic``, the analog and logic parts of
 ``supply_current``, and ``staircase_trip``, the comparator's trip

@@ -106,6 +106,26 @@ def test_waiting_run_of_a_failed_group_leaves_the_queue(tmp_path, monkeypatch):
     assert list((tmp_path / "queue").iterdir()) == []
 
 
+def test_first_slot_waits_for_the_queue_to_settle(tmp_path, monkeypatch):
+    # a run of priority 1 that joins just after a run of priority 5 still goes first
+    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
+    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    order = []
+
+    def run(priority, name):
+        monkeypatch.setattr(spicerun, "run_priority", lambda: priority)
+        with spicerun.slot():
+            order.append(name)
+            time.sleep(0.5)
+
+    late = threading.Thread(target=run, args=(5, "priority 5"))
+    late.start()
+    time.sleep(0.5)
+    run(1, "priority 1")
+    late.join(timeout=10)
+    assert order == ["priority 1", "priority 5"]
+
+
 def test_slot_count_within_cores_and_memory(monkeypatch):
     monkeypatch.delenv("FUSVERN_SPICE_SLOTS", raising=False)
     assert 1 <= spicerun.slot_count() <= len(os.sched_getaffinity(0))
@@ -119,6 +139,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     (tools / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path / "slots"))
+    monkeypatch.setattr(spicerun, "QUEUE_SETTLE_S", 0.0)
 
 
 def test_stop_ends_a_running_deck(tmp_path, monkeypatch):

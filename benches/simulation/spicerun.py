@@ -147,6 +147,10 @@ def solver_lines(netlist):
 
 PRIORITY_ENV = "FUSVERN_RUN_PRIORITY"
 DEFAULT_PRIORITY = 5
+# A run takes a slot no sooner than this after it joins the queue, so that the
+# runs of the benches that sign-off starts at the same moment have all joined
+# it and the first slots go by priority, not to the first comers.
+QUEUE_SETTLE_S = 2.0
 STARTED_NS = time.time_ns()   # the bench's start, its runs' place in the queue
 
 
@@ -214,11 +218,13 @@ def slot(stop=None):
     count = slot_count()
     ticket = queue / f"{run_priority()}{STARTED_NS:020d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
     ticket.touch()
+    joined = time.monotonic()
     try:
         while True:
             if stop is not None and stop.is_set():
                 raise Stopped("ngspice not started: another run of its group failed")
-            handle = _take(folder, count) if _first_waiting(queue, ticket) else None
+            settled = time.monotonic() - joined >= QUEUE_SETTLE_S
+            handle = _take(folder, count) if settled and _first_waiting(queue, ticket) else None
             if handle is not None:
                 break
             time.sleep(0.2 + 0.2 * random.random())

@@ -48,7 +48,7 @@ sign-off would not end within CI's time (design notes 1.37, pending row
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 3b9881f):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit e58becd):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,6 +80,9 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | ss_cold | 1 | 2 | met on the schematic |
 | Code of a 1 ns interval opened 10 or 300 ns after ready, less that of one opened 28 ns after it | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
+| Supply current of the analog core, gate and core buffers while converting, printed only | no limit | 732.48 | uA | tt | 732.48 | 732.48 | measured on the schematic (stretch) |
+| Supply current of the controller at gate level while converting, printed only | no limit | 143.01 | uA | tt | 143.01 | 143.01 | measured on the schematic (stretch) |
+| Comparator trip overdrive on the real staircase at the clock edge, as the model takes it, printed only | no limit | 0.98942 | mV | tt | 0.38446 | 2.9418 | measured on the schematic (stretch) |
 | Code of the tester procedure's first 3 ns high phase at mid trim with an 11 ns tester clock running until done, less that with start held after the phase; printed only, as the procedure forbids edges during the count | no limit | 0 | LSB | tt | 0 | 0 | measured on the schematic (stretch) |
 | T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.546 | ps | ff_hot | -0.546 | -0.5 | met on the schematic |
 | T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5633 | ns | ss_cold | 0.69207 | 1.5633 | missed on the schematic |
@@ -104,7 +107,7 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 3b9881f):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit e58becd):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
