@@ -12,9 +12,14 @@ import pytest
 from simulation import spicerun
 
 
-def test_slot_waits_for_a_free_one(tmp_path, monkeypatch):
+def one_slot(tmp_path, monkeypatch):
+    """One run slot, in a folder of the test's own."""
     monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
     monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+
+
+def test_slot_waits_for_a_free_one(tmp_path, monkeypatch):
+    one_slot(tmp_path, monkeypatch)
     order = []
 
     def second():
@@ -32,11 +37,10 @@ def test_slot_waits_for_a_free_one(tmp_path, monkeypatch):
 
 def test_slot_goes_to_the_bench_that_started_first(tmp_path, monkeypatch):
     # a run of a bench that started before this one waits in the queue
-    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
-    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    one_slot(tmp_path, monkeypatch)
     queue = tmp_path / "queue"
     queue.mkdir()
-    earlier = queue / f"{spicerun.DEFAULT_PRIORITY}{spicerun.STARTED_NS - 1:020d}-{1:020d}-{os.getpid()}-1"
+    earlier = queue / spicerun.ticket_name(spicerun.DEFAULT_PRIORITY, spicerun.STARTED_NS - 1, 1, os.getpid(), 1)
     earlier.touch()
     entered = threading.Event()
 
@@ -54,12 +58,11 @@ def test_slot_goes_to_the_bench_that_started_first(tmp_path, monkeypatch):
 
 def test_lower_priority_number_goes_first(tmp_path, monkeypatch):
     # a bench that started later but sets priority 1 passes a run of priority 5
-    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
-    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    one_slot(tmp_path, monkeypatch)
     monkeypatch.setenv(spicerun.PRIORITY_ENV, "1")
     queue = tmp_path / "queue"
     queue.mkdir()
-    earlier = queue / f"5{spicerun.STARTED_NS - 10**9:020d}-{1:020d}-{os.getpid()}-1"
+    earlier = queue / spicerun.ticket_name(5, spicerun.STARTED_NS - 10**9, 1, os.getpid(), 1)
     earlier.touch()
     with spicerun.slot():
         assert earlier.exists()
@@ -72,20 +75,18 @@ def test_priority_is_one_digit(monkeypatch):
 
 
 def test_ticket_of_an_ended_process_is_dropped(tmp_path, monkeypatch):
-    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
-    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    one_slot(tmp_path, monkeypatch)
     ended = subprocess.run(["sh", "-c", "echo $$"], capture_output=True, text=True, check=True)
     queue = tmp_path / "queue"
     queue.mkdir()
-    stale = queue / f"0{1:020d}-{1:020d}-{int(ended.stdout)}-1"
+    stale = queue / spicerun.ticket_name(0, 1, 1, int(ended.stdout), 1)
     stale.touch()
     with spicerun.slot():
         assert not stale.exists()
 
 
 def test_waiting_run_of_a_failed_group_leaves_the_queue(tmp_path, monkeypatch):
-    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
-    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    one_slot(tmp_path, monkeypatch)
     stop = threading.Event()
     raised = []
 
@@ -108,8 +109,7 @@ def test_waiting_run_of_a_failed_group_leaves_the_queue(tmp_path, monkeypatch):
 
 def test_first_slot_waits_for_the_queue_to_settle(tmp_path, monkeypatch):
     # a run of priority 1 that joins just after a run of priority 5 still goes first
-    monkeypatch.setenv("FUSVERN_SLOT_FOLDER", str(tmp_path))
-    monkeypatch.setenv("FUSVERN_SPICE_SLOTS", "1")
+    one_slot(tmp_path, monkeypatch)
     order = []
 
     def run(priority, name):

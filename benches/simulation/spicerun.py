@@ -182,6 +182,11 @@ def _alive(pid):
     return True
 
 
+def ticket_name(priority, started_ns, joined_ns, pid, thread):
+    """A queue ticket's name; sorted as text, the names give the order of service."""
+    return f"{priority}{started_ns:020d}-{joined_ns:020d}-{pid}-{thread}"
+
+
 def _first_waiting(queue, ticket):
     """True if ticket is the first live ticket in the queue; tickets of ended processes are removed."""
     live = []
@@ -210,19 +215,19 @@ def _take(folder, count):
 
 
 @contextlib.contextmanager
-def slot(stop=None):
+def slot(stop=None, what="ngspice"):
     """Hold a run slot; a run whose group has failed (stop is set) leaves the queue and raises Stopped."""
     folder = pathlib.Path(os.environ.get("FUSVERN_SLOT_FOLDER", SLOT_FOLDER))
     queue = folder / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     count = slot_count()
-    ticket = queue / f"{run_priority()}{STARTED_NS:020d}-{time.time_ns():020d}-{os.getpid()}-{threading.get_native_id()}"
+    ticket = queue / ticket_name(run_priority(), STARTED_NS, time.time_ns(), os.getpid(), threading.get_native_id())
     ticket.touch()
     joined = time.monotonic()
     try:
         while True:
             if stop is not None and stop.is_set():
-                raise Stopped("ngspice not started: another run of its group failed")
+                raise Stopped(f"{what} not started: another run of its group failed")
             settled = time.monotonic() - joined >= QUEUE_SETTLE_S
             handle = _take(folder, count) if settled and _first_waiting(queue, ticket) else None
             if handle is not None:
@@ -253,7 +258,7 @@ def run(deck_text, folder, minutes=30, stop=None):
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
     check_kit_cells(deck_text, folder)
-    with slot(stop):
+    with slot(stop, f"ngspice in {folder}"):
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.PIPE, text=True, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
         deadline = time.monotonic() + minutes * 60
