@@ -1167,6 +1167,69 @@ in the default mode, with the same currents to seven digits (scratch runs,
 2026-12-26); a mismatch sample took 51 s. The capacitance deck of the model, one ``ac`` a level, pays the
 same (139 s at tt).
 
+1.40 The last chains and the machine's speed
+--------------------------------------------
+
+The CI run of 469dab3 did not end within CI's 120 minutes. The kept part of
+its output ends in the sign-off of ``signoff/fusvern.toml``, where row
+``staircase_trip`` reads no value at ff_hot: the model bench there had not
+finished after its 100-minute time-out. Its runs (priority 2) had waited
+behind those of the priority-1 benches, and the time-out counts from the
+bench's start, not from its runs' slots.
+
+Where the CPU of the CI run of e58becd went, from the time ngspice read
+each deck to the time its log was written (the runs held one slot a core):
+the trimmed bench 355 minutes (9 to 15 conversions a corner), ``convert``
+161, ``model`` 122, ``lsb_temp`` 63, ``supply`` 36 and ``trip_point`` 19;
+sign-off's own decks some 87 minutes by the profile of note 1.39; and the
+fault stage 150, nearly all of it the model bench at three corners on the
+copy with the short clear delay. The model bench's four long runs a corner
+(the 2 ns conversion and three staircases, 3 to 12 minutes each) make the
+fault stage's twelve long runs two waves on 8 slots, about 19 minutes at
+least.
+
+A replay of those run times on 8 slots (a scratch script that keeps each
+bench's groups in order and its worker counts, without sign-off's own
+decks) gave the end of the converter benches between 88 and 97 minutes for
+every order tried: the present priorities with the first-started bench
+first, the longest simulated time first within a priority, and every bench
+at one priority. The priorities therefore stay; the stage is bound by its
+CPU time.
+
+Three changes:
+
+- The planted fault ``gate_short_clear_delay`` is judged on row
+  ``inl_slope_typical``, ``inl_slope`` at tt with the same limit. A fault
+  simulates the row it names at that row's corners, so the fault stage runs
+  the model bench at tt alone (41 minutes of CPU) in place of three
+  corners (some 150). The fault reads 5.04 LSB at tt against 2 (note 7.4),
+  and ``inl_slope`` still holds the limit at every corner in the spec
+  stage.
+- At ff_hot the trimmed bench's 1 ns high anchor takes no first time step
+  at trim 20 (pending row ``code_3p5ns``). In the CI run of e58becd its four
+  tries took 9 minutes, and by then the other four runs of its group had
+  run 4 to 9 minutes each, 24 minutes of CPU with nothing read. That anchor
+  now runs first and alone, and the rest of its group after it; at tt and
+  ss_cold the bench's chain is some 10 minutes longer and its CPU the same.
+- The converter benches (``convert``, ``trimmed``, ``lsb_temp``,
+  ``supply`` and ``model``) have a sign-off time-out of 115 minutes in
+  place of 100, as their runs wait for slots within it.
+
+The machine's speed is not constant. The 1 ns conversion at trim 32 and tt
+of the CI run of e58becd (raw 58) took 384 s of wall time there, beside
+seven other runs; the same deck took 465 s of user CPU beside two others
+and 381 s alone, ten minutes apart on the evening of 2026-12-26. Three
+runs of the ``slave_match`` deck in a row took 3.5 to 5.4 s. The same
+sign-off can therefore take some 20 % more or less wall time from one run
+to the next.
+
+The maximum time step is not what sets the conversions' cost. The same
+deck with ``tran``'s maximum step at 250 ps and at 1 ns in place of the
+default 100 ps, the three side by side, took 447 and 421 s against 465 s,
+with the same raw code (58) and a charge pulse of 1.5047 ns against
+1.5030 ns: the time points are set by the clock edges (section 2.1). No
+maximum step was changed.
+
 2 Simulation cost
 =================
 
@@ -1612,7 +1675,8 @@ shortest intervals give the master more charge a picosecond than the
 longer ones. It is caught by ``inl_slope``: the model bench on the patched
 copy read 5.04, 4.90 and 4.54 LSB at tt, ss_cold and ff_hot against a
 limit of 2 LSB (``signoff sim``, 2026-12-23), where the product reads 0.29
-LSB at tt and 0.76 LSB at ff_hot. Three earlier attempts, each in a
+LSB at tt and 0.76 LSB at ff_hot. The sign-off judges it at tt alone, on
+row ``inl_slope_typical`` (note 1.40). Three earlier attempts, each in a
 scratch copy with the model bench at tt, gave no caught fault:
 
 1. Slips in the slave's bias rails in the control leaf (``vcns`` and
