@@ -1230,6 +1230,25 @@ with the same raw code (58) and a charge pulse of 1.5047 ns against
 1.5030 ns: the time points are set by the clock edges (section 2.1). No
 maximum step was changed.
 
+A whole ``.ci/run`` on a clean clone of 3ed62ff with an empty HOME
+(2026-12-26, 8 cores, nothing else on the machine) took 7,517 s of wall
+time and 905 min of user CPU. ``signoff/pumps.toml`` ended SIGNOFF PASS
+and ``signoff/fusvern.toml`` SIGNOFF OPEN: 27 of 48 items passed, every
+failing row on the pending list, and the three planted faults caught. The
+spec stage took 6,624 s and the fault stage 791 s, the model bench at tt
+ending with its two trip staircases after 12.5 minutes. Every row but the
+new ``inl_slope_typical`` read as in the CI run of e58becd. The slots were
+full until 108 minutes into the spec stage, the model bench's runs last
+(priority 2, behind ``convert``). The per-run CPU was higher than in
+e58becd's run: ``trimmed`` at tt took 209 minutes against 161 for the same
+15 conversions, so the two changes that took some 125 minutes of CPU out
+left the total where it was. The same replay of this run's times put the
+end of the converter benches at 99 minutes with the present priorities and
+at 104 to 109 with the model bench first or every bench at one priority.
+On this machine the CI is therefore past its 120 minutes by about 5; at
+the per-run CPU of e58becd's run it would take some 108 (an estimate, by the
+ratio of the CPU times).
+
 2 Simulation cost
 =================
 

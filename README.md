@@ -48,7 +48,7 @@ sign-off would not end within CI's time (design notes 1.37, pending row
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit e58becd):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 3ed62ff):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,8 +106,9 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 | 58 | steps | tt temp=-40 | 58 | 58 | met on the schematic |
 | Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest INL over 4 ns after trim, by the slope equations, at the typical corner: row inl_slope at tt | at most 2 | 0.16717 | LSB | tt | 0.16717 | 0.16717 | met on the schematic |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit e58becd):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 3ed62ff):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
