@@ -1202,9 +1202,9 @@ Three changes:
   ``inl_slope_typical``, ``inl_slope`` at tt with the same limit. A fault
   simulates the row it names at that row's corners, so the fault stage runs
   the model bench at tt alone (41 minutes of CPU) in place of three
-  corners (some 150). The fault reads 5.04 LSB at tt against 2 (note 7.4),
-  and ``inl_slope`` still holds the limit at every corner in the spec
-  stage.
+  corners (some 150). The fault read 4.89 LSB at tt against 2 in the CI
+  run of 3ed62ff below (5.04 in note 7.4), and ``inl_slope`` still holds
+  the limit at every corner in the spec stage.
 - At ff_hot the trimmed bench's 1 ns high anchor takes no first time step
   at trim 20 (pending row ``code_3p5ns``). In the CI run of e58becd its four
   tries took 9 minutes, and by then the other four runs of its group had
