@@ -9,7 +9,7 @@ import re
 import sys
 
 from fusvern import model, procedure
-from simulation import blocks, conversion, gatelevel, spicerun, waveform
+from simulation import blocks, conversion, gatelevel, merge, spicerun, waveform
 
 
 class BenchError(RuntimeError):
@@ -17,7 +17,7 @@ class BenchError(RuntimeError):
 
 
 def files():
-    """(header, netlist, folder) that sign-off hands a command bench."""
+    """(header, netlist, folder) that sign-off hands a command bench, its netlist with parallel devices joined."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
@@ -27,7 +27,7 @@ def files():
             raise BenchError(f"{path} does not exist")
     if not (conversion.ROOT / "build/fusvern_ctrl.vvp").is_file():
         raise BenchError("build/fusvern_ctrl.vvp is missing: run make rtl")
-    return header, netlist, folder
+    return header, merge.merged(netlist, header, folder), folder
 
 
 def at_temperature(header, temp, folder):
@@ -50,6 +50,6 @@ def run(main):
         sys.exit(main())
     except (BenchError, blocks.BlockError, model.ModelError, conversion.ConversionError, procedure.ProcedureError,
             spicerun.SimulationError,
-            gatelevel.SynthesisError, waveform.WaveformError) as error:
+            gatelevel.SynthesisError, merge.MergeError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
