@@ -35,10 +35,8 @@ xpumps   vdd 0 ibm ibs vbn charge up dn pre vpre vm vs  fusvern_pumps
 vvs      vs        0     0.95
 
 * 1 pA at 1 V from every node to ground: the extracted array's operating points
-* otherwise fail gmin stepping and take minutes each. A sweep point of the
-* extracted array takes more than the default 50 iterations from the last one,
-* and fell back to gmin stepping at every point (2 minutes a run against 7 s).
-.option rshunt=1e12 itl2=200
+* otherwise fail gmin stepping and take minutes each
+.option rshunt=1e12
 .control
 set num_threads=1
 
