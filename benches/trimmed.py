@@ -54,10 +54,10 @@ def main():
     anchor_plan = procedure.anchor_plan(trim)
     checks = [conversion.Conversion(interval, trim, lead_ns=lead) for interval, lead in zip(CHECKED_PS, CHECK_LEADS_NS)]
     lines = [conversion.Conversion(interval, trim) for interval in LINE_PS if typical]
-    # The 1 ns high anchor is converted first and alone: at ff_hot it takes no
-    # first time step at trim 20 (pending row code_3p5ns), and the other runs
-    # of the group, started beside it, ran 4 to 9 minutes each before its four
-    # tries had all failed. Its code is the same whenever it is run.
+    # The 1 ns high anchor is converted first and alone. At ff_hot on the
+    # unjoined netlist it took no first time step at trim 20, and the other
+    # runs of the group, started beside it, ran 4 to 9 minutes each before its
+    # four tries had all failed. Its code is the same whenever it is run.
     results = convert_all([conversion.Conversion(*anchor_plan[0])], "anchor_first")
     results += convert_all([conversion.Conversion(*step) for step in anchor_plan[1:]] + checks + lines, "anchor_and_check")
     anchors = [one["raw"] for one in results[:len(anchor_plan)]]
