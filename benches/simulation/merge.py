@@ -15,8 +15,10 @@ wiring capacitors, are joined or dropped the same way. Copies made with m share
 one mismatch draw, so a netlist is used as it is wherever mismatch is on.
 """
 
+import os
 import pathlib
 import re
+import threading
 
 KIT_DEVICE = re.compile(r"^x\S*\s", re.I)
 FET = re.compile(r"^sky130_fd_pr__\w*fet\w*$", re.I)
@@ -141,5 +143,11 @@ def merged(netlist, header, folder):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "cells_joined.spice"
-    copy.write_text(merged_text(pathlib.Path(netlist).read_text()))
+    text = merged_text(pathlib.Path(netlist).read_text())
+    # A bench can ask again while its own runs read the copy, so the copy is
+    # replaced whole, never rewritten in place.
+    if not copy.is_file() or copy.read_text() != text:
+        partial = folder / f".cells_joined.{os.getpid()}.{threading.get_ident()}"
+        partial.write_text(text)
+        os.replace(partial, copy)
     return copy
