@@ -1249,6 +1249,84 @@ On this machine the CI is therefore past its 120 minutes by about 5; at
 the per-run CPU of e58becd's run it would take some 108 (an estimate, by the
 ratio of the CPU times).
 
+1.41 Parallel kit devices joined in the command benches
+-------------------------------------------------------
+
+The CI run of 3ed62ff (note 1.40) did not land either, and a whole
+``.ci/run`` must hold at most 200 minutes of user CPU, which is what a
+machine with two cores gives in CI's 120 minutes. One conversion was
+profiled once more with ``rusage all`` (1 ns at trim 32 and tt, the deck of
+that CI run, scratch runs of 2026-12-27): 5,359 circuit equations, 19,242
+time points and 79,352 Newton iterations, of which device loading took 407
+of the 511 s of analysis. Of the extracted pump array's 194 transistors, 44
+are dummies with all four terminals on one net, and the other 150 fall into
+52 groups of parallel fingers of one model and size on the same four nets.
+The bare kit cells have parallel fingers too.
+
+The command benches now simulate a copy of the netlist that sign-off hands
+them (``benches/simulation/merge.py``, called from ``bench.files``). Each
+group of parallel transistors becomes one instance with m equal to its
+count and the mean of its junction areas and perimeters, which enter the
+junction currents and charges linearly. Fingers in the other drain and
+source order form a group of their own. Transistors with all four terminals
+on one net and MIM units with both plates on one net are dropped, and
+parallel MIM units and wiring capacitors are joined. The converter's
+netlist goes from 823 device lines to 520 and from 5,359 circuit equations
+to 4,104. Copies made with m share one mismatch draw, so a header with
+``MC_MM_SWITCH=1`` keeps the netlist as it is; no command bench runs
+mismatch, and sign-off's own decks are not touched.
+
+Side by side under sign-off's HSPICE-compatible parsing
+(``ngbehavior=hsa``), the zero-interval conversion at tt took 184 s of user
+CPU on the joined netlist against 250 s, with raw 18 and done at 223.2535
+against 223.2534 ns. The 1 ns conversion at ff_hot in ngspice's default
+mode took 315 s against 420 s (354 s with only the array joined). Its raw
+code was 61 on the joined netlist and 61 for the unchanged deck in that
+mode, 60 with only the array joined and 60 in the CI run: a conversion
+whose last comparison falls near a step's boundary moves by one code with
+any change of the matrix, as it does with the time step (section 2.1).
+
+On the joined netlist the trimmed bench's anchors at ff_hot take their
+first time step at trim 20, which no operating-point method had found on
+the unjoined one (notes 1.31 and 1.35). The tester procedure there found
+trim 20 and offset 14, and the code errors at 0.5, 2 and 3.5 ns were 0, 0
+and 0 LSB, so the code rows and ``trim_code`` are measured at every corner
+and are off the pending list.
+
+``slave_match`` was tried with 200 iterations a sweep point (``itl2``) in
+place of 50. In ngspice's default mode a run takes some 6 s either way.
+Under sign-off's HSPICE-compatible parsing every sweep point still fell
+back to gmin stepping (note 1.39), and a run took 89 s of CPU against 65 s
+with the default, so the deck keeps the default.
+
+The model bench asks ``bench.files`` for the netlist a second time while
+its conversion already runs. In the CI run of e473be1 below, that second
+call rewrote the joined copy at ss_cold while the conversion was reading
+it, and the conversion found no ``sky130_fd_sc_hd__buf_2``. The copy is now
+replaced whole with ``os.replace``, and only when its text changes
+(5b3ea60).
+
+A whole ``.ci/run`` on a clean clone of e473be1 with an empty HOME
+(2026-12-27, 8 cores, nothing else on the machine but a two-run scratch
+comparison in its first hour) took 6,909 s of wall time and 838 min of
+user CPU, against 7,517 s and 905 min for 3ed62ff. ``signoff/pumps.toml``
+ended SIGNOFF PASS and ``signoff/fusvern.toml`` SIGNOFF FAIL, only because
+the model bench gave no figures at ss_cold (the race above); every other
+failing row was on the pending list, and the three planted faults were
+caught. The spec stage took 6,231 s and the fault stage 575 s (791 s
+before, now with the model bench's block decks eight at a time). The code
+rows read -1 to +1 LSB over the three corners, the trims 34, 47 and 20,
+``convert_typical`` 0 LSB, ``supply_current`` 0.875 mA, and the model at tt
+and ff_hot DNL 0.14 and 0.13 LSB, INL 0.17 and 0.77 LSB and an agreement
+of -1 and 0 LSB. The joined netlist's CPU saving is partly spent on the
+four conversions that the trimmed bench now makes at ff_hot. The machine's
+speed varies by some 20 % between runs (note 1.40), so this CI may or may
+not end within 120 minutes elsewhere, and it holds four times the 200
+minutes of user CPU of a two-core machine. With every locked row at every
+corner, the transistor conversions alone (about 12 a corner for the locked
+rows, 6 to 15 minutes of CPU each) need some 450 to 500 minutes (an estimate from this run's run times); meeting 200
+would take rows off corners, which is not done.
+
 2 Simulation cost
 =================
 

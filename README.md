@@ -44,33 +44,34 @@ extracts it from the kit's layout, with its junction areas and wiring.
 The `convert`, `trimmed`, `lsb_temp` and `model` benches take the kit's
 bare cell netlists: with the extracted cells in every converter bench the
 sign-off would not end within CI's time (design notes 1.37, pending row
-`extracted_kit_cells`).
+`extracted_kit_cells`). Every command bench simulates its netlist with
+parallel kit devices joined into one instance each (design notes 1.41).
 
 <!-- results begin: written by doc/results.py from build/signoff/*/spec/table.md -->
 
-The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit 3ed62ff):
+The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump array), as the run left them in `build/signoff/fusvern/spec/table.md` (sources at commit e473be1):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | -1 | LSB | tt | -1 | -1 | met on the schematic |
-| Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | -9 | LSB | ss_cold | -9 | 9 | met on the schematic |
-| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 | -3.8284 | % | tt temp=85 | -3.8284 | 0.3622 | met on the schematic |
-| LSB error from 25 ps at mid trim, printed only | no limit | 3.2722 | % | tt temp=-40 | -0.97604 | 3.2722 | measured on the schematic (stretch) |
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, typical corner | at least -4, at most 4 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Codes at 3 ns less codes at 1 ns, less 80, trim 32, every corner | at least -16, at most 16 | 9 | LSB | ff_hot | -8 | 9 | met on the schematic |
+| Code error at 0.5 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | tt | -1 | 1 | met on the schematic |
+| Code error at 2 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | tt | -1 | 0 | met on the schematic |
+| Code error at 3.5 ns after trim and offset subtraction | at least -2, at most 2 | -1 | LSB | ss_cold | -1 | 0 | met on the schematic |
+| LSB error from 25 ps with the trim found at 27 C | at least -8, at most 8 | -3.7101 | % | tt temp=85 | -3.7101 | 0.34732 | met on the schematic |
+| LSB error from 25 ps at mid trim, printed only | no limit | 3.3836 | % | tt temp=-40 | -0.8556 | 3.3836 | measured on the schematic (stretch) |
 | Slave up against down current, worst from 0.75 to 1.15 V | at least -2, at most 2 | 0.64207 | % | ff_hot | -0.037906 | 0.64207 | met on the schematic |
 | Slave up against down current over mismatch, mean and 3 sigma | at least -3, at most 3 | 1.3403 | % | tt, 3sigma of 30 samples | -0.96107 | 1.3403 | met on the schematic |
 | Phase margin of the master pump's follower | at least 60 | 92.781 | deg | ff_hot | 92.781 | 94.769 | met on the schematic |
 | Phase margin of the slave pump's follower | at least 60 | 89.117 | deg | ff_hot | 89.117 | 89.331 | met on the schematic |
-| Average supply current while converting | at most 0.9 | 0.87549 | mA | tt | 0.87549 | 0.87549 | met on the schematic |
-| Largest DNL over 4 ns after trim, by code density | at most 0.5 | 0.33119 | LSB | ss_cold | 0.078065 | 0.33119 | met on the schematic |
-| Largest INL over 4 ns after trim, by code density | at most 2 | 0.82993 | LSB | ss_cold | 0.20222 | 0.82993 | met on the schematic |
-| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 | 0.39654 | LSB | ss_cold | 0.13632 | 0.39654 | met on the schematic |
-| Largest INL over 4 ns after trim, by the slope equations | at most 2 | 0.82381 | LSB | ss_cold | 0.16717 | 0.82381 | met on the schematic |
-| Largest INL by code density, stretch goal | at most 1 | 0.82993 | LSB | ss_cold | 0.20222 | 0.82993 | met on the schematic (stretch) |
-| Single-shot noise, estimated from .noise | at most 0.3 | 0.23247 | LSB | ff_hot | 0.21176 | 0.23247 | met on the schematic (stretch) |
-| Model code less transistor code at 2 ns | at least -1, at most 1 | -1 | LSB | tt | -1 | 1 | met on the schematic |
+| Average supply current while converting | at most 0.9 | 0.87544 | mA | tt | 0.87544 | 0.87544 | met on the schematic |
+| Largest DNL over 4 ns after trim, by code density | at most 0.5 |  | LSB |  |  |  | not measured |
+| Largest INL over 4 ns after trim, by code density | at most 2 |  | LSB |  |  |  | not measured |
+| Largest DNL over 4 ns after trim, by the slope equations | at most 0.5 |  | LSB |  |  |  | not measured |
+| Largest INL over 4 ns after trim, by the slope equations | at most 2 |  | LSB |  |  |  | not measured |
+| Largest INL by code density, stretch goal | at most 1 |  | LSB |  |  |  | not measured (stretch) |
+| Single-shot noise, estimated from .noise | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
+| Model code less transistor code at 2 ns | at least -1, at most 1 |  | LSB |  |  |  | not measured |
 | Failures of the self-checking controller bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the controller | at most 0 |  |  |  |  |  | not measured |
@@ -78,21 +79,21 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | ss_cold | 1 | 2 | met on the schematic |
-| Code of a 1 ns interval opened 10 or 300 ns after ready, less that of one opened 28 ns after it | at least -2, at most 2 | 1 | LSB | tt | 0 | 1 | met on the schematic |
-| Supply current of the analog core, gate and core buffers while converting, printed only | no limit | 732.48 | uA | tt | 732.48 | 732.48 | measured on the schematic (stretch) |
-| Supply current of the controller at gate level while converting, printed only | no limit | 143.01 | uA | tt | 143.01 | 143.01 | measured on the schematic (stretch) |
-| Comparator trip overdrive on the real staircase at the clock edge, as the model takes it, printed only | no limit | 0.98942 | mV | tt | 0.38446 | 2.9418 | measured on the schematic (stretch) |
+| Codes of a 25 ps interval less those of a zero interval | at least 0, at most 2 | 2 | LSB | ff_hot | 1 | 2 | met on the schematic |
+| Code of a 1 ns interval opened 10 or 300 ns after ready, less that of one opened 28 ns after it | at least -2, at most 2 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
+| Supply current of the analog core, gate and core buffers while converting, printed only | no limit | 732.41 | uA | tt | 732.41 | 732.41 | measured on the schematic (stretch) |
+| Supply current of the controller at gate level while converting, printed only | no limit | 143.03 | uA | tt | 143.03 | 143.03 | measured on the schematic (stretch) |
+| Comparator trip overdrive on the real staircase at the clock edge, as the model takes it, printed only | no limit |  | mV |  |  |  | not measured (stretch) |
 | Code of the tester procedure's first 3 ns high phase at mid trim with an 11 ns tester clock running until done, less that with start held after the phase; printed only, as the procedure forbids edges during the count | no limit | 0 | LSB | tt | 0 | 0 | measured on the schematic (stretch) |
 | T1 - T2 of the first enabled step less that of a later step | at least -2.5, at most 2.5 | -0.546 | ps | ff_hot | -0.546 | -0.5 | met on the schematic |
 | T2 + gap + T1, from the clock edge's down pulse to the end of the up pulse | at most 1.5 | 1.5633 | ns | ss_cold | 0.69207 | 1.5633 | missed on the schematic |
-| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 1.0104 | mV | tt | 0 | 1.0104 | missed on the schematic |
+| Trip point on the real staircase at the clock edge, spread over Vm 0.75 to 1.26 V and -40 to 85 C | at most 0.5 | 1.0047 | mV | tt | 0 | 1.0047 | missed on the schematic |
 | Charge pulse of a 25 ps interval less that of a zero interval | at least 20, at most 30 | 24.422 | ps | ss_cold | 24.422 | 25.209 | met on the schematic |
 | Test-mode charge width less the tester phase, worst over ready phases | at least -12.5, at most 12.5 | 11.82 | ps | ss_cold | 5.411 | 11.82 | met on the schematic |
 | Charge pulses after one arming with a free-running tester clock | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Trip-point levels and temperatures whose staircase could not be placed across the trip | at most 0 | 5 |  | ss_cold | 1 | 5 | missed on the schematic |
 | Codes of 0.25 to 1.25 ns after trim, largest distance from their line | at most 0.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Trim code that the tester procedure finds | at least 3, at most 60 |  |  |  |  |  | not measured |
+| Trim code that the tester procedure finds | at least 3, at most 60 | 47 |  | ss_cold | 20 | 47 | met on the schematic |
 | T1 - T2 against its 375 ps nominal | at least -5, at most 5 | 22.683 | % | ss_cold | -11.145 | 22.683 | missed on the schematic |
 | T1 - T2 against its 375 ps nominal from -40 to 85 C | at least -4, at most 4 | 5.1707 | % | tt temp=-40 | -2.6059 | 5.1707 | missed on the schematic |
 | Master charge against charge-pulse width, 0.3 to 1.0 ns, largest distance from its line | at most 0.1 | 7.515 | LSB | ss_cold | 4.5245 | 7.515 | missed on the schematic |
@@ -106,9 +107,9 @@ The rows of `signoff/fusvern.toml`, the converter (kind models, extracted pump a
 | Steps left before overflow in a 4 ns conversion at -40 C with the 27 C trim | at least 6 | 58 | steps | tt temp=-40 | 58 | 58 | met on the schematic |
 | Setup slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at ss -40 C 1.60 V, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest INL over 4 ns after trim, by the slope equations, at the typical corner: row inl_slope at tt | at most 2 | 0.16717 | LSB | tt | 0.16717 | 0.16717 | met on the schematic |
+| Largest INL over 4 ns after trim, by the slope equations, at the typical corner: row inl_slope at tt | at most 2 | 0.17382 | LSB | tt | 0.17382 | 0.17382 | met on the schematic |
 
-The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit 3ed62ff):
+The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as the run left them in `build/signoff/pumps/spec/table.md` (sources at commit e473be1):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,21 +117,23 @@ The rows of `signoff/pumps.toml`, the drawn pump array alone (kind analog), as t
 
 <!-- results end -->
 
-In that run the trimmed bench stopped at ff_hot, where both high-phase
-anchors at trim 20 could not take their first time step by any of the four
-operating point methods (design notes, 1.31 and 1.35), so the three code
-rows and the trim code are shown as not measured there. At tt the tester
-procedure found trim 34 and offset 20, and the code errors at 0.5, 2 and
-3.5 ns were -1, -1 and 0 LSB. At ss_cold it found trim 47 and offset 30,
-and they were 0, -1 and -1 LSB (the bench's log in that run). The flow
-bench did not finish within its time-out, so the flow rows have no value.
+In that run the tester procedure found trim 34 and offset 20 at tt, trim 47
+and offset 30 at ss_cold, and trim 20 and offset 14 at ff_hot. The code
+errors at 0.5, 2 and 3.5 ns were -1, -1 and 0 LSB at tt, +1, 0 and -1 LSB
+at ss_cold, and 0, 0 and 0 LSB at ff_hot (the bench's log in that run).
+The model bench stopped at ss_cold before its figures, because its
+conversion read the joined netlist while the bench was writing it again
+(design notes 1.41), so the model rows are shown as not measured. At tt
+and ff_hot it read DNL 0.14 and 0.13 LSB and INL 0.17 and 0.77 LSB by the
+slope equations, and an agreement of -1 and 0 LSB at 2 ns. The flow bench
+did not finish within its time-out, so the flow rows have no value.
 
-The temperature bench of that run read an LSB of 25.72 ps at 27 C and mid
-trim, trim 36, and after that trim +0.36 % at -40 C and -3.83 % at 85 C
-(untrimmed +3.27 % and -0.98 %); the 4 ns conversion read raw 182 at
--40 C and 190 at 85 C, 58 and 50 steps under the overflow limit. The table
-of electrical characteristics in the datasheet (`doc/datasheet.rst`) is
-generated from the same run.
+The temperature bench of that run read an LSB of 25.74 ps at 27 C and mid
+trim, trim 36, and after that trim +0.35 % at -40 C and -3.71 % at 85 C
+(untrimmed +3.38 % and -0.86 %). The 4 ns conversion at -40 C read raw
+182, 58 steps under the overflow limit. The table of electrical
+characteristics in the datasheet (`doc/datasheet.rst`) comes from the CI
+run that it names, an earlier one.
 
 The CI time, the simulation cost of one conversion and the attempts on the
 rows that are still open are recorded in `doc/design_notes.rst`.
