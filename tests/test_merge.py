@@ -93,3 +93,13 @@ def test_mismatch_keeps_netlist(tmp_path):
     header.write_text(".param MC_MM_SWITCH=0\n")
     copy = merge.merged(netlist, header, tmp_path / "run")
     assert copy != netlist and "m=2" in copy.read_text()
+
+
+def test_copy_replaced_whole_and_kept_when_unchanged(tmp_path):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(ARRAY)
+    header.write_text(".param MC_MM_SWITCH=0\n")
+    first = merge.merged(netlist, header, tmp_path / "run")
+    stamp = first.stat().st_mtime_ns
+    assert merge.merged(netlist, header, tmp_path / "run") == first and first.stat().st_mtime_ns == stamp
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["cells_joined.spice"]
