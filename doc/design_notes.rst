@@ -1304,7 +1304,11 @@ its conversion already runs. In the CI run of e473be1 below, that second
 call rewrote the joined copy at ss_cold while the conversion was reading
 it, and the conversion found no ``sky130_fd_sc_hd__buf_2``. The copy is now
 replaced whole with ``os.replace``, and only when its text changes
-(5b3ea60).
+(5b3ea60). ``signoff sim signoff/fusvern.toml model --corner ss_cold`` on
+5b3ea60 (2026-12-27, about 12 minutes) then read DNL 0.40 LSB and INL 1.07
+LSB by the slope equations (0.40 and 0.91 by code density), noise 0.21 LSB
+rms and an agreement of -1 LSB (model 98, transistors 99), every model row
+met.
 
 A whole ``.ci/run`` on a clean clone of e473be1 with an empty HOME
 (2026-12-27, 8 cores, nothing else on the machine but a two-run scratch

@@ -125,7 +125,9 @@ The model bench stopped at ss_cold before its figures, because its
 conversion read the joined netlist while the bench was writing it again
 (design notes 1.41), so the model rows are shown as not measured. At tt
 and ff_hot it read DNL 0.14 and 0.13 LSB and INL 0.17 and 0.77 LSB by the
-slope equations, and an agreement of -1 and 0 LSB at 2 ns. The flow bench
+slope equations, and an agreement of -1 and 0 LSB at 2 ns. A sign-off
+simulation of the model bench alone at ss_cold on the mended netlist code
+(5b3ea60) read DNL 0.40 LSB, INL 1.07 LSB and an agreement of -1 LSB. The flow bench
 did not finish within its time-out, so the flow rows have no value.
 
 The temperature bench of that run read an LSB of 25.74 ps at 27 C and mid
