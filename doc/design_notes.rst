@@ -1311,8 +1311,9 @@ rms and an agreement of -1 LSB (model 98, transistors 99), every model row
 met.
 
 A whole ``.ci/run`` on a clean clone of e473be1 with an empty HOME
-(2026-12-27, 8 cores, nothing else on the machine but a two-run scratch
-comparison in its first hour) took 6,909 s of wall time and 838 min of
+(2026-12-27, 8 cores; two scratch conversions ran beside it in its
+first minutes, and the model bench's sign-off simulation at ss_cold in its
+fault stage) took 6,909 s of wall time and 838 min of
 user CPU, against 7,517 s and 905 min for 3ed62ff. ``signoff/pumps.toml``
 ended SIGNOFF PASS and ``signoff/fusvern.toml`` SIGNOFF FAIL, only because
 the model bench gave no figures at ss_cold (the race above); every other
