@@ -1279,7 +1279,12 @@ mismatch, and sign-off's own decks are not touched.
 Side by side under sign-off's HSPICE-compatible parsing
 (``ngbehavior=hsa``), the zero-interval conversion at tt took 184 s of user
 CPU on the joined netlist against 250 s, with raw 18 and done at 223.2535
-against 223.2534 ns. The 1 ns conversion at ff_hot in ngspice's default
+against 223.2534 ns. Vm and Vs of the two runs, saved and compared, part
+by up to 8 mV only in the first 10 ns, while each netlist finds its own
+transient operating point, and by at most 0.04 mV (0.016 LSB) from 25 ns
+to done; the up pulses of the count fall together, and the joined run shows
+the one up glitch at power-up (about 4 ns) that the slope window already
+avoids. The 1 ns conversion at ff_hot in ngspice's default
 mode took 315 s against 420 s (354 s with only the array joined). Its raw
 code was 61 on the joined netlist and 61 for the unchanged deck in that
 mode, 60 with only the array joined and 60 in the CI run: a conversion
