@@ -15,9 +15,8 @@ from simulation import bench, blocks, conversion
 AGREEMENT_PS = 2000.0
 
 
-def measured(folder):
+def measured(header, netlist, folder):
     """Block benches of this corner, and the model's parameters from them."""
-    header, netlist, _ = bench.files()
     supply = float(os.environ.get("SIGNOFF_VDD", "nan"))
     workers = max(1, int(os.environ.get("FUSVERN_WORKERS", "3")))
     params, noise, side = blocks.parameters(header, netlist, folder, supply, workers)
@@ -31,7 +30,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         transistors = pool.submit(conversion.run, conversion.Conversion(AGREEMENT_PS, procedure.TRIM_MID),
                                   folder / "conversion", header, netlist)
-        params, noise, side = measured(folder)
+        params, noise, side = measured(header, netlist, folder)
         measured_raw = transistors.result()["raw"]
     for name, value in side.items():
         bench.show(name, value)

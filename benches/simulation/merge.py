@@ -50,10 +50,7 @@ def _number(text):
 
 
 def merge_body(lines):
-    """Device lines of one subcircuit body with parallel devices joined; other lines kept in place.
-
-    Returns the new lines and the count of transistors before and after.
-    """
+    """Device lines of one subcircuit body with parallel devices joined; other lines kept in place."""
     fets, mims, caps, kept = {}, {}, {}, []
     for line in lines:
         words = line.split()
@@ -73,8 +70,8 @@ def merge_body(lines):
                 continue
             if nets[0] == nets[1]:
                 continue
-            shape = tuple(sorted(params.items()))
-            mims[(tuple(nets), kind, shape)] = mims.get((tuple(nets), kind, shape), 0) + 1
+            key = (tuple(nets), kind, tuple(sorted(params.items())))
+            mims[key] = mims.get(key, 0) + 1
         elif len(words) == 4 and words[0][0] in "cC" and PLAIN.fullmatch(words[3]):
             if words[1] == words[2]:
                 continue
@@ -100,8 +97,7 @@ def merge_body(lines):
         joined.append(f"Xjoinedcap{index} {' '.join(nets)} {kind} " + " ".join(f"{key}={value}" for key, value in params.items()))
     for index, (pair, value) in enumerate(caps.items()):
         joined.append(f"Cjoined{index} {pair[0]} {pair[1]} {value:.6g}")
-    before = sum(len(group) for group in fets.values())
-    return kept[:1] + joined + kept[1:], before, len(fets)
+    return kept[:1] + joined + kept[1:]
 
 
 def merged_text(text):
@@ -125,7 +121,7 @@ def merged_text(text):
         elif lowered.startswith(".ends"):
             if body is None:
                 raise MergeError(".ends without .subckt")
-            out += merge_body(body)[0] + [line]
+            out += merge_body(body) + [line]
             body = None
         elif body is not None:
             body.append(line)
